@@ -4,7 +4,7 @@
 * bp_q = bp_fc/(f2 - f1); bp_gain_db = 20 log10 of the peak. Included once for
 * each measurement; every use runs in the order of the deck.
 .control
-ac dec 400 4e6 25e6
+ac dec 400 3e6 40e6
 let bp_h = abs(v(outp) - v(outn))
 meas ac bp_pk max bp_h
 let bp_lim = bp_pk/sqrt(2)

@@ -1,21 +1,21 @@
 capbank_rc: one capbank side's capacitance and series R C at every code (design review F4 record)
 * The bank's outp plate is driven by a 1 V AC source on 1.0 V DC (outn held at 1.0 V);
 * its impedance Z = v/i at 100 MHz, read as a series R C (R = Re Z, C = -1/(w Im Z)),
-* gives the lead R C of the bank at each code 0..15, trim pins high at the corner's
-* supply. Prints c_pf_0 and c_pf_15, and rc_ns_min and rc_ns_max over the 16 codes:
+* gives the lead R C of the bank at each code 0..31, trim pins high at the corner's
+* supply. Prints c_pf_0 and c_pf_31, and rc_ns_min and rc_ns_max over the 32 codes:
 * equal R C in every branch makes the lead the same at every code (F4). `make review`
 * runs it at tt; no row judges it.
 vdd vdd 0 {vdd}
 vdrv outp 0 dc 1.0 ac 1
 vhold outn 0 1.0
 .include $ROOT/benches/trim_pins.inc
-x_c outp outn 0 trim0 trim1 trim2 trim3 emmtone_capbank
+x_c outp outn vdd 0 trim0 trim1 trim2 trim3 trim4 emmtone_capbank
 .control
 set rcmin = 1e9
 set rcmax = 0
 setplot const
 let k = 0
-while k < 16
+while k < 32
   alter vcode dc = $&k
   ac lin 1 100e6 100e6
   let z = -v(outp)/i(vdrv)
@@ -26,8 +26,8 @@ while k < 16
   if k = 0
     echo "c_pf_0 = $&c_pf"
   end
-  if k = 15
-    echo "c_pf_15 = $&c_pf"
+  if k = 31
+    echo "c_pf_31 = $&c_pf"
   end
   if rc_ns < $rcmin
     set rcmin = "$&rc_ns"

@@ -8,8 +8,8 @@ rcode_in ncode_in 0 1meg
 .control
 op
 let k_in = v(ncode_in)
-if k_in < 0 or k_in > 15
-  echo "code_hold: code $&k_in is not in 0..15"
+if k_in < 0 or k_in > 31
+  echo "code_hold: code $&k_in is not in 0..31"
   quit 1
 end
 set code = "$&k_in"

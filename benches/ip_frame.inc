@@ -11,6 +11,6 @@ btemp tmon 0 v=temper
 .include $ROOT/benches/trim_pins.inc
 rsp src_p inp 1k
 rsn src_n inn 1k
-xdut vdd 0 inp inn outp outn trim0 trim1 trim2 trim3 emmtone
+xdut vdd 0 inp inn outp outn trim0 trim1 trim2 trim3 trim4 emmtone
 cl_p outp 0 0.2p
 cl_n outn 0 0.2p

@@ -1,6 +1,6 @@
 startup: bias start-up on a supply ramp and on a supply step, and idle supply current
 * The IP as its top level builds it (emmtone_bias + emmtone_core, spice/emmtone.spice)
-* with its nets visible here, so that a bench-side copy of one tail (nfet_01v8 4/2 on
+* with its nets visible here, so that a bench-side copy of one tail (nfet_01v8 8/2 on
 * nb, drain held at 0.5 V through the ammeter viref) reads the reference current
 * (design 10 uA). Inputs at CM 1.0 V through 1 kOhm, trim code 0, 0.2 pF loads.
 * Run 1: supply 0 -> {vdd} in 100 us (t0 = 100 us x 1.62/vdd). Run 2: from the zero
@@ -15,10 +15,10 @@ vsn src_n 0 1.0
 rsp src_p inp 1k
 rsn src_n inn 1k
 x_bias vdd 0 nb vcm emmtone_bias
-x_core vdd 0 inp inn outp outn 0 0 0 0 nb vcm emmtone_core
+x_core vdd 0 inp inn outp outn 0 0 0 0 0 nb vcm lpp lpn cmc_bp cmc_bp cmc_lp cmc_lp emmtone_core
 cl_p outp 0 0.2p
 cl_n outn 0 0.2p
-x_iref dref nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+x_iref dref nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 viref vprobe dref 0
 vprobe vprobe 0 0.5
 .control

@@ -2,7 +2,7 @@
 * Needs, in the including deck: supply source vdd, the trim code sources vcode and
 * vtrimhi (trim_pins.inc, through ip_frame.inc), a temperature monitor btemp (node
 * tmon, v = temper), and the filter's bp output on outp/outn. At 27 C and 1.8 V (the corner's process,
-* resistors and capacitors) it runs the AC of the whole IP for each code 0..15 and
+* resistors and capacitors) it runs the AC of the whole IP for each code 0..31 and
 * keeps the code whose centre frequency sqrt(f1 f2) (f1, f2 the -3 dB edges) lies
 * nearest 10 MHz; then it puts back the corner's temperature and supply and leaves
 * the code on the trim pins. Sets: code (the chosen code), fsearch (its centre
@@ -18,9 +18,9 @@ set code = -1
 set besterr = 1e99
 setplot const
 let k = 0
-while k < 16
+while k < 32
   alter vcode dc = $&k
-  ac dec 400 4e6 25e6
+  ac dec 400 3e6 40e6
   let hs = abs(v(outp) - v(outn))
   meas ac ts_pk max hs
   let ts_lim = ts_pk/sqrt(2)

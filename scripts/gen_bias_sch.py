@@ -64,7 +64,7 @@ mos('nfet_01v8', X0+2*DX, Y1, 'm_cd', 0.5, 4, 1, 'ncas', 'ncas', 'vss', 'vss', '
 res(X0+7*DX, Y1+300, 'r_b', 'res_high_po_0p35', 14.25, 'rs', 'vss', 'Rb ~15 kOhm: sets gm; 10 uA at tt')
 
 # reference diode
-mos('nfet_01v8', X0+3*DX, Y1, 'm_nb', 4, 2, 1, 'nb', 'nb', 'vss', 'vss', 'W/L 4/2 diode at Iref 10 uA: the consumers mirror it')
+mos('nfet_01v8', X0+3*DX, Y1, 'm_nb', 8, 2, 2, 'nb', 'nb', 'vss', 'vss', 'W/L 8/2 diode at Iref 10 uA: the consumers mirror it at a Vdsat of ~0.2 V (design review C1)')
 
 # vcm shunt reference: vcm = (Vgs(m_v) + I*r_2) * (1 + r_a/r_c)
 Y2 = 700

@@ -83,25 +83,19 @@ mos("nfet_01v8_lvt", 300, 300, "m_r", 4, 1, "y", "vcm", "tl", "vss")
 text(-120, 380, """m_s, m_r: lvt 4/1, 2.1..2.6 uA each, weak inversion (gm/Id ~20): high gm for a small CM
 offset; Vgs ~0.6 V keeps tl >= 0.36 V at ss_cold. m_s drains to vdd (its higher Vds
 takes ~0.3 uA more, absorbed in m_dc's L). Matched pair.""")
-mos("nfet_01v8", 100, 600, "m_t", 2, 2, "tl", "nb", "vss", "vss")
+mos("nfet_01v8", 100, 600, "m_t", 4, 2, "tl", "nb", "vss", "vss")
 text(140, 580, """m_t: 2/2, mirror of the nb diode (4/2 at 10 uA): 4.5 uA tail; Vds >= 0.36 V.""")
-mos("pfet_01v8", 900, 200, "m_dc", 4, 4.85, "y", "cmc", "vdd", "vdd")
+mos("pfet_01v8", 900, 200, "m_dc", 8, 3.6, "y", "cmc", "vdd", "vdd")
 text(940, 140, """m_dc: 4/4.85, replica of the loads at their Vgs (1.26 uA/um at L = 2): carries m_r's 2.1 uA;
 L tuned so the CM error is centred over the corners (narrow-W shift, m_s/m_r Vds). Its gate on cmc,
 so y settles where the loads carry what the node needs. Vsd - Vdsat >= 0.15 V (ff_hot).""")
 mos("nfet_01v8", 900, 500, "m_f", 4, 0.5, "vdd", "y", "cmc", "vss")
 text(940, 480, """m_f: 4/0.5 follower, y -> cmc (y = cmc + ~0.75 V): drives the ~1.3 pF of load gates at
 1/(gm+gmb) ~5 kOhm (pole ~23 MHz) and lifts the pair's drain above its source.""")
-mos("nfet_01v8", 900, 800, "m_fb", 4, 2, "cmc", "nb", "vss", "vss")
+mos("nfet_01v8", 900, 800, "m_fb", 8, 2, "cmc", "nb", "vss", "vss")
 text(940, 780, """m_fb: 4/2, mirror of nb, 9.8 uA for m_f; Vds = cmc = 0.236 V at ss_cold, 90 mV over Vdsat.""")
 mim(1500, 200, "c_y", 11, "y", "vdd")
 text(1540, 140, """c_y: MIM 11 x 11 = 0.25 pF, y to vdd: damps the inner loop
 (y -> m_f -> cmc -> m_dc -> y), PM >= 63 deg; to vdd so cmc follows vdd.""")
-# wire loads
-text(-700, 1000, "estimated wire loads, removed when the block is drawn")
-wire_c(-700, 1100, "c_w_y", "5f", "y")
-wire_c(-600, 1100, "c_w_tl", "3f", "tl")
-wire_c(-500, 1100, "c_w_cmc", "10f", "cmc")
-wire_c(-400, 1100, "c_w_sns", "10f", "sns")
 open(out, "w").write("\n".join(hdr + L) + "\n")
 print("wrote", out, len(L), "lines")

@@ -19,7 +19,7 @@ C {devices/opin.sym} -700 -80 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} -700 -50 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} -700 -20 0 0 {name=p7 lab=nb}
 C {devices/ipin.sym} -700 10 0 0 {name=p8 lab=cmc}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=m_load_n L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=m_load_n L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=cmc}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=outn}
@@ -27,12 +27,12 @@ C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
 T {m_load_n, m_load_p: 40/2, 50 uA; L = 2 for ro ~1.2 MOhm,
 |Vgs| ~1.3 V at tt (|Vth| ~1 V at L = 2), |Vds| >= 0.6 V at 1.62 V. Matched pair:
 interdigitated, same orientation.} 60 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=m_load_p L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=m_load_p L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l6 lab=cmc}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l7 lab=outp}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=m_in_p L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=m_in_p L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l9 lab=outn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=inp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l11 lab=src_p}
@@ -41,7 +41,7 @@ T {m_in_p, m_in_n: lvt 10/1 (2 x 5), 50 uA, gm ~0.45 mS with body effect;
 W = 10 lowers Vgs so the tail keeps Vds >= 0.25 V at ss_cold; L = 1
 (<= 2 um) keeps the pair's excess-phase pole in the GHz. Matched pair:
 common centroid with dummies.} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=m_in_n L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=m_in_n L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l13 lab=outp}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l14 lab=inn}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l15 lab=src_n}
@@ -53,28 +53,15 @@ C {devices/lab_pin.sym} 180 100 0 0 {name=l19 lab=vss}
 T {r_deg: Rs = 4.0 kOhm (0p69, 7.4 um) between the sources, no DC across it (split tail).
 gm Rs/2 ~ 1: halves gm, cuts the pair's third-order term (F1),
 and gm_eff follows the same res_high_po as the bias.} 240 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=m_tail_p L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=m_tail_p L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l20 lab=src_p}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l21 lab=nb}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l23 lab=vss}
 T {m_tail_p, m_tail_n: 20/2, 5 x the nb diode (4/2 at 10 uA) = 50 uA;
 Vds ~0.35 V at tt, >= 0.2 V at ss_cold. Matched to the bias diode.} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=m_tail_n L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=m_tail_n L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l24 lab=src_n}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l25 lab=nb}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l27 lab=vss}
-T {estimated wire loads, removed when the block is drawn} -700 300 0 0 0.2 0.2 {}
-C {devices/capa.sym} -700 400 0 0 {name=c_w_outp m=1 value=5f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} -700 370 0 0 {name=l28 lab=outp}
-C {devices/lab_pin.sym} -700 430 0 0 {name=l29 lab=vss}
-C {devices/capa.sym} -600 400 0 0 {name=c_w_outn m=1 value=5f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} -600 370 0 0 {name=l30 lab=outn}
-C {devices/lab_pin.sym} -600 430 0 0 {name=l31 lab=vss}
-C {devices/capa.sym} -500 400 0 0 {name=c_w_srcp m=1 value=2f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} -500 370 0 0 {name=l32 lab=src_p}
-C {devices/lab_pin.sym} -500 430 0 0 {name=l33 lab=vss}
-C {devices/capa.sym} -400 400 0 0 {name=c_w_srcn m=1 value=2f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} -400 370 0 0 {name=l34 lab=src_n}
-C {devices/lab_pin.sym} -400 430 0 0 {name=l35 lab=vss}
