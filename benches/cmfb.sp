@@ -1,27 +1,21 @@
 cmfb: phase margin of each common-mode feedback loop (bp and lp)
-* The core's blocks as emmtone_core.spice connects them, trim code 0 (the least
-* capacitance, the fastest CM pole), with each loop opened at its CMFB output by a
-* 0 V probe (vt_bp, vt_lp) between the error amplifier and the load gates: the DC
-* point is undisturbed and both sides keep their AC loading. Middlebrook's double
-* injection: voltage injection gives Tv = -v(amp side)/v(gate side), current
-* injection into the gate side gives Ti = -i(from the amp)/i(into the gates), and
-* T = (Tv Ti - 1)/(Tv + Ti + 2), with Ti = ia/(1 - ia) for the 1 A injection (ia the
-* share that flows to the amp side), written without the division. pm_deg = 180 + phase(T) where |T| = 1, printed for
-* bp then lp. Inputs at CM through 1 kOhm, the detector's 0.2 pF on bp.
+* The core at trim code 0 (the least capacitance, the fastest CM pole) with each
+* loop opened between its test ports: cmc_* (the CMFB's output) and cmg_* (the load
+* gates of the OTAs on that node), which the level above joins. A 0 V probe (vt_bp,
+* vt_lp) sits in the gap, so the DC point is undisturbed and both sides keep their AC
+* loading. Middlebrook's double injection: voltage injection gives Tv = -v(amp
+* side)/v(gate side), current injection into the gate side gives Ti = -i(from the
+* amp)/i(into the gates), and T = (Tv Ti - 1)/(Tv + Ti + 2), with Ti = ia/(1 - ia)
+* for the 1 A injection (ia the share that flows to the amp side), written without
+* the division. pm_deg = 180 + phase(T) where |T| = 1, printed for bp then lp.
+* Inputs at CM through 1 kOhm, the detector's 0.2 pF on bp.
 vdd vdd 0 {vdd}
 vsp src_p 0 1.0
 vsn src_n 0 1.0
 rsp src_p inp 1k
 rsn src_n inn 1k
 x_bias vdd 0 nb vcm emmtone_bias
-x_gm_in vdd 0 inp inn bpp bpn nb cmc_bp emmtone_ota_in
-x_gm_q vdd 0 bpp bpn bpn bpp nb cmc_bp emmtone_ota_q
-x_gm1 vdd 0 lpp lpn bpn bpp nb cmc_bp emmtone_ota
-x_gm2 vdd 0 bpp bpn lpp lpn nb cmc_lp emmtone_ota
-x_cmfb_bp vdd 0 bpp bpn vcm nb amp_bp emmtone_cmfb
-x_cmfb_lp vdd 0 lpp lpn vcm nb amp_lp emmtone_cmfb
-x_c1 bpp bpn 0 0 0 0 0 emmtone_capbank
-x_c2 lpp lpn 0 0 0 0 0 emmtone_capbank
+x_core vdd 0 inp inn bpp bpn 0 0 0 0 0 nb vcm lpp lpn amp_bp cmc_bp amp_lp cmc_lp emmtone_core
 cl_p bpp 0 0.2p
 cl_n bpn 0 0.2p
 * the probes: + on the gate side
@@ -29,6 +23,7 @@ vt_bp cmc_bp amp_bp dc 0 ac 0
 it_bp 0 cmc_bp dc 0 ac 0
 vt_lp cmc_lp amp_lp dc 0 ac 0
 it_lp 0 cmc_lp dc 0 ac 0
+.include $ROOT/spice/emmtone_core.spice
 .control
 foreach loop bp lp
   alter @vt_{$loop}[acmag]=1

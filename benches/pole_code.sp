@@ -1,6 +1,6 @@
 pole_code: the pole bench at a code held by --at code=N (design review F4 record)
 * The pole bench (pole.sp, pole_frame.inc) with the trim search replaced by a held
-* code (code_hold.inc): `make review` runs it at codes 0 and 15 at tt, to show that
+* code (code_hold.inc): `make review` runs it at codes 0 and 31 at tt, to show that
 * the trim switches' lead does not move the fitted pole with the code (equal R C in
 * every capbank branch). Same post script and figures as pole.
 vdd vdd 0 {vdd}

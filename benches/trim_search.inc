@@ -4,7 +4,8 @@
 * tmon, v = temper), and the filter's bp output on outp/outn. At 27 C and 1.8 V (the corner's process,
 * resistors and capacitors) it runs the AC of the whole IP for each code 0..31 and
 * keeps the code whose centre frequency sqrt(f1 f2) (f1, f2 the -3 dB edges) lies
-* nearest 10 MHz; then it puts back the corner's temperature and supply and leaves
+* nearest 10.08 MHz, 0.8 % above 10 MHz: fc falls 1.6..2.2 % from 27 to 85 C and rises
+* 0.2..0.4 % at -40 C at one code (tune bench, drift_pct), so the target centres that; then it puts back the corner's temperature and supply and leaves
 * the code on the trim pins. Sets: code (the chosen code), fsearch (its centre
 * frequency at 27 C, 1.8 V, in Hz), tcorner and vcorner (the corner's temperature and supply).
 .control
@@ -27,7 +28,7 @@ while k < 32
   meas ac ts_f1 when hs=ts_lim rise=1
   meas ac ts_f2 when hs=ts_lim fall=1
   let ts_f = sqrt(ts_f1*ts_f2)
-  let ts_err = abs(ts_f - 10e6)
+  let ts_err = abs(ts_f - 10.08e6)
   if ts_err < $besterr
     set besterr = "$&ts_err"
     set code = "$&k"

@@ -63,14 +63,10 @@ C {devices/lab_pin.sym} 400 130 0 0 {name=lr5b lab=deg_5}
 C {devices/lab_pin.sym} 380 100 0 0 {name=lr5c lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 460 100 0 0 {name=r_deg_6 L=7.4 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 460 70 0 0 {name=lr6a lab=deg_5}
-C {devices/lab_pin.sym} 460 130 0 0 {name=lr6b lab=deg_6}
+C {devices/lab_pin.sym} 460 130 0 0 {name=lr6b lab=src_n}
 C {devices/lab_pin.sym} 440 100 0 0 {name=lr6c lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 520 100 0 0 {name=r_deg_7 L=7.4 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 520 70 0 0 {name=lr7a lab=deg_6}
-C {devices/lab_pin.sym} 520 130 0 0 {name=lr7b lab=src_n}
-C {devices/lab_pin.sym} 500 100 0 0 {name=lr7c lab=vss}
-T {r_deg_1..7: 7 units of the integrator's Rs (4.0 kOhm, 0p69, 7.4 um)
-in series, 28 kOhm: gm_q, which with the loop losses makes gm/Q.
+T {r_deg_1..6: 6 units of the integrator's Rs (4.0 kOhm, 0p69, 7.4 um)
+in series, 24 kOhm: gm_q, which with the loop losses makes gm/Q.
 The units match the integrator's r_deg: one unit cell for every Rs.} 160 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=m_tail_p L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l20 lab=src_p}
