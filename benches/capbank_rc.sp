@@ -1,10 +1,6 @@
-capbank_rc: one capbank side's capacitance and series R C at every code (design review F4 record)
-* The bank's outp plate is driven by a 1 V AC source on 1.0 V DC (outn held at 1.0 V);
-* its impedance Z = v/i at 100 MHz, read as a series R C (R = Re Z, C = -1/(w Im Z)),
-* gives the lead R C of the bank at each code 0..31, trim pins high at the corner's
-* supply. Prints c_pf_0 and c_pf_31, and rc_ns_min and rc_ns_max over the 32 codes:
-* equal R C in every branch makes the lead the same at every code (F4). `make review`
-* runs it at tt; no row judges it.
+capbank_rc: one capbank side's capacitance and series R C at every code (F4 record)
+* Z = v/i at 100 MHz read as a series R C. Equal R C at every code makes the switches'
+* lead the same whatever the code. No row.
 vdd vdd 0 {vdd}
 vdrv outp 0 dc 1.0 ac 1
 vhold outn 0 1.0

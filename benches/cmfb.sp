@@ -1,14 +1,8 @@
-cmfb: phase margin of each common-mode feedback loop (bp and lp)
-* The core at trim code 0 (the least capacitance, the fastest CM pole) with each
-* loop opened between its test ports: cmc_* (the CMFB's output) and cmg_* (the load
-* gates of the OTAs on that node), which the level above joins. A 0 V probe (vt_bp,
-* vt_lp) sits in the gap, so the DC point is undisturbed and both sides keep their AC
-* loading. Middlebrook's double injection: voltage injection gives Tv = -v(amp
-* side)/v(gate side), current injection into the gate side gives Ti = -i(from the
-* amp)/i(into the gates), and T = (Tv Ti - 1)/(Tv + Ti + 2), with Ti = ia/(1 - ia)
-* for the 1 A injection (ia the share that flows to the amp side), written without
-* the division. pm_deg = 180 + phase(T) where |T| = 1, printed for bp then lp.
-* Inputs at CM through 1 kOhm, the detector's 0.2 pF on bp.
+cmfb: phase margin of each common-mode feedback loop (bp and lp), trim code 0
+* Each loop is opened between the core's test ports cmc_* (CMFB output) and cmg_*
+* (the load gates), which the level above joins, by a 0 V probe: Middlebrook's double
+* injection, T = (Tv Ti - 1)/(Tv + Ti + 2), written without the division. Code 0 has
+* the least capacitance and so the fastest CM pole.
 vdd vdd 0 {vdd}
 vsp src_p 0 1.0
 vsn src_n 0 1.0

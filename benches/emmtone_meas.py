@@ -1,27 +1,8 @@
 """emmtone_meas: the measurements that the benches' decks leave to Python.
 
-Each function takes plain arrays and returns a figure; the command line reads the
-files that a deck wrote with ngspice's wrdata into $SIGNOFF_DIR and prints
-"name = number" lines for signoff. Any missing, short or garbled input raises
-MeasureError, and the command exits non-zero without printing a figure.
-
-  tone_amplitude  coherent single-bin DFT of a resampled waveform
-  im3_dbc         two-tone third-order intermodulation, worst product over the
-                  weaker fundamental
-  select_db       gain at one tone over the gain at another
-  ringing_pct     half the peak-to-peak left in a late window over the first
-                  peak, both taken from the settled value (design review F6)
-  startup_us      last exit from the +-5% band of the final value, after the
-                  supply passed its threshold; a bias that never starts reads
-                  the whole rest of the run, a failing lower bound (F3)
-  fit_lag_pole    the lag pole of an OTA's transconductance in place
-  fit_integrator  A (1 + s/z) / ((1 + s/wd)(1 + s/p)) to a measured response
-                  (design review F4), p from fit_lag_pole: the lossy
-                  integrator from the low end, the zero from the high end
-  rh_margin       the Routh-Hurwitz bound of the state-variable loop with a
-                  parasitic pole p in each integrator: p/p_min, p_min =
-                  wn (4Q - 1/Q)/2
-"""
+The command line reads what a deck wrote with wrdata into $SIGNOFF_DIR and prints
+"name = number" lines; a missing, short or garbled input raises MeasureError and
+the command exits non-zero without a figure."""
 import math
 import os
 import sys

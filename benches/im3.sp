@@ -1,9 +1,6 @@
-im3: two-tone third-order intermodulation at the bp output
-* Trim search first (AC, 27 C, 1.8 V), then at the corner: tones at 9.8 and 10.2 MHz,
-* 50 mVpp differential each (12.5 mV a side each) on the 1.0 V input CM, through the
-* 1 kOhm source. The post script reads v(outp,outn) over a coherent 5 us window from
-* 3 us (both tones and both products, 9.4 and 10.6 MHz, are multiples of 0.2 MHz)
-* and prints im3_dbc: the larger product over the weaker fundamental.
+im3: two-tone IM3 at the bp output, 9.8 and 10.2 MHz, 50 mVpp differential each
+* Both tones and both products (9.4, 10.6 MHz) are multiples of 0.2 MHz: the 5 us
+* window from 3 us is coherent, so the post script's DFT needs no window function.
 vdd vdd 0 {vdd}
 vsp tone_p 0 dc 1.0 ac 0.5 sin(1.0 12.5m 9.8e6)
 vsp2 src_p tone_p sin(0 12.5m 10.2e6)

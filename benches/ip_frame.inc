@@ -1,10 +1,5 @@
-* ip_frame.inc: the whole IP in its bench surroundings, shared by the benches.
-* Supply vdd at the corner's {vdd}; static trim pins driven from vcode and vtrimhi
-* (trim_pins.inc, set by trim_search.inc); btemp reports the simulator's temperature
-* on node tmon (the trim search reads it to put the corner back). The including deck drives the
-* source nodes src_p/src_n (input CM 1.0 V); each reaches its pin through 1 kOhm,
-* the largest source impedance the IP allows. The bp output carries the detector's
-* 0.2 pF a side.
+* ip_frame.inc: the whole IP in its bench surroundings: 1 kOhm a side from the
+* source nodes src_p/src_n, the detector's 0.2 pF a side on the output.
 .include $ROOT/spice/emmtone_core.spice
 .include $ROOT/spice/emmtone.spice
 btemp tmon 0 v=temper

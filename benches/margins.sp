@@ -1,11 +1,6 @@
-margins: operating-point saturation margins of the core's devices (design review F5 record)
-* Trim search first (AC, 27 C, 1.8 V), then the operating point of the whole IP at
-* the corner, inputs at the 1.0 V CM through 1 kOhm (the AC parts serve the search).
-* For each OTA's tail, input pair and load, and each CMFB's tail, follower sink and
-* replica load (one side of each matched pair), prints |vds| and |vds| - |vdsat| in
-* mV (the kit model's own vdsat), the least margin as margin_min_mv, the bp and lp
-* CM and each cmc. `make review` runs it at ss_cold, the headroom corner; no row
-* judges it.
+margins: saturation margins of the core's devices at the corner (review record)
+* |vds| - |vdsat| from the kit model's own vdsat, one side of each matched pair;
+* device names need --schematic (an extraction renumbers them). No row.
 vdd vdd 0 {vdd}
 vsp src_p 0 dc 1.0 ac 0.5
 vsn src_n 0 dc 1.0 ac -0.5

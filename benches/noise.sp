@@ -1,8 +1,6 @@
-noise: output noise of the trimmed filter, integrated from 5 to 15 MHz
-* Trim search first (AC, 27 C, 1.8 V), then .noise at the corner of v(outp,outn)
-* with the 1 kOhm source resistors in place (their noise included). Prints vn_uv,
-* the rms output noise over 5..15 MHz in uV. ngspice has no periodic noise; this
-* circuit is not clocked, so .noise is the whole estimate.
+noise: output noise of the trimmed filter, rms over 5..15 MHz
+* The 1 kOhm source resistors are in place and their noise counts. The filter is not
+* clocked, so .noise is the whole estimate.
 vdd vdd 0 {vdd}
 vsp src_p 0 dc 1.0 ac 0.5
 vsn src_n 0 dc 1.0 ac -0.5

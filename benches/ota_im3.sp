@@ -1,15 +1,7 @@
-ota_im3: two-tone IM3 of the integrator OTA alone (design review F1 record)
-* The loop carries Q times the input current through gm1 and gm2, so their own
-* distortion is what the filter's IM3 shows Q-fold; the plan holds each to -60 dBc at
-* ss_cold. Here one emmtone_ota (the cell of gm1 and gm2) takes the loop's tones at
-* its inputs, 9.8 and 10.2 MHz at 50 mVpp differential each on the 1.0 V CM (the bp
-* and lp swing at 0 dB peak gain), through 1 kOhm, with its outputs held at 1.0 V;
-* its load gates share cmc with a replica OTA on its own CMFB and 4 pF nodes (inputs
-* at CM), so the load current is what the core sets. The post script takes the
-* output current over a coherent 5 us window from 1 us and prints ota_im3_dbc. First,
-* a DC sweep of the differential input gives slew_ratio_v = I_max/gm (the largest
-* output current over the small-signal transconductance; plan >= 0.3 V).
-* `make review` runs it at ss_cold; no row judges it.
+ota_im3: two-tone IM3 of the integrator OTA alone, and its slew ratio (F1 record)
+* The OTA's outputs are held at 1.0 V; its load gates share cmc with a replica on its
+* own CMFB and 4 pF nodes, so the load current is what the core sets. slew_ratio_v =
+* I_max/gm from a DC sweep of the differential input. Schematic leaves; no row.
 vdd vdd 0 {vdd}
 x_bias vdd 0 nb vcm emmtone_bias
 vcm_in cmin 0 1.0

@@ -1,13 +1,6 @@
-* pole_frame.inc: the pole bench's circuit and AC, shared by pole.sp (code from the
-* trim search) and pole_code.sp (code held). A second core, xp, on its own bias copy,
-* shares the whole IP's trim pins; its CM loops are closed here, and its lp test ports
-* and bp outputs each carry a differential source (dc 0) behind a resistor that the
-* runs switch between 1 mOhm (driven or shorted) and 1 TOhm (free). The common mode
-* of both nodes stays free, held by the core's own CMFBs. Four AC runs:
-*   gm1: lp driven, bp shorted: i(vb) is gm1's differential short-circuit current
-*   h1:  lp driven, bp free: v(bp)/v(lp), integrator 1 in place (with the damping)
-*   gm2: bp driven, lp shorted: i(vl) is gm2's current
-*   h2:  bp driven, lp free: v(lp)/v(bp), integrator 2 in place
+* pole_frame.inc: the pole bench's second core and its four AC runs (pole.sp, pole_code.sp).
+* Each node's differential source (dc 0) sits behind a resistor switched between
+* 1 mOhm (driven or shorted) and 1 TOhm (free); the common mode stays the CMFBs'.
 * gm1 is wired crossed (the loop's inversion): its figures are negated here.
 x_pbias vdd 0 pnb pvcm emmtone_bias
 xp vdd 0 pinp pinn pbp pbn trim0 trim1 trim2 trim3 trim4 pnb pvcm plp pln pcb pcb pcl pcl emmtone_core

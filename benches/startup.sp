@@ -1,13 +1,7 @@
 startup: bias start-up on a supply ramp and on a supply step, and idle supply current
-* The IP as its top level builds it (emmtone_bias + emmtone_core, spice/emmtone.spice)
-* with its nets visible here, so that a bench-side copy of one tail (nfet_01v8 8/2 on
-* nb, drain held at 0.5 V through the ammeter viref) reads the reference current
-* (design 10 uA). Inputs at CM 1.0 V through 1 kOhm, trim code 0, 0.2 pF loads.
-* Run 1: supply 0 -> {vdd} in 100 us (t0 = 100 us x 1.62/vdd). Run 2: from the zero
-* state, a supply step to {vdd} with a 10 ns edge at 0.1 us. The post script prints
-* t_us for each: max(0, last exit of the current from +-5% of its final value - the
-* time vdd reaches 1.62 V), and fails with no figure if the current stays below half
-* its design (design review F3). idd_ua: the whole IP's supply current, settled.
+* A bench-side copy of one tail (nfet_01v8 8/2 on nb, drain at 0.5 V) reads the
+* reference current (design 10 uA). t0 is when vdd passes 1.62 V: 100 us x 1.62/vdd
+* on the ramp. A reference below half its design reads the rest of the run (F3).
 .include $ROOT/spice/emmtone_core.spice
 vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
 vsp src_p 0 1.0

@@ -1,13 +1,8 @@
 * trim_search.inc: the trim search that every bench of a trimmed filter runs first.
-* Needs, in the including deck: supply source vdd, the trim code sources vcode and
-* vtrimhi (trim_pins.inc, through ip_frame.inc), a temperature monitor btemp (node
-* tmon, v = temper), and the filter's bp output on outp/outn. At 27 C and 1.8 V (the corner's process,
-* resistors and capacitors) it runs the AC of the whole IP for each code 0..31 and
-* keeps the code whose centre frequency sqrt(f1 f2) (f1, f2 the -3 dB edges) lies
-* nearest 10.08 MHz, 0.8 % above 10 MHz: fc falls 1.6..2.2 % from 27 to 85 C and rises
-* 0.2..0.4 % at -40 C at one code (tune bench, drift_pct), so the target centres that; then it puts back the corner's temperature and supply and leaves
-* the code on the trim pins. Sets: code (the chosen code), fsearch (its centre
-* frequency at 27 C, 1.8 V, in Hz), tcorner and vcorner (the corner's temperature and supply).
+* At 27 C and 1.8 V it keeps the code whose sqrt(f1 f2) lies nearest 10.08 MHz, 0.8 %
+* above 10 MHz: fc falls 1.6..2.2 % from 27 to 85 C and rises 0.2..0.4 % at -40 C
+* at one code (tune bench, drift_pct), so the target centres that. Then it puts the
+* corner's temperature and supply back. Needs vdd, vcode, vtrimhi and btemp (tmon).
 .control
 op
 set tcorner = "$&v(tmon)"

@@ -1,14 +1,7 @@
 tune_load: centre frequency at the ends of the output-load range, code held
-* The trim search runs with the detector's nominal 0.2 pF a side (trim_search.inc);
-* the code is then held and the load on each output set to each end of the range the
-* port condition allows (0.2 pF +- 0.02 pF a side, total), and the AC of the whole IP
-* is run at the corner (bp_ac.inc).
-* Prints fc_mhz for each load, in the order 0.18 pF then 0.22 pF, and
-* shift_pct_LOAD = 100 (fc(LOAD) - fc(0.2 pF))/fc(0.2 pF). (Design review case R2-1:
-* the bp node is the output, so the detector's capacitance is part of C1.) Then the
-* shifts with a bare 0.05 pF detector and with none (1 aF), outside the port
-* condition, which the case was about: printed as shift_pct_0p05 and shift_pct_0p,
-* judged by no row.
+* The code is found with 0.2 pF a side and held at 0.18 and 0.22 pF (design review
+* R2-1: the bp node is the output, so the detector's capacitance is part of C1). The
+* shifts with a bare 0.05 pF detector and with none are printed, judged by no row.
 vdd vdd 0 {vdd}
 vsp src_p 0 dc 1.0 ac 0.5
 vsn src_n 0 dc 1.0 ac -0.5

@@ -63,7 +63,7 @@ mim(600, -100, "c_s", 80, "sns", "vcm")
 text(640, -160, """c_s: MIM 80 x 80 = 12.8 pF, sns to vcm: lag network with the 2 MOhm source of the chains.
 To vcm, not vss: everything starts at 0 V, so the charge on sns gives sns - vcm = k (CM - vcm)
 from power-up on, with no 27 us wait for the chains; what they carry while the supply ramps
-still leaves a tail of R Cb / 2 ~ 2.2 us (function bench; docs/design-notes.md, emmtone_cmfb 3).
+still leaves a tail of R Cb / 2 ~ 2.2 us (function bench; doc/design-notes.md, emmtone_cmfb 3).
 (To vss it held sns 0.13 V under vcm at ss_cold after power-up, with the outputs latched at 1.53 V.)
 Above ~70 kHz sns sees k = 2 Cb / (2 Cb + Cs) = 0.084 of the output CM; this sets the loop's
 UGF at 2.0..4.2 MHz with the real OTAs at code 0 (cmfb bench), under the inner loop (y, cmc),

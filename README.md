@@ -72,8 +72,8 @@ switches' lead) at 4.8 and 4.4 GHz. Over the corners p runs 3603..5169 MHz.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. This cut ends SIGNOFF OPEN: what fails is on signoff/pending (the model rows),
 and the pending list also holds what is not built yet and the stretch row missed.
-The design review's findings and their runs are in docs/design-review.md; each
-design failure met, with cause and fix, in docs/design-notes.md.
+The design review's findings and their runs are in doc/design_review.rst; each
+design failure met, with cause and fix, in doc/design-notes.md.
 
 ## Commands
 

@@ -22,6 +22,31 @@ pending as out of reach.
    1.36..1.72 GHz at tt). The integrator's gain in place stays near 33..35 dB,
    below the 40 dB target; the loss it adds to the damping is folded into gm_q.
 
+3. **Headroom lost at the ss, low R and C, 85 C, 1.62 V crossing (design review C1).**
+   Q 3.84 and gain -1.72 dB there (tune, schematic). The operating point (margins
+   bench, --schematic, crossing xs_lo_hot_lv): the constant-gm current, which goes as
+   1/(mu Cox R^2), doubled (idd 577 uA against 316 uA at tt); the 40/2 PMOS loads then
+   needed |Vgs| 1.35 V, the CMFB output cmc bottomed at 0.267 V with its sink m_fb in
+   triode (-17 mV), the node CM rose to 1.12 V and the loads kept 141 mV of margin; gm_in's
+   tail, whose pair sits on the fixed 1.0 V input CM, had 214 mV across it, 70 mV under
+   its Vdsat. Fix: loads twice as wide (80/2, 16/2 in the 1/5 OTAs), so cmc sits 0.09 V
+   higher; every nb mirror twice as wide at the same current (m_nb 8/2, tails 40/2 and
+   8/2, CMFB m_t 4/2 and m_fb 8/2), so the tails' Vdsat falls from ~0.28 to ~0.2 V;
+   input pairs twice as wide (40/1, 4/1), which lowers their Vgs and lifts the source.
+   Then at that crossing Q 4.71, gain -0.59 dB at 1.62 V (tune bench, crossings
+   configuration, schematic); the 16-sample mismatch run there is in doc/crossings.md.
+4. **lvt PMOS loads, tried first for C1, latched the common mode.** With pfet_01v8_lvt
+   loads (|Vgs| 0.78 V) cmc must sit near 1.0 V, but the CMFB's follower m_f (nfet_01v8,
+   Vgs 0.87 V with 1 V of body bias) can lift cmc only to vdd - 0.87 V: at tt the bp
+   and lp CM latched at 1.65 V with y at vdd (an .op of the whole IP). An lvt follower
+   16/0.5 brought CM to 1.037 V, but m_dc then ran in triode (Vsd 0.13 V) and the CM
+   error depended on the follower's Vgs. Cause: the level shift y - cmc = Vgs(m_f) has no
+   room when the loads' Vgs is small. Fix: regular loads, made wider (note 3).
+5. **A 2-finger 4/1 lvt pair failed the model check** (Pclm < 0 in nlowvt_model.21): the
+   bin is taken from the total width while the 2 um fingers' size parameters
+   extrapolate, as in emmtone_capbank 1. The 1/5 OTAs' pairs are single 4/1 fingers;
+   the layout may split each into two 2/1 fingers (a bin that works).
+
 ## Benches and measurements
 
 1. **Trim search found no peak.** `meas ... when h=max(h)` needs an exact hit of the
@@ -58,6 +83,20 @@ pending as out of reach.
 4. **A metal resistor for tracking** (res_generic_m1, whose TC is near the channel's)
    simulated as a negative milliohm resistance with these model files; dropped.
 
+5. **The trim range had no spare code (design review C2), so the bank has a fifth
+   bit.** With 4 bits the codes at 27 C were 1 (ff, high R and C) to 15 (ss, low R and
+   C), the last one. Arithmetic: those two crossings need a capacitance ratio of 1.73
+   at one code (fc at the same code), so putting them two codes from either end with
+   C = C0 + code Cu needs (1 + 13x)/(1 + 2x) >= 1.8, x = Cu/C(0) >= 0.082: a first
+   step of 8.2 %, half a step 4.1 %, which with the 1.6..2.2 % temperature drift leaves
+   nothing of the 5 % window. With 5 bits, codes 2..29 need x >= 0.034 (half a step
+   1.7 %). The bank is now 13 C0 units and 31 trim units a side, every unit one MIM on
+   its own switch (C0's switches on vdd, always on), so every branch has the same R C
+   at every corner, as F4 asks, without the C0 resistors. Sized from tune_code at codes
+   0 and 31 at three corners (fc27 ratio 2.46..2.54): unit 8.15 um, codes chosen at
+   27 C 5 (ff, high R and C) .. 28 (ss, low R and C), tt 14 (tune bench, every locked
+   corner and crossing, schematic). The extracted codes are in the README table.
+
 ## emmtone_bias
 
 1. **The first sizing left the temperature budget open.** The constant-gm loop makes
@@ -75,6 +114,19 @@ pending as out of reach.
    (startup bench); the start-up pull-down (m_s2 0.42/1 on gp while su is high) is
    what makes every corner start, within 0.68..0.75 us of 1.62 V (startup bench,
    all corners, schematic).
+
+3. **fc drift, attempt 1 (design review C4): the pairs nearer weak inversion.** The
+   drift is res_high_po's TC (+514e-6/K) through gm ~ 1/Rb and through the
+   degeneration Rs. The kit models no resistor with a negative TC (every tc1 in
+   models_resistors.spice is positive), so a composite Rb cannot cancel it. A
+   deliberate gm-versus-T slope can: the bias current goes as 1/(mu R^2), and a pair in
+   weak inversion has gm = I/(n kT/q), which then rises with T, against Rs/2 rising.
+   The integrator pairs went from 20/1 to 40/1 at the same 50 uA: drift from 27 C fell
+   from 2.3..2.5 % to 1.6..2.2 % at 85 C and from 1.4..1.6 % to 0.2..0.4 % at -40 C
+   (tune bench, locked corners and crossings, schematic). It works in part: what is
+   left is the hot side, and the trim search now aims 0.8 % high (10.08 MHz) to centre
+   it. Cost: the pair's Cgs lowers the lag pole from 3.7 to about 2.5 GHz (pole bench)
+   and Q rose by 8 %, taken back with gm_q at 6 units instead of 7.
 
 ## emmtone_cmfb
 
@@ -140,3 +192,6 @@ pending as out of reach.
 6. **Trim pins above the supply.** The benches set the held code's high pins at
    1.8 V even at 1.62 V corners. Fix: the pins are decoded in the bench from one
    code source at the corner's supply (ip_frame.inc, trim_search.inc).
+7. **Trim search edges out of range.** With 32 codes the fastest corners put code 0's
+   upper -3 dB edge above 25 MHz and the search's meas failed. Fix: the search and the
+   bandpass AC span 3..40 MHz.
