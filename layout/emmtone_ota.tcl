@@ -45,7 +45,7 @@
 # tail {W L nf}: tails m_tail_p/m_tail_n, nfet_01v8
 # deg {L units}: degeneration, res_high_po_0p69 units of this L in series from src_p to src_n
 set emmtone_ota_sizes {
-    emmtone_ota    {load {80 2 8} pair {40 1 8 1} tail {40 2 4} deg {7.4 1}}
+    emmtone_ota    {load {80 2 8} pair {30 1 6 1} tail {40 2 4} deg {7.4 1}}
     emmtone_ota_q  {load {16 2 2} pair {4 1 1 2}  tail {8 2 2}  deg {7.4 6}}
     emmtone_ota_in {load {16 2 2} pair {4 1 1 2}  tail {8 2 2}  deg {7.4 4}}
 }

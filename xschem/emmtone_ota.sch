@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 420 -230 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l6 lab=cmc}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l7 lab=outp}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=m_in_p L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=m_in_p L=1 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l9 lab=outn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=inp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l11 lab=src_p}
@@ -41,7 +41,7 @@ T {m_in_p, m_in_n: lvt 10/1 (2 x 5), 50 uA, gm ~0.45 mS with body effect;
 W = 10 lowers Vgs so the tail keeps Vds >= 0.25 V at ss_cold; L = 1
 (<= 2 um) keeps the pair's excess-phase pole in the GHz. Matched pair:
 common centroid with dummies.} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=m_in_n L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=m_in_n L=1 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l13 lab=outp}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l14 lab=inn}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l15 lab=src_n}
