@@ -45,7 +45,7 @@ schematics:
 	$(PYTHON) scripts/gen_cmfb_sch.py
 	$(PYTHON) scripts/gen_capbank_sch.py
 
-run: netlists
+run: netlists layout
 	signoff sim signoff/emmtone.toml function --corner tt
 
 pytest:
@@ -54,11 +54,11 @@ pytest:
 # Every configuration in signoff/ (the included limits files are not ones).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists
+signoff: netlists layout
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
 # The pending list is printed whatever the verdict; the exit status is signoff's.
-test: netlists pytest
+test: netlists layout pytest
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
 	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; \
 	exit $$status
@@ -71,6 +71,12 @@ review: netlists
 	signoff sim signoff/emmtone.toml tune_code --corner ss_hot,ss_cold,ff_hot,ff_cold --at code=0,31
 	signoff sim signoff/emmtone.toml margins --corner ss_cold
 	signoff sim signoff/emmtone.toml capbank_rc --corner tt,ss_hot,ff_cold
+
+# Every row's bench once at each crossing beyond the locked corners (doc/crossings.md).
+CROSSING_BENCHES := tune startup step im3 function cmfb pole tune_load noise
+crossings: netlists layout
+	@for b in $(CROSSING_BENCHES); do signoff sim signoff/crossings/crossings.toml $$b --samples 0 || exit 1; done
+	$(PYTHON) scripts/crossings_table.py
 
 clean:
 	rm -rf build

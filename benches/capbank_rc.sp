@@ -1,7 +1,9 @@
 capbank_rc: one capbank side's capacitance and series R C at every code (F4 record)
 * Z = v/i at 100 MHz read as a series R C. Equal R C at every code makes the switches'
-* lead the same whatever the code. No row.
+* lead the same whatever the code. Schematic; no row.
 vdd vdd 0 {vdd}
+* the leaf's schematic: emmtone_core, which holds it, is signed off drawn
+.include $ROOT/build/netlist/emmtone_capbank.spice
 vdrv outp 0 dc 1.0 ac 1
 vhold outn 0 1.0
 .include $ROOT/benches/trim_pins.inc

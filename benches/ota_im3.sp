@@ -3,6 +3,9 @@ ota_im3: two-tone IM3 of the integrator OTA alone, and its slew ratio (F1 record
 * own CMFB and 4 pF nodes, so the load current is what the core sets. slew_ratio_v =
 * I_max/gm from a DC sweep of the differential input. Schematic leaves; no row.
 vdd vdd 0 {vdd}
+* the leaves' schematics: emmtone_core, which holds them, is signed off drawn
+.include $ROOT/build/netlist/emmtone_ota.spice
+.include $ROOT/build/netlist/emmtone_cmfb.spice
 x_bias vdd 0 nb vcm emmtone_bias
 vcm_in cmin 0 1.0
 x_ref vdd 0 cmin cmin rp rn nb cmc emmtone_ota

@@ -84,16 +84,17 @@ text(-120, 380, """m_s, m_r: lvt 4/1, 2.1..2.6 uA each, weak inversion (gm/Id ~2
 offset; Vgs ~0.6 V keeps tl >= 0.36 V at ss_cold. m_s drains to vdd (its higher Vds
 takes ~0.3 uA more, absorbed in m_dc's L). Matched pair.""")
 mos("nfet_01v8", 100, 600, "m_t", 4, 2, "tl", "nb", "vss", "vss")
-text(140, 580, """m_t: 2/2, mirror of the nb diode (4/2 at 10 uA): 4.5 uA tail; Vds >= 0.36 V.""")
+text(140, 580, """m_t: 4/2, mirror of the nb diode (8/2 at 10 uA): 5 uA tail; Vds >= 0.36 V.""")
 mos("pfet_01v8", 900, 200, "m_dc", 8, 3.6, "y", "cmc", "vdd", "vdd")
-text(940, 140, """m_dc: 4/4.85, replica of the loads at their Vgs (1.26 uA/um at L = 2): carries m_r's 2.1 uA;
-L tuned so the CM error is centred over the corners (narrow-W shift, m_s/m_r Vds). Its gate on cmc,
-so y settles where the loads carry what the node needs. Vsd - Vdsat >= 0.15 V (ff_hot).""")
+text(940, 140, """m_dc: 8/3.6, replica of the 80/2 loads at their Vgs: carries m_r's 2.5 uA; L tuned so
+the CM sits at vcm at tt (0.981 V after; 1.014 V with L = 4.85). Its gate on cmc, so y settles
+where the loads carry what the node needs. Drawn as two fingers.""")
 mos("nfet_01v8", 900, 500, "m_f", 4, 0.5, "vdd", "y", "cmc", "vss")
 text(940, 480, """m_f: 4/0.5 follower, y -> cmc (y = cmc + ~0.75 V): drives the ~1.3 pF of load gates at
 1/(gm+gmb) ~5 kOhm (pole ~23 MHz) and lifts the pair's drain above its source.""")
 mos("nfet_01v8", 900, 800, "m_fb", 8, 2, "cmc", "nb", "vss", "vss")
-text(940, 780, """m_fb: 4/2, mirror of nb, 9.8 uA for m_f; Vds = cmc = 0.236 V at ss_cold, 90 mV over Vdsat.""")
+text(940, 780, """m_fb: 8/2, mirror of the 8/2 nb diode, 10 uA for m_f; Vdsat ~0.2 V, so cmc may fall to ~0.25 V
+where the loads need the most |Vgs| (design review C1).""")
 mim(1500, 200, "c_y", 11, "y", "vdd")
 text(1540, 140, """c_y: MIM 11 x 11 = 0.25 pF, y to vdd: damps the inner loop
 (y -> m_f -> cmc -> m_dc -> y), PM >= 63 deg; to vdd so cmc follows vdd.""")

@@ -32,7 +32,7 @@ pending as out of reach.
    its Vdsat. Fix: loads twice as wide (80/2, 16/2 in the 1/5 OTAs), so cmc sits 0.09 V
    higher; every nb mirror twice as wide at the same current (m_nb 8/2, tails 40/2 and
    8/2, CMFB m_t 4/2 and m_fb 8/2), so the tails' Vdsat falls from ~0.28 to ~0.2 V;
-   input pairs twice as wide (40/1, 4/1), which lowers their Vgs and lifts the source.
+   input pairs wider (30/1, 4/1), which lowers their Vgs and lifts the source.
    Then at that crossing Q 4.71, gain -0.59 dB at 1.62 V (tune bench, crossings
    configuration, schematic); the 16-sample mismatch run there is in doc/crossings.md.
 4. **lvt PMOS loads, tried first for C1, latched the common mode.** With pfet_01v8_lvt
@@ -122,11 +122,14 @@ pending as out of reach.
    deliberate gm-versus-T slope can: the bias current goes as 1/(mu R^2), and a pair in
    weak inversion has gm = I/(n kT/q), which then rises with T, against Rs/2 rising.
    The integrator pairs went from 20/1 to 40/1 at the same 50 uA: drift from 27 C fell
-   from 2.3..2.5 % to 1.6..2.2 % at 85 C and from 1.4..1.6 % to 0.2..0.4 % at -40 C
-   (tune bench, locked corners and crossings, schematic). It works in part: what is
-   left is the hot side, and the trim search now aims 0.8 % high (10.08 MHz) to centre
-   it. Cost: the pair's Cgs lowers the lag pole from 3.7 to about 2.5 GHz (pole bench)
-   and Q rose by 8 %, taken back with gm_q at 6 units instead of 7.
+   from 2.5..2.6 % to 1.6..2.2 % at 85 C and from 1.5..1.6 % to 0.2..0.4 % at -40 C
+   (tune bench, xf_hi_hot_lv, ss_hot, xf_hi_cold_lv, schematic). But the weakly
+   inverted pair is less linear where the bias current is least: IM3 at ff, high R and
+   C, -40 C, 1.98 V went from -44.1 to -41.3 dBc (im3 bench, schematic; design review
+   C3 asks that margin be kept). The pairs are now 30/1: IM3 -43.3 dBc there, drift
+   1.9..2.25 % hot and 0.7..0.8 % cold (same runs). It works in part: what is left is the
+   hot side, and the trim search aims 0.8 % high (10.08 MHz) to centre it. gm_q went from
+   7 units to 6 to take back the Q that the larger gm added.
 
 ## emmtone_cmfb
 
