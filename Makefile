@@ -35,7 +35,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/emmtone_core.gds
 build/layout/emmtone_core.gds: $(wildcard layout/*.tcl)
 	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/emmtone_core.tcl > magic.log 2>&1 \
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/emmtone_core.tcl < /dev/null > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "no $@"; tail -20 build/layout/magic.log; exit 1; }
 

@@ -1,8 +1,8 @@
 * pole_frame.inc: the pole bench's second core and its four AC runs (pole.sp, pole_code.sp).
 * Each node's differential source (dc 0) sits behind a resistor switched between
 * 1 mOhm (driven or shorted) and 1 TOhm (free); the common mode stays the CMFBs'.
-* gm1 is wired crossed (the loop's inversion): its figures are negated here.
-x_pbias vdd 0 pnb pvcm emmtone_bias
+* gm1 is wired crossed (the loop's inversion): its figures are negated here. The
+* including deck biases the second core on pnb and pvcm.
 xp vdd 0 pinp pinn pbp pbn trim0 trim1 trim2 trim3 trim4 pnb pvcm plp pln pcb pcb pcl pcl emmtone_core
 vpin pinc 0 1.0
 rpinp pinc pinp 1k

@@ -219,6 +219,24 @@ proc ::emmtone_ota::place_row {prefix dev w l unf pattern gatepos xc y} {
     return $units
 }
 
+# The x of the stripes that a row's units of one role would put on one side (src or drn),
+# without drawing: the same walk as place_row.
+proc ::emmtone_ota::row_stripes {dev w l unf pattern xc role side} {
+    variable gap
+    set pm [expr {[string match *pfet* $dev] ? 0.36 : 0.0}]
+    set x [expr {$xc - [row_width $dev $w $l $unf $pattern] / 2}]
+    set out {}
+    foreach r [concat D $pattern D] {
+        set n [expr {$r eq "D" ? 1 : $unf}]
+        set geo [mos_geom $dev $w $l $n bot]
+        if {$r eq $role} {
+            foreach sx [${side}_stripes $geo $n] { lappend out [expr {$x + $sx}] }
+        }
+        set x [expr {$x + [dict get $geo width] + $gap - $pm}]
+    }
+    return $out
+}
+
 # Source and drain stripes of a unit: nf 2 is S D S (drain in the middle, shared by both
 # fingers: half the drain area on the output or source node); nf 1 is S D, every unit in the
 # same orientation.
@@ -350,8 +368,21 @@ proc emmtone_ota_draw {cellname {params ""}} {
         set rw [expr {0.69 + ($rN - 1) * 1.17}]; set rh $rlen
     }
     set hw_r [expr {$rw / 2}]
+    # The tail row's offset from the axis: a pair source on src_n (B) and a tail drain on
+    # src_p (A) both cross the src band on met1, so they must lie 0.5 apart; the tail row
+    # moves by the least multiple of 0.1 um that clears every such pair.
+    set psb [${ns}::row_stripes $ldev $ifw $iL $iunf $ipat 0 B src]
+    set tda [${ns}::row_stripes $ndev $tfw $tL $tunf $tpat 0 A drn]
+    set dxt ""
+    foreach k {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 9 -9 10 -10} {
+        set d [expr {0.1 * $k}]
+        set clear 1
+        foreach a $psb { foreach b $tda { if {abs($a - $b - $d) < 0.5} { set clear 0 } } }
+        if {$clear} { set dxt $d; break }
+    }
+    if {$dxt eq ""} { error "emmtone_ota_draw: no tail-row offset within 1 um clears the src band" }
     # src_p / src_n verticals (met1) beside the tail row and the resistor block.
-    set hv [expr {max($hw_t, $hw_r) + 0.65}]
+    set hv [expr {max($hw_t + abs($dxt), $hw_r) + 0.65}]
     # Ring half width (centre line): the widest of the rows and the verticals.
     set hr [expr {max($hw_l + $cring, max($hw_i + $cring, $hv + 0.65))}]
     # Left of the rings: outn and outp verticals, then the left pins.
@@ -555,7 +586,7 @@ proc emmtone_ota_draw {cellname {params ""}} {
 
     # ---- tails ---------------------------------------------------------------------------
     # ABBA with dummies, like the pair: the two tail currents match, so no DC flows in r_deg.
-    set tu [${ns}::place_row mt $ndev $tfw $tL $tunf $tpat bot $xc $ytail]
+    set tu [${ns}::place_row mt $ndev $tfw $tL $tunf $tpat bot [expr {$xc + $dxt}] $ytail]
     set geo1 [lindex $tu 1 1]
     set y_vss [expr {([dict get $geo1 dy0] + [dict get $geo1 dy1]) / 2}]
     set tail_drn_a {}
