@@ -73,7 +73,7 @@ namespace eval ::emmtone_caparray {
     variable WU 8.15     ;# unit MIM side
     variable WF 2.0      ;# unit switch width, one finger
     variable LF 0.15     ;# unit switch length
-    variable NC0 13      ;# C0 units a side (gates on vdd)
+    variable NC0 9       ;# C0 units a side (gates on vdd)
     variable NBITS 5     ;# bit k = 2^k units a side, gate on trimk
     variable NSLOT 4     ;# columns a net: outer and inner, left and right of the centre
 

@@ -7,7 +7,7 @@ import sys
 
 # sizes (um)
 WU  = 8.15   # unit MIM side: (WU+0.15)^2 * 2 fF/um^2 = 138 fF drawn, plus its edge
-NC0 = 13     # C0 in unit capacitors, each on an always-on unit switch (gate at vdd)
+NC0 = 9      # C0 in unit capacitors, each on an always-on unit switch (gate at vdd)
 WF  = 2.0    # unit switch width, L = 0.15: ~450 Ohm on, R*C of a unit ~0.05 ns at tt
 NBITS = 5    # bit k = 2^k units (design review C2: the fifth bit, doc/design-notes.md)
 if len(sys.argv) > 1:
