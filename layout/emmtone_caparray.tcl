@@ -36,9 +36,9 @@
 #   - vss: a p+ tap strip under a metal1 rail at the foot of every tile (the tap grid),
 #     tied to the vss gate line by a metal1 strap.
 # Array: 18 x 13 tiles, the outer ring dummies (58), 16 x 11 active (176).
-#   Columns of the active 16 (left to right), ABCD DCBA ABCD DCBA with
-#     A = c1p, B = c2p, C = c1n, D = c2n:
-#     c1p c2p c1n c2n c2n c1n c2p c1p c1p c2p c1n c2n c2n c1n c2p c1p
+#   Columns of the active 16 (left to right), A BB CC DD AA DD CC BB A with
+#     A = c1p, B = c2p, C = c1n, D = c2n (see ::emmtone_caparray::columns for why):
+#     c1p c2p c2p c1n c1n c2n c2n c1p c1p c2n c2n c1n c1n c2p c2p c1p
 #   so each net has four columns, an outer and an inner one either side of the centre,
 #   and all four nets have their centroid on the centre column line. Every column spans
 #   all 11 rows, so the centroids agree in y too.
@@ -282,13 +282,26 @@ proc ::emmtone_caparray::pattern {} {
     return $cols
 }
 
-# Net of each active column: ABCD DCBA ABCD DCBA (A c1p, B c2p, C c1n, D c2n), and which
-# slot of its net the column is.
+# Net of each active column, and which slot of its net the column is: A BB CC DD A,
+# mirrored (A c1p, B c2p, C c1n, D c2n). Each column's bottom-plate strip faces the next
+# column's top plate, and an off unit's bottom plate follows its node, so neighbouring
+# columns of the two nodes couple bp to lp. In this order those couplings cancel in the
+# differential mode (A-B +, B-C -, C-D +, D-A -, in each direction), and the p and n of
+# each node have the same kinds of neighbour. (ABCD DCBA, the first order, left a net
+# bp-lp coupling that the pole bench read as a lead in gm2 and a lag in gm1.)
 proc ::emmtone_caparray::columns {} {
     set nets {c1p c2p c1n c2n}
+    set left {0 1 1 2 2 3 3 0}
     set out {}
-    foreach {seq slot} {{0 1 2 3} 0 {3 2 1 0} 1 {0 1 2 3} 2 {3 2 1 0} 3} {
-        foreach n $seq { lappend out [list [lindex $nets $n] $slot] }
+    set seen {}
+    foreach n $left {
+        set slot [expr {[lsearch -exact $seen $n] >= 0 ? 1 : 0}]
+        lappend seen $n
+        lappend out [list [lindex $nets $n] $slot]
+    }
+    foreach c [lreverse $out] {
+        lassign $c net slot
+        lappend out [list $net [expr {3 - $slot}]]
     }
     return $out
 }

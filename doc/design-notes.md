@@ -90,12 +90,20 @@ pending as out of reach.
    C = C0 + code Cu needs (1 + 13x)/(1 + 2x) >= 1.8, x = Cu/C(0) >= 0.082: a first
    step of 8.2 %, half a step 4.1 %, which with the 1.6..2.2 % temperature drift leaves
    nothing of the 5 % window. With 5 bits, codes 2..29 need x >= 0.034 (half a step
-   1.7 %). The bank is now 13 C0 units and 31 trim units a side, every unit one MIM on
+   1.7 %). The bank is now 13 C0 units (9 after extraction, note 6) and 31 trim units a side, every unit one MIM on
    its own switch (C0's switches on vdd, always on), so every branch has the same R C
    at every corner, as F4 asks, without the C0 resistors. Sized from tune_code at codes
    0 and 31 at three corners (fc27 ratio 2.46..2.54): unit 8.15 um, codes chosen at
    27 C 5 (ff, high R and C) .. 28 (ss, low R and C), tt 14 (tune bench, every locked
    corner and crossing, schematic). The extracted codes are in the README table.
+
+6. **Extraction moved every code down by about five.** With C0 at 13 units the
+   extracted core chose codes 0 (ff, high R and C) .. 21 (ss, low R and C), tt 8 (tune,
+   signoff/emmtone.toml's corners, extracted), against 5 .. 26 on the schematic. Cause:
+   about 0.53 pF more on each node in the extraction (wiring, and met4 over each MIM's
+   top plate counted again as wiring, about 6 fF a unit), some 10 % of C(0). Fix: C0 at
+   9 units: extracted codes 5 (xf_hi) .. 25 (xs_lo), tt 12, at least three from either
+   end at every corner (same bench, extracted).
 
 ## emmtone_bias
 
@@ -198,3 +206,43 @@ pending as out of reach.
 7. **Trim search edges out of range.** With 32 codes the fastest corners put code 0's
    upper -3 dB edge above 25 MHz and the search's meas failed. Fix: the search and the
    bandpass AC span 3..40 MHz.
+
+## Layout (emmtone_core and its blocks, layout/)
+
+Each failure met while drawing, with its cause and fix; the checks are sign-off's DRC
+(the kit's KLayout deck, Magic's full rules) and LVS, `signoff run ... --only drc,lvs`.
+
+1. **Poly resistors extracted as res_generic_po, LVS failed** (OTA and CMFB alike).
+   Cause: after a `drc style drc(full)` or `drc check`, Magic 8.3.629 writes the GDS
+   without the RPM layer (86/20). Fix: every script writes its GDS before any DRC; the
+   core's script runs none.
+2. **Via1 spacing under 0.06 um in the OTA.** A pair source and a tail drain on the same
+   net put two vias 0.03 um apart on one track. Fix: a via within 0.5 um of another on
+   the same track merges with it.
+3. **A via 0.255 um wide and an open src_n**, only with a changed size set: a via centred
+   off the 5 nm grid had each edge rounded on its own. Fix: centres snap to the grid first.
+4. **With the 30/1 pair in 6 fingers, a pair source (src_n) and a tail drain (src_p)
+   crossed the src band at the same x** (the OTA's own check stopped the draw). Fix: the
+   tail row moves off the axis by the least 0.1 um step that clears every such pair,
+   predicted before either row is drawn.
+5. **CMFB: rpm.1a and rpm.2 errors (18 each) between the snaked resistors**, each snake
+   with its own implant outline and notches between neighbours. Fix: the snakes are
+   flattened into the cell, under one implant.
+6. **CMFB: the sense caps' coupling was lopsided** (nb and cmc under c_bn put 1.5 and
+   1.9 fF on outn, none on outp). Fix: they leave above c_bn (0.5 fF each).
+7. **Capacitor tile: li.5, 8 errors a tile** (the tap strip's li 0.05 um past its
+   contacts, 0.08 needed). Fix: 0.1 um past them.
+8. **Capacitor array pitch**: the MIM generator always draws its bottom plate's via3
+   strip with met3 1.66 um past the cap, and other met3 must stay 1.34 um off a cap
+   (capm.11): caps 3.1 um apart in x, 1.6 in y.
+9. **Core: gm_in's inputs open** (LVS: port inp lacks a gate): a via2 missing where the
+   stubs meet their met3 tracks. **met3.6 minimum area** at the array's vdd via stack:
+   a 0.6 um square of met3 there.
+10. **Core: outp and outn 3.8 % apart in wiring capacitance** (69.8 against 72.5 fF): the
+    track beside the CMFB extracts more. Fix: that track is outp's in the bp pair, and a
+    vss shield between the bp and lp pairs cut their coupling from 24.5 fF to 6.5 fF:
+    1.9 % between outp and outn, 0.7 % between lpp and lpn.
+11. **Dummies in LVS.** The array's 58 dummy tiles have every terminal on vss; sign-off
+    drops such shorted devices before netgen, and the match passes. netgen alone, with the
+    kit's set-up, does not drop them (it merges them into one extra MIM and one extra
+    switch): an LVS outside sign-off must ignore them.

@@ -1,0 +1,43 @@
+# emmtone_core layout
+
+![emmtone_core layout](emmtone_core_layout.png)
+
+The core as `make layout` draws it (layout/emmtone_core.tcl with the blocks' procs in
+layout/), rendered by scripts/layout_png.py: 261.7 x 219.4 um, 57,408 um^2 by sign-off's
+LVS figure (the plan's budget is 60,000). Left, the capacitor array (C1 and C2); the node
+bundle in met3; the OTA column (gm2, gm1, gm_q, gm_in from the bottom); right, the two
+CMFBs, whose 80 x 80 um sense capacitors lie over their resistor fields. Every device is
+the kit's Magic generator's; each script places the devices and draws every wire itself.
+
+Checked by `signoff run signoff/emmtone_core.toml`: zero DRC errors in the kit's KLayout
+deck and Magic's full rules, LVS match against build/netlist/emmtone_core.spice (the
+shorted dummies dropped), extraction with capacitance only. Density and antenna rules are
+not run by sign-off for this cell (its notes say so).
+
+## Matching, and the figure each choice protects
+
+| where | what is drawn | the figure it protects |
+|---|---|---|
+| input pairs (every OTA) | ABBA, shorted dummies at both ends; 1/5 OTAs' 4/1 drawn as two 2/1 fingers a side | differential offset and its CM-to-differential conversion; gm1 = gm2 for wn; Q (gm/gm_q) |
+| tails (every OTA) | ABBA with dummies, row shifted by the least 0.1 um step that clears the src band | equal tail currents, so no DC across the degeneration (the split tail's premise, F1 IM3) |
+| loads (emmtone_ota) | ABBA over BAAB (two-row common centroid) with dummies | output CM balance and the integrator's gain A (Q, gain rows) |
+| gm1 and gm2 | one cell placed twice, same orientation | gm1 = gm2, hence wn and the equal lag poles that the Routh-Hurwitz margin assumes (pole row) |
+| guard rings | p+ ring (vss) round each OTA's NMOS and resistor, n-well ring (vdd) round its loads | substrate noise and current from the capacitor switches kept off the pairs and sources (noise, IM3) |
+| C1 and C2 | one array of 160 unit tiles, columns c1p c2p c1n c2n c2n c1n c2p c1p repeated, each bit point-symmetric about the array centre, 58 dummy tiles round it | C1 = C2 (wn and Q), p = n on each node (no CM-to-differential conversion), the trim step (fc row, code margins) |
+| capacitor straps | every column's strap crosses the same buses and shields | equal top-plate wiring on the four nets: extracted totals within 0.2 % (C0 of each bank) |
+| CMFB sense chains | 8 snaked segments, column order p1 n4 n3 p2 n2 p3 p4 n1 (the n chain the p chain's mirror), dummy strips at both ends | the CM sense sees (outp + outn)/2: no differential signal turned into CM or back (cmfb_pm, CM level) |
+| CMFB bypass caps | c_bp and c_bn mirror images | the same |
+| CMFB error pair | m_s and m_r as two halves each, ABBA with dummies | CM error against vcm (the output's CM, headroom) |
+| node wiring | bundle vss lpp lpn vss outp outn vss; every tap crosses all seven tracks with its via on its own track | outp/outn and lpp/lpn extracted within 0.6 % and 0.3 % of each other; bp to lp coupling 6.5 / 6.6 fF, nearly equal both ways |
+
+## What the extraction adds, and what it leaves out
+
+- On each node about 0.53..0.57 pF in all beyond the devices' own models (outp 564 fF,
+  lpp 532 fF, from `signoff extract`), of which 68..74 fF is the core's own wiring. Part
+  of it is Magic counting the met4 over each MIM's top plate as met4-to-met3 wiring
+  (about 6 fF a unit), which the plate itself screens: the extracted C is a few percent
+  high. The trim absorbs it; C0 was cut from 13 to 9 units so that the extracted codes
+  stay 5..25 (doc/design-notes.md, emmtone_capbank 6).
+- Magic gives resistor bodies no wiring capacitance: the coupling of the CMFB sense
+  chains to c_s's bottom plate (vcm) above them, about 29 fF a side by Magic's own
+  coefficients, is not in the extraction; it loads both sides alike.
