@@ -6,18 +6,17 @@
 #   source layout/emmtone_caparray.tcl
 #   emmtone_caparray_draw emmtone_caparray     ;# leaves the new cell as the edit cell
 #
-# Cell (at the sizes below): 207.2 x 133.1 um, origin at the lower left (the lowest
+# Cell (at the sizes below): 213.5 x 127.9 um, origin at the lower left (the lowest
 # shape, the bottom vss rail, starts at y = 0.1), all in um.
 # Pins, labelled metal at the cell edge:
-#   top edge (y = 133.1), metal4 straps 0.8 wide, labelled on the inner strap of each
-#   net on its own side of the centre (x = 109.1):
-#     c2p x 87.07..87.87   c1p x 97.97..98.77 | c1n x 130.67..131.47   c2n x 141.57..142.37
+#   top edge (y = 127.9), metal4 straps 0.8 wide, one labelled a net:
+#     c2p x 44.52   c1p x 100.77   c2n x 123.27   c1n x 145.77   (left edges)
 #   every strap of a net reaches the top edge and is joined to the others inside, so the
 #   level above may take any of them:
-#     c1p 21.67 97.97 108.87 185.17   c2p 32.57 87.07 119.77 174.27
-#     c1n 43.47 76.17 130.67 163.37   c2n 54.37 65.27 141.57 152.47   (left edges)
+#     c1p 22.02 100.77 112.02 190.77   c2p 33.27 44.52 168.27 179.52
+#     c1n 55.77 67.02 145.77 157.02    c2n 78.27 89.52 123.27 134.52   (left edges)
 #   left edge (x = 0), metal2 stubs 0.4 tall, y of the lower edge:
-#     vss 55.9  vdd 56.8  trim0 57.7  trim1 58.6  trim2 65.3  trim3 66.2  trim4 67.1
+#     vss 58.0  vdd 58.9  trim0 59.8  trim1 60.7  trim2 67.75  trim3 68.65  trim4 69.55
 # After a draw, ::emmtone_caparray::placed holds the size and these places.
 # Ports for LVS: c1p c1n c2p c2n vdd vss trim0 trim1 trim2 trim3 trim4 (x_c1 outp/outn =
 # c1p/c1n, x_c2 outp/outn = c2p/c2n; the trims and vdd are shared by both banks).
@@ -35,22 +34,22 @@
 #     and the bit of a unit is one via, not a different tile.
 #   - vss: a p+ tap strip under a metal1 rail at the foot of every tile (the tap grid),
 #     tied to the vss gate line by a metal1 strap.
-# Array: 18 x 13 tiles, the outer ring dummies (58), 16 x 11 active (176).
+# Array: 18 x 12 tiles, the outer ring dummies (56), 16 x 10 active (160).
 #   Columns of the active 16 (left to right), A BB CC DD AA DD CC BB A with
 #     A = c1p, B = c2p, C = c1n, D = c2n (see ::emmtone_caparray::columns for why):
 #     c1p c2p c2p c1n c1n c2n c2n c1p c1p c2n c2n c1n c1n c2p c2p c1p
 #   so each net has four columns, an outer and an inner one either side of the centre,
 #   and all four nets have their centroid on the centre column line. Every column spans
-#   all 11 rows, so the centroids agree in y too.
+#   all 10 rows, so the centroids agree in y too.
 #   Bits: each net's units sit in the same pattern of its own four columns, point-
-#   symmetric about the array centre (tile a,r <-> 15-a,10-r), so every bit of every net
+#   symmetric about the array centre (tile a,r <-> 15-a,9-r), so every bit of every net
 #   is centred on the array centre; only trim0 (one unit) cannot be, and sits beside it
-#   (row 5, inner left column), paired with a C0 unit at its mirror place. Pattern of the
+#   (row 4, inner left column), paired with a C0 unit at its mirror place. Pattern of the
 #   left outer (O) and inner (I) column of each net, row 0 at the bottom (the right
 #   columns are these turned by 180 degrees; 0 = C0, k = bit k, 0* = trim0):
-#     row   0  1  2  3  4  5  6  7  8  9 10
-#     O     4  3  0  2  4  1  0  4  3  4  0
-#     I     0  4  3  4  0 0*  4  2  0  3  4
+#     row   0  1  2  3  4  5  6  7  8  9
+#     O     4  0  3  4  1  2  4  0  3  4
+#     I     3  4  0  4 0*  2  4  3  4  0
 #   (emmtone_caparray::pattern computes it from the counts; the map is printed by
 #   emmtone_caparray::report.)
 # Wiring:
