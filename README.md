@@ -6,20 +6,20 @@ the received signal of an optical link and hands it to a power detector. It is a
 two-integrator state-variable loop of fully differential OTA-C integrators with a
 stability-margined loop: each integrator's parasitic pole p must satisfy the
 Routh-Hurwitz bound 2p/wn > 4Q - 1/Q (p > 99 MHz at Q = 5), and the design holds
-far more. The centre frequency is set once per process corner by a 4-bit
-capacitor trim on static pins; Q has no trim.
+more than twenty times that. The centre frequency is set once per process corner by
+a 5-bit capacitor trim on static pins; Q has no trim.
 
-This is the first cut at transistor level: every block is an xschem schematic on
-the kit's devices, simulated with junction areas and estimated wire loads. Nothing
-is drawn yet, and the real-number model, the Routh-Hurwitz script and the datasheet
-come later (signoff/pending).
+The core (four OTAs, two CMFBs, both capacitor banks) is drawn in Magic and every
+row is judged on its extraction (capacitance only); the bias stays schematic. The
+real-number model, the Routh-Hurwitz script and the datasheet are not built yet
+(signoff/pending).
 
 ## Block diagram
 
 ```
-                 trim0..3 (static)            trim0..3
+                 trim0..4 (static)            trim0..4
                       |                          |
-                [emmtone_capbank C1]       [emmtone_capbank C2]
+                [emmtone_capbank C1]       [emmtone_capbank C2]   (one interleaved array)
                       |                          |
  inp,inn --[emmtone_ota_in gm_in]--> bp --[emmtone_ota gm2]--> lp
                       ^   |                                 |
@@ -37,95 +37,122 @@ Q = gm/gm_q, peak gain gm_in/gm_q (gm_q taken with the loop's losses).
 
 ## Results
 
-From `signoff run signoff/emmtone.toml` on the schematic (netlist: xschem
-schematics of every leaf, kit models), at the five locked corners (tt; ss and ff,
-each at 85 and -40 C, with resistors and capacitors at the same extreme; ss at
-1.62 V, ff at 1.98 V), at both supplies where the row says so. Every bench that
-needs a trimmed filter first searches the code at 27 C.
+Run: `signoff run signoff/emmtone.toml` (the whole of CI's run), netlist: emmtone_core
+extracted from build/layout/emmtone_core.gds (capacitance only, Magic) with emmtone_bias
+from its schematic. signoff labels such a mixed netlist "schematic" in its table; the
+decks' cells.spice hold the extracted core. Corners: the five locked (tt; ss and ff,
+each at 85 and -40 C, with resistors and capacitors at the same extreme; ss at 1.62 V,
+ff at 1.98 V) and three crossings kept as corners (design review C1, C3, C4):
+xs_lo_hot_lv (ss, R and C low, 85 C, 1.62 V), xf_hi_cold_hv (ff, R and C high, -40 C,
+1.98 V), xf_hi_hot_lv (ff, R and C high, 85 C, 1.62 V). Every bench that needs a
+trimmed filter first searches the code at 27 C and 1.8 V.
 
-| row | limit | result (worst corner) | bench | corners | netlist |
+| row | limit | result, worst (where) | bench | corners | netlist |
 |---|---|---|---|---|---|
-| fc | 9.5..10.5 MHz | 9.67..10.43 MHz (ff_hot, ss_cold) | tune | all, 1.62 and 1.98 V | schematic |
-| q | 4.0..6.0 | 4.51..5.15 (ff_hot) | tune | all, both supplies | schematic |
-| gain | -1.5..+1.5 dB | -0.41..+0.58 dB (ff_cold) | tune | all, both supplies | schematic |
-| im3 | <= -40 dBc | -48.0 dBc (ss_cold) | im3 | all | schematic |
-| pole | >= 200 MHz | 3603 MHz (ss_cold) | pole | all | schematic |
-| ring | <= 1 % | 1.4e-6 % (ff_hot) | step | all | schematic |
-| startup | <= 2 us | 0.754 us (ss_hot) | startup | all | schematic |
-| idd | <= 600 uA | 316 uA | startup | tt | schematic |
-| fc, q, gain under mismatch | as above | 9.83..10.21 MHz, 4.87..4.97, +0.18..+0.37 dB | tune | tt, 16 samples | schematic |
-| function_tt | >= 16 dB | 19.9 dB | function | tt | schematic |
-| function | >= 16 dB | 19.4 dB (ss_cold) | function | all | schematic |
-| cmfb_pm | >= 45 deg | 60.1 deg (ff_hot) | cmfb | all, both loops | schematic |
-| fc_load (project row) | 9.5..10.5 MHz | 9.67..10.42 MHz | tune_load | all | schematic |
-| fc_drift (stretch) | <= 3 % | 2.88 % (ff_cold, 1.98 V) | tune | all, both supplies | schematic |
-| noise (stretch) | <= 300 uV | 354.7 uV (ss_hot), missed | noise | all | schematic |
+| fc | 9.5..10.5 MHz | 9.69..10.31 MHz (xf_hi_hot_lv, ss_cold) | tune | all eight, 1.62 and 1.98 V | extracted core |
+| q | 4.0..6.0 | 4.53..5.18 (xs_lo_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
+| gain | -1.5..+1.5 dB | -0.74..+0.38 dB (xs_lo_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
+| im3 | <= -40 dBc | -43.4 dBc (xf_hi_cold_hv) | im3 | all eight | extracted core |
+| pole | >= 200 MHz | 2294 MHz (xf_hi_cold_hv); Routh-Hurwitz margin p/p_min >= 23 | pole | all eight | extracted core |
+| ring | <= 1 % | 3.3e-6 % (xf_hi_hot_lv) | step | all eight | extracted core |
+| startup | <= 2 us | 0.94 us (xf_hi_hot_lv) | startup | all eight | extracted core, schematic bias |
+| idd | <= 600 uA | 324 uA | startup | tt | extracted core |
+| fc, q, gain under mismatch | as above | 10.01..10.24 MHz, 4.94..5.06, +0.04..+0.13 dB | tune | tt, 16 samples | extracted core |
+| function_tt | >= 16 dB | 20.5 dB | function | tt | extracted core |
+| function | >= 16 dB | 19.8 dB (xs_lo_hot_lv) | function | all eight | extracted core |
+| cmfb_pm | >= 45 deg | 70.7 deg (ff_hot) | cmfb | all eight, both loops | extracted core |
+| fc_load (project row) | 9.5..10.5 MHz | 9.67..10.29 MHz | tune_load | all eight | extracted core |
+| fc_drift (stretch) | <= 3 % | 2.13 % (xf_hi_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
+| noise (stretch) | <= 300 uV | 373 uV (ss_hot), missed | noise | all eight | extracted core |
 | model_fc, model_q | <= 5 % | not built yet | model | | |
+| trim code chosen (C2) | 2..29 | 5 (xf_hi_*) .. 26 (xs_lo_hot_lv); tt 13, ss 6, ff 22 | tune | all eight | extracted core |
 
-The stability-margined loop, at tt (pole bench, schematic): each integrator's
-lag pole, fitted from its OTA's transconductance in place, is p = 4021 MHz for gm1
-and for gm2; with wn = 2 pi 10 MHz and Q = 5 the Routh-Hurwitz bound is
-p_min = wn (4Q - 1/Q)/2 = 99 MHz, so p/p_min = 40.6 for both. The fitted
-integrators in place: gain 32.7 dB (gm1) and 35.3 dB (gm2), zero (the trim
-switches' lead) at 4.8 and 4.4 GHz. Over the corners p runs 3603..5169 MHz.
+The core alone, `signoff run signoff/emmtone_core.toml` (kind analog; corners tt, ss_hot,
+ff_cold): SIGNOFF PASS. DRC: zero errors in the kit's KLayout deck and in Magic's full
+rules; LVS: match against build/netlist/emmtone_core.spice; extraction (C only); area
+57,408 um^2 (row core_area, the plan's 0.06 mm^2); each integrator's lag pole in the
+core alone with the bias from the bench 3582..5120 MHz (row core_pole); the planted
+layout fault (gm1's input wires crossed) fails the LVS. Layout and its matching:
+doc/layout.md.
 
-The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
-off. This cut ends SIGNOFF OPEN: what fails is on signoff/pending (the model rows),
-and the pending list also holds what is not built yet and the stretch row missed.
-The design review's findings and their runs are in doc/design_review.rst; each
+Every other locked corner and crossing (ss with R and C low and ff with R and C high at
+both temperatures and supplies, ff low R and C at 85 C and 1.62 V), each bench run once
+outside CI on the extracted core: doc/crossings.md (`make crossings`).
+
+The stability-margined loop, at tt (pole bench, extracted core): each integrator's
+lag pole, fitted from its OTA's transconductance in place, is 3913 MHz (gm1) and
+4419 MHz (gm2); with wn = 2 pi 10 MHz and Q = 5 the Routh-Hurwitz bound is
+p_min = wn (4Q - 1/Q)/2 = 99 MHz, so p/p_min = 39.5 and 44.6.
+
+The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+signoff/emmtone.toml ends SIGNOFF OPEN: what fails is on signoff/pending (the model
+rows), and the pending list also holds what is not built yet and the stretch row
+missed. The design review's cases and their runs are in doc/design_review.rst; each
 design failure met, with cause and fix, in doc/design-notes.md.
 
 ## Commands
 
-The main job, the whole IP from power-up selecting the tone at the typical corner:
+The main job, the whole IP from power-up selecting the tone at the typical corner
+(extracted core):
 
     make run
 
 The tests (the measurement scripts' pytest tests, then `signoff run` on each
-configuration in signoff/, then the pending list), as CI runs them on a fresh
-machine:
+configuration in signoff/, then the pending list):
 
-    bash .ci/run
+    make test
 
+CI runs `bash .ci/run`, which installs what is missing and then runs `make test`.
 `make review` reruns the design review's records that no row judges (per-OTA IM3,
-pole and fc at held codes, capbank R C, operating-point margins).
+pole and fc at held codes, capbank R C, operating-point margins); `make crossings`
+runs every row's bench at every crossing and writes doc/crossings.md.
 
 ## Cells and ports
 
 | cell | file | what |
 |---|---|---|
-| `emmtone` | spice/emmtone.spice | top: bias + core; ports vdd vss inp inn outp outn trim0..trim3 |
-| `emmtone_core` | spice/emmtone_core.spice | 4 OTAs, 2 CMFBs, 2 capbanks |
-| `emmtone_bias` | xschem/emmtone_bias.sch | constant-gm bias on res_high_po, start-up, nb, vcm |
-| `emmtone_ota` | xschem/emmtone_ota.sch | integrator OTA (gm1, gm2): lvt pair, split-tail res_high_po degeneration, PMOS loads |
-| `emmtone_ota_q`, `emmtone_ota_in` | xschem/ | damping and input OTAs, the same circuit at 1/5 current |
-| `emmtone_cmfb` | xschem/emmtone_cmfb.sch | resistive-sense CMFB, one a node |
-| `emmtone_capbank` | xschem/emmtone_capbank.sch | cap_mim_m3_1 bank, 4-bit binary trim switched at the grounded plate, equal R C in every branch |
+| `emmtone` | spice/emmtone.spice | top: bias + core; ports vdd vss inp inn outp outn trim0..trim4 |
+| `emmtone_core` | spice/emmtone_core.spice, layout/emmtone_core.tcl | 4 OTAs, 2 CMFBs, 2 capbanks; drawn |
+| `emmtone_bias` | xschem/emmtone_bias.sch | constant-gm bias on res_high_po, start-up, nb, vcm; schematic |
+| `emmtone_ota` | xschem/emmtone_ota.sch, layout/emmtone_ota.tcl | integrator OTA (gm1, gm2): lvt pair, split-tail res_high_po degeneration, PMOS loads |
+| `emmtone_ota_q`, `emmtone_ota_in` | xschem/, layout/emmtone_ota.tcl | damping and input OTAs, the same circuit at 1/5 current |
+| `emmtone_cmfb` | xschem/emmtone_cmfb.sch, layout/emmtone_cmfb.tcl | resistive-sense CMFB, one a node |
+| `emmtone_capbank` | xschem/emmtone_capbank.sch, layout/emmtone_caparray.tcl | cap_mim_m3_1 unit tiles, 5-bit binary trim, one switch a unit (C0's always on); both banks drawn as one interleaved array |
 
 The bias, CMFB and capbank sheets are generated by scripts/gen_*.py (`make
 schematics`); each sheet says so.
+
+The core has test ports that the level above joins (spice/emmtone.spice): cmc_bp/cmg_bp
+and cmc_lp/cmg_lp, each CM loop's two ends (the CMFB output and the load gates), where
+the cmfb bench opens the loop; lpp/lpn, the lp node, for the pole bench's in-place fits.
 
 Port conditions: input CM 1.0 V +- 50 mV, source <= 1 kOhm a side, up to 50 mVpp
 differential a tone; the output is the bp integrating node itself, CM 1.0 V, and
 its load counts in C1, so it must carry 0.2 pF +- 0.02 pF a side in all, a fixed
 MIM making up a lighter detector (design review R2-1); trim pins static, tied to
-vdd or vss, code 0..15 (trim3 the MSB), chosen per process corner at 27 C.
+vdd or vss, code 0..31 (trim4 the MSB), chosen per process corner at 27 C and 1.8 V
+as the code whose centre frequency lies nearest 10.08 MHz (0.8 % high, centring the
+drift over temperature).
 
 ## Tools
 
 The project needs, on PATH: `signoff` (the sign-off command: `signoff run`,
-`signoff sim`), ngspice (45), xschem, GNU make and patch, and python3 with numpy
-and pytest; and the SKY130 kit (sky130A) under $PDK_ROOT. `.ci/run` installs what
-is missing from Debian's packages and PyPI.
+`signoff sim`, `signoff extract`), ngspice (45), xschem, Magic (with the kit's
+sky130A.magicrc), GNU make and patch, and python3 with numpy and pytest; the SKY130
+kit (sky130A) under $PDK_ROOT; and, for the layout PNG alone, KLayout's Python module
+($PYTHON_EXE). `.ci/run` installs what is missing from Debian's packages and PyPI.
 
 ## Layout of the repository
 
-- xschem/: the leaf schematics and xschemrc; scripts/: the generators of three of them
+- xschem/: the leaf schematics and xschemrc; scripts/: the generators of three of them,
+  the crossings table and the layout PNG
 - spice/: the hand-written levels above the leaves
+- layout/: the Magic scripts: one a block, and emmtone_core.tcl, which places and wires them
 - benches/: plain ngspice decks, their includes, and emmtone_meas.py (the
   measurements the decks leave to Python: IM3, selection, ringing, start-up, pole fit)
-- signoff/: emmtone.toml (the configuration), emmtone.limits.toml (the locked
-  limits, a copy, never edited), pending (what is not met or not built yet)
+- signoff/: emmtone.toml (kind models, the locked rows), emmtone_core.toml (kind analog,
+  the drawn core), emmtone.limits.toml (the locked limits, a copy, never edited),
+  crossings/ (the crossings configuration, outside CI), pending
 - tests/: test_meas.py (the measurements' tests), faults/ (planted faults: patches
   applied to a copy by signoff)
-- docs/: design-review.md, design-notes.md
+- doc/: design_review.rst, design-notes.md, layout.md, crossings.md, the layout PNG
