@@ -66,10 +66,10 @@ test: netlists layout pytest
 # The design review's records (F1, F4, F5, C1): benches that no row judges, each at the
 # corner and codes the review names; their figures go into doc/design_review.rst.
 review: netlists
-	signoff sim signoff/emmtone.toml ota_im3 --corner ss_cold,tt
+	signoff sim signoff/emmtone.toml ota_im3 --corner ss_cold,tt,xf_hi_cold_hv
 	signoff sim signoff/emmtone.toml pole_code --corner tt --at code=0,31
 	signoff sim signoff/emmtone.toml tune_code --corner ss_hot,ss_cold,ff_hot,ff_cold --at code=0,31
-	signoff sim signoff/emmtone.toml margins --corner ss_cold
+	signoff sim signoff/emmtone.toml margins --schematic --corner ss_cold,xs_lo_hot_lv
 	signoff sim signoff/emmtone.toml capbank_rc --corner tt,ss_hot,ff_cold
 
 # Every row's bench once at each crossing beyond the locked corners (doc/crossings.md).

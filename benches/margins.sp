@@ -36,10 +36,10 @@ while i <= $#devs
 end
 echo "margin_min_mv = $least"
 let cm_bp = (v(outp) + v(outn))/2
-let cm_lp = (v(xdut.x_core.lpp) + v(xdut.x_core.lpn))/2
+let cm_lp = (v(xdut.lpp) + v(xdut.lpn))/2
 echo "cm_bp_v = $&cm_bp"
 echo "cm_lp_v = $&cm_lp"
-echo "cmc_bp_v = $&v(xdut.x_core.cmc_bp)"
-echo "cmc_lp_v = $&v(xdut.x_core.cmc_lp)"
+echo "cmc_bp_v = $&v(xdut.cmc_bp)"
+echo "cmc_lp_v = $&v(xdut.cmc_lp)"
 .endc
 .end

@@ -33,8 +33,8 @@ pending as out of reach.
    higher; every nb mirror twice as wide at the same current (m_nb 8/2, tails 40/2 and
    8/2, CMFB m_t 4/2 and m_fb 8/2), so the tails' Vdsat falls from ~0.28 to ~0.2 V;
    input pairs wider (30/1, 4/1), which lowers their Vgs and lifts the source.
-   Then at that crossing Q 4.71, gain -0.59 dB at 1.62 V (tune bench, crossings
-   configuration, schematic); the 16-sample mismatch run there is in doc/crossings.md.
+   Then at that crossing Q 4.53, gain -0.74 dB at 1.62 V (tune bench, signoff run,
+   extracted core); the 16-sample mismatch run there is in doc/design_review.rst, C1.
 4. **lvt PMOS loads, tried first for C1, latched the common mode.** With pfet_01v8_lvt
    loads (|Vgs| 0.78 V) cmc must sit near 1.0 V, but the CMFB's follower m_f (nfet_01v8,
    Vgs 0.87 V with 1 V of body bias) can lift cmc only to vdd - 0.87 V: at tt the bp
@@ -246,3 +246,15 @@ Each failure met while drawing, with its cause and fix; the checks are sign-off'
     drops such shorted devices before netgen, and the match passes. netgen alone, with the
     kit's set-up, does not drop them (it merges them into one extra MIM and one extra
     switch): an LVS outside sign-off must ignore them.
+12. **The pole bench read a lead in gm2 and a lag in gm1 (ss_hot: no lag pole in gm2,
+    the run gave no figure).** Cause: in the array's first column order (ABCD DCBA,
+    A c1p, B c2p, C c1n, D c2n) each column's bottom-plate strip faces the next
+    column's top plate, and an off unit's bottom plate follows its node, so the bp and lp
+    nodes coupled through the bottom plates: a reciprocal admittance that adds to gm2's
+    measured transconductance and takes from gm1's (crossed). Removing the extraction's
+    bottom-plate coupling capacitors made the two equal (ngspice on the extracted netlist,
+    ss_hot: phase at 10 MHz -0.24 and +0.03 deg, then -0.10 and -0.11 deg). In the loop it
+    is second order (gm1 gm2 - Yc^2), but it made the per-integrator fit meaningless. Fix:
+    columns A BB CC DD A mirrored, in which those couplings cancel in the differential
+    mode: p 2294..9314 MHz, gm1 and gm2 within 13 % of each other at each corner (pole
+    bench, signoff run, extracted core).
