@@ -256,5 +256,5 @@ Each failure met while drawing, with its cause and fix; the checks are sign-off'
     ss_hot: phase at 10 MHz -0.24 and +0.03 deg, then -0.10 and -0.11 deg). In the loop it
     is second order (gm1 gm2 - Yc^2), but it made the per-integrator fit meaningless. Fix:
     columns A BB CC DD A mirrored, in which those couplings cancel in the differential
-    mode: p 2294..9314 MHz, gm1 and gm2 within 13 % of each other at each corner (pole
+    mode: p 2294..9314 MHz, gm1 and gm2 within 14 % of each other at each corner (pole
     bench, signoff run, extracted core).
