@@ -240,20 +240,15 @@ proc ::emmtone_ota::row_stripes {dev w l unf pattern xc role side} {
 # Source and drain stripes of a unit: nf 2 is S D S (drain in the middle, shared by both
 # fingers: half the drain area on the output or source node); nf 1 is S D, every unit in the
 # same orientation.
-proc ::emmtone_ota::src_stripes {geo nf} {
+proc ::emmtone_ota::every_other_stripe {geo nf first} {
     set s [dict get $geo stripes]
-    if {$nf == 1} { return [list [lindex $s 0]] }
+    if {$nf == 1} { return [list [lindex $s $first]] }
     set out {}
-    for {set k 0} {$k <= $nf} {incr k 2} { lappend out [lindex $s $k] }
+    for {set k $first} {$k <= $nf} {incr k 2} { lappend out [lindex $s $k] }
     return $out
 }
-proc ::emmtone_ota::drn_stripes {geo nf} {
-    set s [dict get $geo stripes]
-    if {$nf == 1} { return [list [lindex $s 1]] }
-    set out {}
-    for {set k 1} {$k <= $nf} {incr k 2} { lappend out [lindex $s $k] }
-    return $out
-}
+proc ::emmtone_ota::src_stripes {geo nf} { return [every_other_stripe $geo $nf 0] }
+proc ::emmtone_ota::drn_stripes {geo nf} { return [every_other_stripe $geo $nf 1] }
 
 # A dummy: gate, source and drain shorted on met1 over the whole unit (netgen drops it).
 proc ::emmtone_ota::dummy_blob {geo} {
