@@ -275,6 +275,20 @@ proc ::emmtone_ota::gate_bar {units} {
     return [list $x0 $x1]
 }
 
+# A row's gate bar to a pin on the right edge: a met1 tab down from the first unit's gate
+# pads to y, a via1, a met2 track to xE and the pin there. Returns the pin's box.
+proc ::emmtone_ota::gate_to_edge {units y xE name idx} {
+    variable pinlen
+    variable pinw
+    lassign [gate_bar $units] bx0 bx1
+    set py0 [dict get [lindex $units 1 1] py0]
+    paint_box m1 [expr {$bx1 - 0.36}] [expr {$y - 0.16}] $bx1 $py0
+    set x [expr {$bx1 - 0.18}]
+    via1 $x $y
+    track $x $xE $y
+    return [pin $name $idx [expr {$xE - $pinlen}] [expr {$y - $pinw / 2}] $xE [expr {$y + $pinw / 2}]]
+}
+
 # Guard rings on the kit's helpers: the box is the ring's centre line; li 0.17 wide, then
 # mcon and a 0.4 um met1 ring on top so that met2 tracks cross it and via1 lands on it.
 proc ::emmtone_ota::ring_metal {x0 y0 x1 y1} {
@@ -497,20 +511,14 @@ proc emmtone_ota_draw {cellname {params ""}} {
         set yup_p1 [dict get [lindex $uup 1 1] py1]
         ${ns}::paint_box m1 $bx0 $ylo_p0 $bx1 $yup_p1
         set y_cmc [expr {($ylo_p0 + $yup_p1) / 2}]
-        ${ns}::via1 [expr {$bx1 - 0.2}] $y_cmc
         set xcmc [expr {$bx1 - 0.2}]
-    } else {
-        set uup [lindex $lrowlist 0 1]
-        lassign [${ns}::gate_bar $uup] bx0 bx1
-        set py0 [dict get [lindex $uup 1 1] py0]
-        set y_cmc [expr {$yup - 0.45}]
-        ${ns}::paint_box m1 [expr {$bx1 - 0.36}] [expr {$y_cmc - 0.16}] $bx1 $py0
-        set xcmc [expr {$bx1 - 0.18}]
         ${ns}::via1 $xcmc $y_cmc
+        ${ns}::track $xcmc $xE $y_cmc
+        dict set pins cmc [${ns}::pin cmc 8 [expr {$xE - $pinlen}] [expr {$y_cmc - $pinw / 2}] \
+            $xE [expr {$y_cmc + $pinw / 2}]]
+    } else {
+        dict set pins cmc [${ns}::gate_to_edge [lindex $lrowlist 0 1] [expr {$yup - 0.45}] $xE cmc 8]
     }
-    ${ns}::track $xcmc $xE $y_cmc
-    dict set pins cmc [${ns}::pin cmc 8 [expr {$xE - $pinlen}] [expr {$y_cmc - $pinw / 2}] \
-        $xE [expr {$y_cmc + $pinw / 2}]]
 
     # ---- input pair ------------------------------------------------------------------------
     # ABBA with a dummy at each end: the pair's centroid is shared, so a gradient moves both
@@ -615,15 +623,7 @@ proc emmtone_ota_draw {cellname {params ""}} {
     ${ns}::via1 $xL $y_vss
     ${ns}::via1 $xR $y_vss
     # nb: met1 bar over the tail gate contacts, a tab down, met2 to the right edge.
-    lassign [${ns}::gate_bar $tu] bx0 bx1
-    set y_nb [expr {$ytail - 0.55}]
-    set py0 [dict get [lindex $tu 1 1] py0]
-    ${ns}::paint_box m1 [expr {$bx1 - 0.36}] [expr {$y_nb - 0.16}] $bx1 $py0
-    set xnb [expr {$bx1 - 0.18}]
-    ${ns}::via1 $xnb $y_nb
-    ${ns}::track $xnb $xE $y_nb
-    dict set pins nb [${ns}::pin nb 7 [expr {$xE - $pinlen}] [expr {$y_nb - $pinw / 2}] \
-        $xE [expr {$y_nb + $pinw / 2}]]
+    dict set pins nb [${ns}::gate_to_edge $tu [expr {$ytail - 0.55}] $xE nb 7]
 
     # ---- src band and degeneration ----------------------------------------------------------
     # src_p and src_n tracks span the same x (each crosses the other's vertical without a via):
