@@ -9,6 +9,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import routh  # noqa: E402  (model/routh.py: the Routh-Hurwitz margin)
+
 
 class MeasureError(Exception):
     """An input that cannot give a figure."""
@@ -218,12 +221,76 @@ def fit_integrator(f, h, p, low_share=1e-3, high_share=1e-2):
     return {"A": float(a), "z": float(z), "wd": float(1.0 / inv_wd), "p": float(p)}
 
 
-def rh_margin(p, wn, q):
-    """p over the Routh-Hurwitz bound p_min = wn (4Q - 1/Q)/2 of the two-
-    integrator loop with a parasitic pole p in each integrator."""
-    if p <= 0 or wn <= 0 or q <= 0:
-        raise MeasureError("pole, wn and Q must be positive")
-    return p / (wn * (4 * q - 1 / q) / 2)
+def fit_integrator_band(f, h, p, f_lo=2e6, f_hi=50e6):
+    """fit_integrator's form, h = A (1 + s/z)/((1 + s/wd)(1 + s/p)) with p given, fitted
+    over the band f_lo..f_hi where the loop's phase sets fc and Q, by the linear least
+    squares of h' = A + s A/z - s h'/wd (h' = h (1 + s/p)), each point weighted by 1/|h'|.
+
+    The node's loss is not the same at DC and in the band: the CMFB's sense resistors
+    (a long res_high_po line, its own capacitance spread along it) take more real
+    current at 10 MHz than at DC. A from DC data misses that by 2-3 mrad of each
+    integrator's phase at 10 MHz, which is 2-3 % of Q; so the model's A, wd and z are the
+    band's. Returns a dict with A, z, wd, p in rad/s."""
+    f, h = _check_response(f, h, 8)
+    if not p > 0:
+        raise MeasureError("the lag pole must be positive")
+    band = (f >= f_lo) & (f <= f_hi)
+    if np.count_nonzero(band) < 6:
+        raise MeasureError("too few points in %g..%g Hz" % (f_lo, f_hi))
+    s = 2j * math.pi * f[band]
+    hp = h[band] * (1 + s / p)
+    w = 1 / np.abs(hp)
+    a, a_over_z, inv_wd = _real_lstsq([w, s * w, -s * hp * w], hp * w)
+    if a == 0 or inv_wd <= 0:
+        raise MeasureError("no lossy integrator in the band (A %g, 1/wd %g)" % (a, inv_wd))
+    z = a / a_over_z if a_over_z != 0 else math.inf
+    return {"A": float(a), "z": float(z), "wd": float(1.0 / inv_wd), "p": float(p)}
+
+
+def _low(g):
+    """The real part of a wrdata'd complex response at its lowest frequency."""
+    return float(g[0, 1])
+
+
+def fit_in_place(d, tag, band=False):
+    """One integrator's fit from the pole frame's files in folder d (pole_TAG.txt: its
+    response in place, gm_TAG.txt: its OTA's transconductance with the outputs held):
+    fit_integrator's dict (fit_integrator_band's if band), with its low-frequency
+    transconductance as "g" (A/V)."""
+    a = read_wrdata(os.path.join(d, "pole_%s.txt" % tag), 2)
+    g = read_wrdata(os.path.join(d, "gm_%s.txt" % tag), 2)
+    keep = (g[:, 0] <= FIT_TOP_HZ) & (g[:, 0] >= 1e6)
+    p = fit_lag_pole(g[keep, 0], g[keep, 1] + 1j * g[keep, 3])
+    keep = a[:, 0] <= FIT_TOP_HZ
+    fit = (fit_integrator_band if band else fit_integrator)(a[keep, 0], a[keep, 1] + 1j * a[keep, 3], p)
+    fit["g"] = _low(g)
+    return fit
+
+
+def loop_params(d):
+    """The real-number model's parameters (model/routh.py's keys, rad/s) from the pole
+    frame's five runs in folder d.
+
+    Integrator i: wu_i = A_i wd_i, p_i, z_i as fitted in place over the band
+    (fit_integrator_band). Node 2's A is its fit.
+    Node 1's fitted A holds its OTA's finite gain and the damping OTA together,
+    1/A_fit1 = kq + 1/a1; gm1 and gm2 are the same OTA, so gm1's own output conductance is
+    taken as node 2's, a1 = A_fit2 g1/g2, and kq is the rest: the damping OTA's gm with the
+    input and damping OTAs' output conductance, over gm1. The sum, which sets Q, is the
+    fit's. kin = gm_in/gm1 from the input OTA's current into the held bp node."""
+    f1, f2 = fit_in_place(d, "gm1", band=True), fit_in_place(d, "gm2", band=True)
+    gi = read_wrdata(os.path.join(d, "gm_in.txt"), 2)
+    for name, v in (("A of integrator 1", f1["A"]), ("A of integrator 2", f2["A"]),
+                    ("gm1", f1["g"]), ("gm2", f2["g"])):
+        if not v > 0:
+            raise MeasureError("%s is %g: a sign is wrong in the frame" % (name, v))
+    a1 = f2["A"] * f1["g"] / f2["g"]
+    kq = 1.0 / f1["A"] - 1.0 / a1
+    if not kq > 0:
+        raise MeasureError("no damping left on node 1 (kq %g)" % kq)
+    return {"wu1": f1["A"] * f1["wd"], "wu2": f2["A"] * f2["wd"], "kq": kq,
+            "kin": _low(gi) / f1["g"], "a1": a1, "a2": f2["A"],
+            "p1": f1["p"], "p2": f2["p"], "z1": f1["z"], "z2": f2["z"]}
 
 
 # ---------------------------------------------------------------- command line
@@ -264,20 +331,13 @@ def main(argv):
             print("t_us = %.4f" % startup_us(a[:, 0], a[:, 1], a[:, 3], 1.62, 10e-6))
     elif what == "pole":
         for tag in ("gm1", "gm2"):
-            # columns: frequency, real, frequency, imaginary: the integrator's
-            # response in place, and its OTA's transconductance (outputs held)
-            a = read_wrdata(os.path.join(d, "pole_%s.txt" % tag), 2)
-            g = read_wrdata(os.path.join(d, "gm_%s.txt" % tag), 2)
-            keep = g[:, 0] <= FIT_TOP_HZ
-            band = keep & (g[:, 0] >= 1e6)
-            p = fit_lag_pole(g[band, 0], g[band, 1] + 1j * g[band, 3])
-            keep = a[:, 0] <= FIT_TOP_HZ
-            fit = fit_integrator(a[keep, 0], a[keep, 1] + 1j * a[keep, 3], p)
-            print("pole_mhz = %.2f" % (p / (2 * math.pi * 1e6)))
+            fit = fit_in_place(d, tag)
+            print("pole_mhz = %.2f" % (fit["p"] / (2 * math.pi * 1e6)))
             print("a_db_%s = %.2f" % (tag, 20 * math.log10(abs(fit["A"]))))
             print("z_mhz_%s = %.1f" % (tag, fit["z"] / (2 * math.pi * 1e6)))
             print("gm_over_c_mhz_%s = %.3f" % (tag, abs(fit["A"]) * fit["wd"] / (2 * math.pi * 1e6)))
-            print("rh_margin_%s = %.2f" % (tag, rh_margin(p, 2 * math.pi * 10e6, 5.0)))
+        # p over the Routh-Hurwitz bound of the loop with its fitted A, p, z and damping
+        print("rh_margin = %.3f" % routh.margin(loop_params(d)))
     else:
         raise MeasureError("unknown measurement %s" % what)
 

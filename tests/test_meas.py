@@ -216,12 +216,6 @@ def test_lag_pole_refuses_a_net_lead_and_garbled_input():
         m.fit_lag_pole(G_F, bad)
 
 
-def test_rh_margin_is_one_at_9_9_wn_for_q_5():
-    wn = W * 10e6
-    assert m.rh_margin(9.9 * wn, wn, 5.0) == pytest.approx(1.0)
-    assert m.rh_margin(19.8 * wn, wn, 5.0) == pytest.approx(2.0)
-    with pytest.raises(m.MeasureError):
-        m.rh_margin(-1.0, wn, 5.0)
 
 
 # ---------------------------------------------------------------- files
