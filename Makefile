@@ -4,6 +4,7 @@
 #   make test       the measurement scripts' tests, then signoff run, then the pending list
 #   make review     the design review's records (doc/design_review.rst), outside CI
 #   make crossings  every block's shortest bench at the crossings (doc/crossings.md), outside CI
+#   make model-records  the real-number model's long records (doc/model-records.md), outside CI
 SHELL := /bin/bash
 CELLS := emmtone_bias emmtone_ota emmtone_ota_q emmtone_ota_in emmtone_cmfb emmtone_capbank
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -11,7 +12,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout run test pytest signoff clean schematics review crossings
+.PHONY: all netlists layout run test pytest signoff clean schematics review crossings model-records
 all: netlists layout
 netlists: $(NETLISTS) build/netlist/emmtone_core.spice
 
@@ -77,6 +78,17 @@ CROSSING_BENCHES := tune startup step im3 function cmfb pole tune_load noise
 crossings: netlists layout
 	@for b in $(CROSSING_BENCHES); do signoff sim signoff/crossings/crossings.toml $$b --samples 0 || exit 1; done
 	$(PYTHON) scripts/crossings_table.py
+
+# Records too long for CI, made with the real-number model from the parameters that the
+# model bench fits at tt (extracted core); the im3 bench gives the transistors' figure.
+RECORDS_RUN := build/model-records
+model-records: netlists layout
+	signoff sim signoff/emmtone.toml model im3 --corner tt --out $(RECORDS_RUN)
+	@im3=$$(awk -F, '$$1=="im3" && $$2=="tt" {print $$3}' $(RECORDS_RUN)/spec/values.csv); \
+	  test -n "$$im3" || { echo "no im3 figure at tt in $(RECORDS_RUN)/spec/values.csv"; exit 1; }; \
+	  $(PYTHON) model/records.py $(RECORDS_RUN)/spec/model/tt/params.txt \
+	    "signoff sim signoff/emmtone.toml model im3 --corner tt, at $$(git rev-parse --short HEAD) on $$(date -u +%F)" \
+	    $$im3 doc/model-records.md
 
 clean:
 	rm -rf build

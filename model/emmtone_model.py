@@ -113,10 +113,10 @@ def bp_figures(f, h):
     return fc, fc / (fb - fa), 20 * math.log10(m[k])
 
 
-def measure(params_path, workdir, image=None):
+def measure(params_path, workdir, image=None, tstop=3e-6):
     """The model's fc (Hz), Q and peak gain (dB) from its pulse response; an unstable
-    loop raises ModelError."""
-    t, x, y, _ = run(params_path, workdir, "pulse", image=image)
+    loop, or a response still ringing at tstop, raises ModelError."""
+    t, x, y, _ = run(params_path, workdir, "pulse", tstop=tstop, image=image)
     if growing(t, y, 0.2e-6):
         raise ModelError("the model's pulse response grows: the loop is unstable")
     return bp_figures(GRID, response(t, x, y))
