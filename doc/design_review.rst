@@ -59,8 +59,12 @@ once at every crossing (doc/crossings.md). Corner names as in doc/crossings.md.
        review, schematic leaf): R C 0.061..0.064 ns over the 32 codes at tt, 0.097..0.102
        ns at ss_hot, 0.038..0.040 ns at ff_cold: code-independent within 4.6 %, but 0.102
        ns at ss_hot is over the plan's 0.1 ns (signoff/pending, review-F4-rc). Q
-       4.53..5.18, gain -0.74..+0.38 dB (tune, every corner, both supplies). The routh.py
-       test with a net lead comes with the model (signoff/pending, routh-script).
+       4.53..5.18, gain -0.74..+0.38 dB (tune, every corner, both supplies). model/routh.py
+       and the model carry z: tests/test_routh.py holds a net lead (p = 5 wn, z = 4 wn at
+       Q = 5, under the lag-only bound) that comes out stable. The loop's Routh-Hurwitz
+       margin with each integrator's fitted A, p and z (pole bench, through routh.py):
+       24.1 (xf_hi_cold_hv) .. 100.9 (xs_lo_hot_lv), 43.1 at tt (model bench, signoff sim,
+       the same frame and fit).
    * - F5
      - high
      - fc budget: a fifth trim bit (C2); the trim search aims 0.8 % high to centre the

@@ -258,3 +258,50 @@ Each failure met while drawing, with its cause and fix; the checks are sign-off'
     columns A BB CC DD A mirrored, in which those couplings cancel in the differential
     mode: p 2294..9314 MHz, gm1 and gm2 within 14 % of each other at each corner (pole
     bench, signoff run, extracted core).
+
+## Real-number model (model/emmtone_filter.sv, model/model_bench.py)
+
+1. **Half-step delays in the loop: Q 0.06 % high with ideal integrators.** The first
+   discretisation advanced each pole by its exponential with the input held over the
+   step, and the order of the updates left the loop one step late (the lag's half-step
+   advance cancels only while p T is small; at an ideal lag it does not). Ideal
+   integrators at wn = 2 pi 10 MHz, Q = 5, step 2 ps: response 6.3e-4 off the closed
+   form, Q 5.003. Fix: each pole is advanced exactly for an input linear over the step
+   (first-order hold) and node 1 reads V1 and V2 extrapolated from the last two steps:
+   4.3e-7 off the closed form at a 5 ps step (tests/test_model.py).
+2. **Model Q 2.2 % high, fc 0.64 % low at tt** with A and wd fitted below 1 MHz (the pole
+   bench's fit). The in-place responses sat 2.2..2.9 mrad and 0.55..0.66 % off that fit at
+   10 MHz (ngspice, model bench's frame, tt, extracted core): the CMFB's sense resistors
+   (1000 um res_high_po lines, their capacitance spread along them) take more real
+   current in the band than at DC, so the node's loss at 10 MHz is not its DC loss.
+   Fix: the model's A, wd and z are fitted over 2..50 MHz with p from the transconductance
+   (emmtone_meas.fit_integrator_band): fc 0.09 %, Q 0.46 % at tt; 0.06..0.17 % and
+   0.29..0.46 % over the eight corners (model bench, signoff sim, extracted core).
+3. **DC sweeps of the transconductors took 2.5 min a corner**: every point of `dc` on the
+   deck with two cores went through gmin stepping (and 67 dynamic gmin failures on a
+   sweep from -0.4 V). Fix: slow ramps in one transient (0.5 V in 2 us a transconductor,
+   both nodes held), 45 s; the ramp's constant capacitive current goes into the fit's
+   even terms.
+4. **Records at high Q read short**: the pulse response at twice the Routh-Hurwitz bound
+   (Q about 10) had not died away in 3 us, and the DTFT of the cut record was 0.5 % off.
+   Fix: the response is refused unless its last 5 % is under 1e-6 of its peak, and the
+   records retry at 20 us.
+5. The input OTA's curve does not compress within 0.2 V at some corners (its fitted cubic
+   term has the sign of an expansion; tt, ss_hot, ff_hot): the model's tanh cannot
+   expand, so vlin is ideal there (linear), and the model bench says so.
+
+## Noise (stretch row)
+
+1. **One attempt at the kT/C budget: not taken.** The noise row's 373 uV at ss_hot is
+   1.24 times its 300 uV. At a fixed fc and Q the output noise power goes as kT/C times
+   the OTAs' excess-noise factor, so C and every gm 1.55 times larger (current 1.55 times,
+   under 600 uA) should meet it. Noise contributions at ss_hot (ngspice .noise, extracted
+   core, each device's share): the 16 tail fingers of gm1 and gm2 (split tails, whose
+   noise is differential) 44 %, the PMOS loads next. Trial on a copy, schematic: every OTA
+   (gm_in, gm_q, gm1, gm2) and both banks at m = 2 (twice C and gm; trim codes 3 and 7
+   at ss_hot and tt against 10 and 17). Result (noise and startup benches, signoff sim
+   --schematic): 430 uV at ss_hot and 377 uV at tt, against 375 and 323 uV unchanged;
+   idd 582 uA at tt. The noise rose where it should have fallen by 1/sqrt(2); the cause
+   was not found in this pass (the bias line nb, which every tail mirrors and which m = 2
+   does not scale, is the first suspect). The row stays missed and printed
+   (signoff/pending).
