@@ -25,7 +25,7 @@ import routh  # noqa: E402
 
 LEVELS_MV = [5, 10, 25, 50, 100, 200]      # peak per tone, differential; the im3 bench: 25
 SCALES = [0.25, 0.5, 1.0, 2.0, 4.0]        # fc and Q against each integrator's A
-POLE_SCALES = [0.02, 0.05, 0.2, 1.0, 5.0]  # ... and lag pole (0.02: under the RH bound)
+POLE_SCALES = [0.02, 0.05, 0.2, 1.0, 5.0]  # ... and lag pole, one at a time and both
 JOBS = 4
 
 
@@ -69,6 +69,8 @@ def sweep_table(base, image, tmp):
     for key, scales in (("a1", SCALES), ("a2", SCALES), ("p1", POLE_SCALES), ("p2", POLE_SCALES)):
         for k in scales:
             jobs.append((key, k, dict(base, **{key: base[key] * k})))
+    for k in (0.05, 0.02):                  # both poles: 0.02 puts them under the bound
+        jobs.append(("p1, p2", k, dict(base, p1=base["p1"] * k, p2=base["p2"] * k)))
     dirs = [tempfile.mkdtemp(dir=tmp) for _ in jobs]
     with ThreadPoolExecutor(JOBS) as ex:
         res = list(ex.map(lambda j: fc_q(j[0][2], j[1], image), zip(jobs, dirs)))
@@ -79,7 +81,7 @@ def sweep_table(base, image, tmp):
         except ValueError as err:
             m = "none (%s)" % err
         unit = 2 * math.pi * 1e6 if key.startswith("p") else 1.0
-        rows.append((key, k, p[key] / unit, fc, q, m))
+        rows.append((key, k, p[key.split(",")[0]] / unit, fc, q, m))
     return rows
 
 

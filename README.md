@@ -10,9 +10,13 @@ more than twenty times that. The centre frequency is set once per process corner
 a 5-bit capacitor trim on static pins; Q has no trim.
 
 The core (four OTAs, two CMFBs, both capacitor banks) is drawn in Magic and every
-row is judged on its extraction (capacitance only); the bias stays schematic. The
-real-number model, the Routh-Hurwitz script and the datasheet are not built yet
-(signoff/pending).
+row is judged on its extraction (capacitance only); the bias stays schematic. A
+real-number SystemVerilog model of the loop (model/emmtone_filter.sv, run in Icarus)
+carries each integrator's fitted gain, lag pole and lead, and model/routh.py gives the
+loop's Routh-Hurwitz margin; the datasheet is doc/datasheet.md.
+
+The IP has no logic (the trim is on static pins), so it has no logic bench, no digital
+flow and no logic fault.
 
 ## Block diagram
 
@@ -64,7 +68,8 @@ trimmed filter first searches the code at 27 C and 1.8 V.
 | fc_load (project row) | 9.5..10.5 MHz | 9.67..10.29 MHz | tune_load | all eight | extracted core |
 | fc_drift (stretch) | <= 3 % | 2.13 % (xf_hi_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
 | noise (stretch) | <= 300 uV | 373 uV (ss_hot), missed | noise | all eight | extracted core |
-| model_fc, model_q | <= 5 % | not built yet | model | | |
+| model_fc | <= 5 % | 0.17 % (xf_hi_hot_lv) | model | all eight | extracted core and the model |
+| model_q | <= 5 % | 0.46 % (tt) | model | all eight | extracted core and the model |
 | trim code chosen (C2) | 2..29 | 5 (xf_hi_*) .. 26 (xs_lo_hot_lv); tt 13, ss 6, ff 22 | tune | all eight | extracted core |
 
 The core alone, `signoff run signoff/emmtone_core.toml` (kind analog; corners tt, ss_hot,
@@ -81,13 +86,22 @@ outside CI on the extracted core: doc/crossings.md (`make crossings`).
 
 The stability-margined loop, at tt (pole bench, extracted core): each integrator's
 lag pole, fitted from its OTA's transconductance in place, is 3913 MHz (gm1) and
-4419 MHz (gm2); with wn = 2 pi 10 MHz and Q = 5 the Routh-Hurwitz bound is
-p_min = wn (4Q - 1/Q)/2 = 99 MHz, so p/p_min = 39.5 and 44.6.
+4419 MHz (gm2); with ideal integrators, wn = 2 pi 10 MHz and Q = 5 the Routh-Hurwitz
+bound is p_min = wn (4Q - 1/Q)/2 = 99 MHz. With each integrator's fitted gain, pole
+and lead, model/routh.py puts the loop's margin p/p_min at 43.1 at tt and 24.1
+(xf_hi_cold_hv) .. 100.9 (xs_lo_hot_lv) over the corners (pole bench, rh_margin).
+
+The real-number model (model bench, every corner: the in-place fits set its
+parameters, then Icarus runs it and its fc and Q are measured as the transistors'
+are) agrees with the extracted core within 0.17 % in fc and 0.46 % in Q. Records too
+long for CI use it (`make model-records`, doc/model-records.md): IM3 against tone
+level (-53.3 dBc from the model at the im3 bench's 25 mV a tone, -53.6 dBc from the
+transistors at tt), a 32 us output spectrum, and fc and Q against each integrator's
+gain and pole.
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
-signoff/emmtone.toml ends SIGNOFF OPEN: what fails is on signoff/pending (the model
-rows), and the pending list also holds what is not built yet and the stretch row
-missed. The design review's cases and their runs are in doc/design_review.rst; each
+signoff/pending holds the stretch row missed (noise) and the plan's targets that no
+row judges and that are not met yet (design review F1, F2, F4, F5). The design review's cases and their runs are in doc/design_review.rst; each
 design failure met, with cause and fix, in doc/design-notes.md.
 
 ## Commands
@@ -103,6 +117,8 @@ configuration in signoff/, then the pending list):
     make test
 
 CI runs `bash .ci/run`, which installs what is missing and then runs `make test`.
+`make model-records` makes the model's long records (doc/model-records.md);
+`make datasheet` makes doc/datasheet.md and its plots.
 `make review` reruns the design review's records that no row judges (per-OTA IM3,
 pole and fc at held codes, capbank R C, operating-point margins); `make crossings`
 runs every row's bench at every crossing and writes doc/crossings.md.
@@ -138,7 +154,8 @@ drift over temperature).
 
 The project needs, on PATH: `signoff` (the sign-off command: `signoff run`,
 `signoff sim`, `signoff extract`), ngspice (45), xschem, Magic (with the kit's
-sky130A.magicrc), GNU make and patch, and python3 with numpy and pytest; the SKY130
+sky130A.magicrc), Icarus Verilog (iverilog, vvp: the real-number model), GNU make and
+patch, and python3 with numpy, pytest and matplotlib (the plots); the SKY130
 kit (sky130A) under $PDK_ROOT; and, for the layout PNG alone, KLayout's Python module
 ($PYTHON_EXE). `.ci/run` installs what is missing from Debian's packages and PyPI.
 
@@ -150,9 +167,13 @@ kit (sky130A) under $PDK_ROOT; and, for the layout PNG alone, KLayout's Python m
 - layout/: the Magic scripts: one a block, and emmtone_core.tcl, which places and wires them
 - benches/: plain ngspice decks, their includes, and emmtone_meas.py (the
   measurements the decks leave to Python: IM3, selection, ringing, start-up, pole fit)
+- model/: the real-number model (emmtone_filter.sv) and its Icarus bench
+  (tb_emmtone_filter.sv), emmtone_model.py (runs and measures it), model_bench.py (the
+  model bench), routh.py (the Routh-Hurwitz script), records.py (the long records)
 - signoff/: emmtone.toml (kind models, the locked rows), emmtone_core.toml (kind analog,
   the drawn core), emmtone.limits.toml (the locked limits, a copy, never edited),
   crossings/ (the crossings configuration, outside CI), pending
-- tests/: test_meas.py (the measurements' tests), faults/ (planted faults: patches
-  applied to a copy by signoff)
+- tests/: test_meas.py, test_model.py, test_routh.py (the measurements', the model's
+  and the Routh-Hurwitz script's tests), fixtures/ (figures typed in from a published
+  table), faults/ (planted faults: patches applied to a copy by signoff)
 - doc/: design_review.rst, design-notes.md, layout.md, crossings.md, the layout PNG
