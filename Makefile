@@ -4,6 +4,8 @@
 #   make test       the measurement scripts' tests, then signoff run, then the pending list
 #   make review     the design review's records (doc/design_review.rst), outside CI
 #   make crossings  every block's shortest bench at the crossings (doc/crossings.md), outside CI
+#   make datasheet  doc/datasheet.md and its plots (REPORT=DIR names a whole signoff run's
+#                   folder; without it, one is made in build/datasheet/signoff first)
 SHELL := /bin/bash
 CELLS := emmtone_bias emmtone_ota emmtone_ota_q emmtone_ota_in emmtone_cmfb emmtone_capbank
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -11,7 +13,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists layout run test pytest signoff clean schematics review crossings
+.PHONY: all netlists layout run test pytest signoff clean schematics review crossings datasheet
 all: netlists layout
 netlists: $(NETLISTS) build/netlist/emmtone_core.spice
 
@@ -77,6 +79,31 @@ CROSSING_BENCHES := tune startup step im3 function cmfb pole tune_load noise
 crossings: netlists layout
 	@for b in $(CROSSING_BENCHES); do signoff sim signoff/crossings/crossings.toml $$b --samples 0 || exit 1; done
 	$(PYTHON) scripts/crossings_table.py
+
+# The datasheet (doc/datasheet.md, doc/datasheet/*.png), written by scripts/datasheet.py.
+# Its table, margins and corner plot come from a whole `signoff run` of emmtone.toml: REPORT
+# names the --out folder of one, whose input hashes must match the sources; without REPORT
+# the run is made here first (about half an hour at -j 3). The curves' benches (no row)
+# run here every time, each into its own folder under DS_OUT.
+DS_OUT ?= build/datasheet
+DS_J ?= 3
+DS_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold,xs_lo_hot_lv,xf_hi_cold_hv,xf_hi_hot_lv
+DS_TEMPS := -40,-9,27,56,85
+DS_TEMP_VDDS := 1.62,1.8,1.98
+DS_VDDS := 1.62,1.71,1.8,1.89,1.98
+DS_REPORT = $(if $(REPORT),$(REPORT),$(DS_OUT)/signoff)
+DS_SIM := signoff sim signoff/emmtone.toml
+datasheet: netlists layout
+	@if [ -z "$(REPORT)" ]; then signoff run signoff/emmtone.toml -j $(DS_J) --out $(DS_OUT)/signoff; fi
+	@test -f "$(DS_REPORT)/report.json" || { echo "make datasheet: no $(DS_REPORT)/report.json:" \
+	  "REPORT must name the --out folder of a whole 'signoff run signoff/emmtone.toml'"; exit 1; }
+	$(DS_SIM) bp_curve --corner $(DS_CORNERS) -j $(DS_J) --out $(DS_OUT)/bp_curve
+	$(DS_SIM) trim_table --corner tt -j $(DS_J) --out $(DS_OUT)/trim_table
+	$(DS_SIM) tune --corner tt --samples 0 --at temp=$(DS_TEMPS) --at vdd=$(DS_TEMP_VDDS) \
+	  -j $(DS_J) --out $(DS_OUT)/tune_temp
+	$(DS_SIM) tune --corner tt --samples 0 --at vdd=$(DS_VDDS) -j $(DS_J) --out $(DS_OUT)/tune_vdd
+	$(PYTHON) scripts/datasheet.py --report $(DS_REPORT) --runs $(DS_OUT) --temps=$(DS_TEMPS) \
+	  --temp-vdds=$(DS_TEMP_VDDS) --vdds=$(DS_VDDS)
 
 clean:
 	rm -rf build

@@ -11,8 +11,8 @@ a 5-bit capacitor trim on static pins; Q has no trim.
 
 The core (four OTAs, two CMFBs, both capacitor banks) is drawn in Magic and every
 row is judged on its extraction (capacitance only); the bias stays schematic. The
-real-number model, the Routh-Hurwitz script and the datasheet are not built yet
-(signoff/pending).
+real-number model and the Routh-Hurwitz script are not built yet (signoff/pending);
+the datasheet is doc/datasheet.md (`make datasheet`).
 
 ## Block diagram
 
@@ -103,9 +103,12 @@ configuration in signoff/, then the pending list):
     make test
 
 CI runs `bash .ci/run`, which installs what is missing and then runs `make test`.
-`make review` reruns the design review's records that no row judges (per-OTA IM3,
-pole and fc at held codes, capbank R C, operating-point margins); `make crossings`
-runs every row's bench at every crossing and writes doc/crossings.md.
+`make datasheet` writes doc/datasheet.md and its plots (doc/datasheet/) from a whole
+`signoff run` of signoff/emmtone.toml (REPORT=DIR names its --out folder; without it the
+target makes one) and from its own curve benches (bp_curve, trim_table, tune swept over
+temperature and supply). `make review` reruns the design review's records that no row
+judges (per-OTA IM3, pole and fc at held codes, capbank R C, operating-point margins);
+`make crossings` runs every row's bench at every crossing and writes doc/crossings.md.
 
 ## Cells and ports
 
@@ -140,12 +143,13 @@ The project needs, on PATH: `signoff` (the sign-off command: `signoff run`,
 `signoff sim`, `signoff extract`), ngspice (45), xschem, Magic (with the kit's
 sky130A.magicrc), GNU make and patch, and python3 with numpy and pytest; the SKY130
 kit (sky130A) under $PDK_ROOT; and, for the layout PNG alone, KLayout's Python module
-($PYTHON_EXE). `.ci/run` installs what is missing from Debian's packages and PyPI.
+($PYTHON_EXE); for the datasheet alone, matplotlib. `.ci/run` installs what is missing
+from Debian's packages and PyPI.
 
 ## Layout of the repository
 
 - xschem/: the leaf schematics and xschemrc; scripts/: the generators of three of them,
-  the crossings table and the layout PNG
+  the crossings table, the layout PNG and the datasheet
 - spice/: the hand-written levels above the leaves
 - layout/: the Magic scripts: one a block, and emmtone_core.tcl, which places and wires them
 - benches/: plain ngspice decks, their includes, and emmtone_meas.py (the
@@ -153,6 +157,7 @@ kit (sky130A) under $PDK_ROOT; and, for the layout PNG alone, KLayout's Python m
 - signoff/: emmtone.toml (kind models, the locked rows), emmtone_core.toml (kind analog,
   the drawn core), emmtone.limits.toml (the locked limits, a copy, never edited),
   crossings/ (the crossings configuration, outside CI), pending
-- tests/: test_meas.py (the measurements' tests), faults/ (planted faults: patches
-  applied to a copy by signoff)
-- doc/: design_review.rst, design-notes.md, layout.md, crossings.md, the layout PNG
+- tests/: test_meas.py (the measurements' tests), test_datasheet.py (the datasheet
+  script's), faults/ (planted faults: patches applied to a copy by signoff)
+- doc/: datasheet.md and its plots in datasheet/ (generated), design_review.rst,
+  design-notes.md, layout.md, crossings.md, the layout PNG

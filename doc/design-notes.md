@@ -258,3 +258,15 @@ Each failure met while drawing, with its cause and fix; the checks are sign-off'
     columns A BB CC DD A mirrored, in which those couplings cancel in the differential
     mode: p 2294..9314 MHz, gm1 and gm2 within 14 % of each other at each corner (pole
     bench, signoff run, extracted core).
+
+## Datasheet (scripts/datasheet.py, benches/bp_curve.sp, benches/trim_table.sp)
+
+1. **A table built in ngspice's const plot came out as one row.** The first trim-table
+   deck filled `vector(32)` vectors with `setplot const` current, and wrdata wrote a
+   single line (a scratch deck in plain ngspice 45, no kit). Fix: the table lives in a
+   plot of its own (`setplot new`), each AC's figures carried over in variables before
+   the switch back; every code's row is then written, the code as the scale.
+2. **The bandpass plot came out at 92 kB**, over the 80 kB a plot may take: matplotlib's
+   antialiased lines in RGBA. Fix: the script quantises each plot to a 128-colour
+   palette before saving (22 kB; the curves' colours stay apart), and fails on a plot
+   over 80 kB.
