@@ -4,8 +4,8 @@
 
 PARAMS is the params.txt that the model bench wrote at one corner; RUN_NAME names that
 run; IM3_TT is the transistors' im3_dbc at the same corner (im3 bench) or "none".
-Writes OUT_MD (doc/model-records.md) and its plots (doc/datasheet/im3_vs_level.png,
-doc/model/spectrum.png). Each record's failures are written down with the rest.
+Writes OUT_MD (doc/model-records.md) and its plots (doc/datasheet/im3_vs_level.png with
+its caption for the datasheet, doc/model/spectrum.png). Each record's failures are written down with the rest.
 """
 import math
 import os
@@ -146,6 +146,12 @@ def main(argv):
         rows = sweep_table(base, image, tmp)
 
     plot_im3(LEVELS_MV, [v for v, _ in im3], im3_tt, os.path.join(ROOT, "doc", "datasheet", "im3_vs_level.png"))
+    with open(os.path.join(ROOT, "doc", "datasheet", "im3_vs_level.caption.md"), "w") as fh:
+        fh.write("Real-number model at tt (model/emmtone_filter.sv in Icarus), its parameters fitted"
+                 " by the model bench on the extracted core (%s); two tones at 9.8 and 10.2 MHz,"
+                 " IM3 over 3..8 us as the im3 bench measures it. The square: the transistors'"
+                 " figure at 25 mV (im3 bench, tt, extracted core). Made by `make model-records`"
+                 " (model/records.py); doc/model-records.md has the table.\n" % run_name)
     plot_spectrum(f, s, os.path.join(ROOT, "doc", "model", "spectrum.png"))
     w = 2 * math.pi * 1e6
     spur = [(ff, lv) for ff, lv in zip(f, s) if ff <= 40e6]
