@@ -29,7 +29,9 @@ once at every crossing (doc/crossings.md). Corner names as in doc/crossings.md.
        ss_cold, -72.5 at tt, -63.6 at xf_hi_cold_hv (plan <= -60). Slew ratio I_max/gm
        0.297 V at ss_cold, 0.389 V at tt, 0.264 V at xf_hi_cold_hv: the plan's 0.3 V at
        ss_cold is missed by 3 mV (signoff/pending, review-F1-slew); the two-tone peak it
-       guards is 54 mV.
+       guards is 54 mV. Fault deg_narrow (r_deg drawn as res_high_po_0p35, 2.2 times Rs, a
+       patch on a copy) fails the q row at every corner: Q 2.81..3.12, or no value where
+       the trim runs out (signoff run, faults check; doc/design-notes.md, planted faults 1).
    * - F2
      - high
      - One CMFB a node; sense resistors 4 MOhm a side (10 x the node), each shunted by a

@@ -154,5 +154,7 @@ kit (sky130A) under $PDK_ROOT; and, for the layout PNG alone, KLayout's Python m
   the drawn core), emmtone.limits.toml (the locked limits, a copy, never edited),
   crossings/ (the crossings configuration, outside CI), pending
 - tests/: test_meas.py (the measurements' tests), faults/ (planted faults: patches
-  applied to a copy by signoff)
+  applied to a copy by signoff; each [[fault]] names the row that must catch it:
+  damping_uncrossed, function_tt; bias_no_startup, startup; deg_narrow, the integrator
+  OTA's degeneration at the narrow width, q; core_gm1_inputs_crossed, the core's LVS)
 - doc/: design_review.rst, design-notes.md, layout.md, crossings.md, the layout PNG

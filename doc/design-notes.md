@@ -258,3 +258,42 @@ Each failure met while drawing, with its cause and fix; the checks are sign-off'
     columns A BB CC DD A mirrored, in which those couplings cancel in the differential
     mode: p 2294..9314 MHz, gm1 and gm2 within 14 % of each other at each corner (pole
     bench, signoff run, extracted core).
+
+## Planted faults
+
+Patches that signoff's faults check applies to a copy of the project (tests/faults/, the
+[[fault]] entries of signoff/emmtone.toml and signoff/emmtone_core.toml); none is in the
+product.
+
+1. **deg_narrow: the integrators' degeneration drawn at the narrow width.** The patch
+   makes emmtone_ota's r_deg a res_high_po_0p35 in place of the res_high_po_0p69, at the
+   same 7.4 um, in the schematic and in the layout script alike: the kit's Magic
+   generator takes the same parameters for both widths, and the narrow unit (0.35 x
+   11.56 um) lies inside the wide one's place. On the patched copy the core extracts
+   with x_gm1's and x_gm2's r_deg as res_high_po_0p35 l=7.4 between src_p and src_n, its
+   LVS matches (`signoff run signoff/emmtone_core.toml --only lvs`), and Magic's full
+   DRC finds nothing in the patched emmtone_ota cell. Rs goes from 4.0 to 8.8 kOhm (the
+   kit's models), gm Rs/2 from about 1 to about 2.2. Pole bench, tt, extracted core,
+   unpatched against patched: transconductance 142.8 against 89.1 uS in each
+   integrator (0.62 of it kept); trim code 13 against 0, the end of the range; A 14.65
+   against 10.38 dB (gm1, with gm_q on bp) and 36.16 against 34.84 dB (gm2); gm/C 9.556
+   against 9.187 MHz (gm1) and 10.162 against 10.151 MHz (gm2); lead z 4128 against
+   2652 MHz and 3812 against 2340 MHz. The lag pole (3913 and 4419 MHz unpatched) is
+   gone: the first-order fit of the transconductance leads (1/p = -14.1 and -16.4 ps),
+   so the pole fit refuses and the bench gives no figure. The degeneration's own lead,
+   Rs Cs (gm Rs/2)/(1 + gm Rs/2) with Cs at the sources, about triples with 2.2 times
+   Rs: that accounts for the 55 ps swing if the unpatched lead is about 27 ps (Cs
+   about 14 fF at 4 kOhm), a figure not extracted on its own. A, gm/C and z above come
+   from emmtone_meas.fit_integrator on the bench's output with p taken as infinite. A
+   post that exits 1 is no catch for signoff, so the pole row is not the fault's
+   target. Tune bench (tt, ss_hot, ff_cold, both supplies), unpatched against patched: Q 4.94/5.04 against 3.03/3.09 at tt (code 13 against 0),
+   5.04/5.12 against 3.08/3.12 at ff_cold (code 22 against 4); at ss_hot 4.82/4.95
+   unpatched, no value patched (the trim search's lower edge falls below the 3 MHz
+   start of its sweep at the upper codes and the measure finds nothing, which signoff
+   reads as no value: a fail); tt mismatch Q 4.94..5.06 against 3.00..3.12. The q row,
+   as the faults check runs it (`signoff run signoff/emmtone.toml --only =spec
+   --items=q` on the patched copy), fails at every corner: Q 2.81..3.12 at tt, ff_cold,
+   ff_hot and xs_lo_hot_lv, and no value at ss_hot, ss_cold, xf_hi_cold_hv and
+   xf_hi_hot_lv (their logs give fc 7.29..8.21 MHz and Q 2.99..3.17 at code 0).
+   `signoff run signoff/emmtone.toml --only spec,faults -j 2`: faults 3 of 3 caught,
+   deg_narrow by spec:q, the other two as before (function_tt 12.1 dB, startup 28.1 us).
