@@ -56,7 +56,8 @@ once at every crossing (doc/crossings.md). Corner names as in doc/crossings.md.
        unit of C0 and of the bits is one MIM on its own unit switch (C0's gated on vdd).
        The fit carries the lead: A (1 + s/z)/((1 + s/wd)(1 + s/p)), p judged.
      - pole bench, every corner (signoff run): p 2294..9314 MHz (row >= 200, plan >= 600),
-       Routh-Hurwitz margin p/p_min >= 23. pole_code at codes 0 and 31, tt (make review):
+       the loop's Routh-Hurwitz margin 24.1..100.9 (routh.py, each integrator's fitted
+       A, p and z; p/p_min of ideal integrators >= 23.2). pole_code at codes 0 and 31, tt (make review):
        p 4042..4265 and 4129..4171 MHz, z 5.86..6.63 and 3.25..3.39 GHz. capbank_rc (make
        review, schematic leaf): R C 0.061..0.064 ns over the 32 codes at tt, 0.097..0.102
        ns at ss_hot, 0.038..0.040 ns at ff_cold: code-independent within 4.6 %, but 0.102
@@ -65,8 +66,7 @@ once at every crossing (doc/crossings.md). Corner names as in doc/crossings.md.
        and the model carry z: tests/test_routh.py holds a net lead (p = 5 wn, z = 4 wn at
        Q = 5, under the lag-only bound) that comes out stable. The loop's Routh-Hurwitz
        margin with each integrator's fitted A, p and z (pole bench, through routh.py):
-       24.1 (xf_hi_cold_hv) .. 100.9 (xs_lo_hot_lv), 43.1 at tt (model bench, signoff sim,
-       the same frame and fit).
+       24.1 (xf_hi_cold_hv) .. 100.9 (xs_lo_hot_lv), 43.1 at tt (pole bench, signoff run).
    * - F5
      - high
      - fc budget: a fifth trim bit (C2); the trim search aims 0.8 % high to centre the

@@ -681,8 +681,8 @@ NOT_SIMULATED = """\
 - Mismatch: 16 fixed-seed samples at tt for fc, Q and gain only; none at the other
   corners, none for IM3, the poles or the CMFB margins.
 - Supply and substrate rejection, common-mode rejection, ESD, the package, ageing and
-  any input beyond 50 mVpp a tone are not simulated. IM3 against level is left to the
-  real-number model, which is not built yet.
+  any input beyond 50 mVpp a tone are not simulated on transistors. IM3 against level
+  comes from the real-number model (section 4), checked against the transistors at 25 mV.
 - The temperature and supply curves are at tt alone; the corners cover the extremes."""
 
 
@@ -724,8 +724,10 @@ def write_page(d):
     for key in ("bp", "trim", "temp", "vdd"):
         add("- `%s`, %s." % (d["cmd"][key], d["time"][key]))
     add("")
-    add("Every figure on this page comes from transistors: the drawn core extracted by Magic "
-        "(capacitance only) with the bias from its schematic (%s); none comes from the model. "
+    add("Every figure on this page comes from transistors, the drawn core extracted by Magic "
+        "(capacitance only) with the bias from its schematic (%s), except the plot of IM3 "
+        "against tone level, which comes from the real-number model (its caption names the "
+        "run), and the model rows, which compare the model with the same transistors. "
         "scripts/datasheet.py checks that every run above simulated the same cells, and reads "
         "that they are the extraction from each run's cells.spice; signoff's own tables call "
         "these runs \"schematic\" because the bias is one." % d["lvs"])
@@ -796,10 +798,13 @@ def write_page(d):
     add("")
     add("## 3. Loop stability: Routh-Hurwitz margin per corner")
     add("")
-    add("With a lag pole p in each integrator the loop's fourth-order polynomial is stable "
-        "only for p > p_min = wn (4Q - 1/Q)/2, %.0f MHz at 10 MHz and Q = 5. The pole bench "
-        "fits each integrator's lag pole in its place in the extracted core; the margin is "
-        "p/p_min as the report's pole runs print it (%s). The least lag pole is %.0f MHz "
+    add("With a lag pole p in each integrator and ideal integrators otherwise, the loop's "
+        "fourth-order polynomial is stable only for p > p_min = wn (4Q - 1/Q)/2, %.0f MHz at "
+        "10 MHz and Q = 5. The pole bench fits each integrator's gain, lag pole and lead in "
+        "its place in the extracted core; the margin is the report's pole runs' figure (%s): "
+        "model/routh.py's Routh-Hurwitz test on the loop with those fitted figures, p over "
+        "the p at which the loop turns unstable with both poles scaled together. The least "
+        "lag pole is %.0f MHz "
         "(%s), %.1f times the bound." % (F_BOUND_MHZ, ", ".join(d["rh_names"]), d["least_pole"][0],
                                          d["least_pole"][1], d["least_pole"][0] / F_BOUND_MHZ))
     add("")
@@ -819,7 +824,8 @@ def write_page(d):
     add("")
     add(NOT_SIMULATED)
     add("")
-    add("Open items (signoff/pending, as this page was made): no release is cut while one stands.")
+    add("Open items (signoff/pending, as this page was made): a stretch row missed and the "
+        "plan's targets that no row judges.")
     add("")
     add(md_table(["item", "what is open"], d["pending"]))
     add("")

@@ -41,7 +41,8 @@ Q = gm/gm_q, peak gain gm_in/gm_q (gm_q taken with the loop's losses).
 
 ## Results
 
-Run: `signoff run signoff/emmtone.toml` (the whole of CI's run), netlist: emmtone_core
+Run: `signoff run signoff/emmtone.toml` (the whole of CI's run; the figures below are
+from that run on 2026-12-24, the one the datasheet names), netlist: emmtone_core
 extracted from build/layout/emmtone_core.gds (capacitance only, Magic) with emmtone_bias
 from its schematic. signoff labels such a mixed netlist "schematic" in its table; the
 decks' cells.spice hold the extracted core. Corners: the five locked (tt; ss and ff,
@@ -57,7 +58,7 @@ trimmed filter first searches the code at 27 C and 1.8 V.
 | q | 4.0..6.0 | 4.53..5.18 (xs_lo_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
 | gain | -1.5..+1.5 dB | -0.74..+0.38 dB (xs_lo_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
 | im3 | <= -40 dBc | -43.4 dBc (xf_hi_cold_hv) | im3 | all eight | extracted core |
-| pole | >= 200 MHz | 2294 MHz (xf_hi_cold_hv); Routh-Hurwitz margin p/p_min >= 23 | pole | all eight | extracted core |
+| pole | >= 200 MHz | 2294 MHz (xf_hi_cold_hv); Routh-Hurwitz margin (routh.py, fitted A, p, z) 24.1..100.9 | pole | all eight | extracted core |
 | ring | <= 1 % | 3.3e-6 % (xf_hi_hot_lv) | step | all eight | extracted core |
 | startup | <= 2 us | 0.94 us (xf_hi_hot_lv) | startup | all eight | extracted core, schematic bias |
 | idd | <= 600 uA | 324 uA | startup | tt | extracted core |
@@ -68,8 +69,8 @@ trimmed filter first searches the code at 27 C and 1.8 V.
 | fc_load (project row) | 9.5..10.5 MHz | 9.67..10.29 MHz | tune_load | all eight | extracted core |
 | fc_drift (stretch) | <= 3 % | 2.13 % (xf_hi_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
 | noise (stretch) | <= 300 uV | 373 uV (ss_hot), missed | noise | all eight | extracted core |
-| model_fc | <= 5 % | 0.17 % (xf_hi_hot_lv) | model | all eight | extracted core and the model |
-| model_q | <= 5 % | 0.46 % (tt) | model | all eight | extracted core and the model |
+| model_fc | <= 5 % | 0.169 % (xf_hi_hot_lv); 0.056..0.169 % | model | all eight | extracted core against the model |
+| model_q | <= 5 % | 0.46 % (tt); 0.29..0.46 % | model | all eight | extracted core against the model |
 | trim code chosen (C2) | 2..29 | 5 (xf_hi_*) .. 26 (xs_lo_hot_lv); tt 13, ss 6, ff 22 | tune | all eight | extracted core |
 
 The core alone, `signoff run signoff/emmtone_core.toml` (kind analog; corners tt, ss_hot,
@@ -100,9 +101,17 @@ transistors at tt), a 32 us output spectrum, and fc and Q against each integrato
 gain and pole.
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
-signoff/pending holds the stretch row missed (noise) and the plan's targets that no
-row judges and that are not met yet (design review F1, F2, F4, F5). The design review's cases and their runs are in doc/design_review.rst; each
-design failure met, with cause and fix, in doc/design-notes.md.
+`signoff run signoff/emmtone.toml` ends SIGNOFF PASS (every row above met, the lock
+compared, the three planted circuit faults caught: the damping OTA's outputs uncrossed
+fails function_tt, the bias without its start-up fails startup, the integrator OTA's
+degeneration drawn at the narrow width fails q (Q about 3) and moves the figures that
+the model takes: gm1's fitted in-place gain 14.7 to 10.4 dB at tt, and its lag pole
+turns into a net lead). signoff/pending holds the stretch row missed (noise,
+one recorded attempt) and the plan's targets that no row judges and that are not met
+yet (design review F1, F2, F4, F5). The design review's cases and their runs are in
+doc/design_review.rst; each design failure met, with cause and fix, in
+doc/design-notes.md. The datasheet is doc/datasheet.md (`make datasheet`), made from
+the same run.
 
 ## Commands
 

@@ -2,13 +2,13 @@
 
 Generated: `make datasheet` made this page and its plots with scripts/datasheet.py (edit the script, not the page) from these runs:
 
-- `signoff run signoff/emmtone.toml`, report of 2026-12-24 04:23 UTC, verdict **SIGNOFF OPEN**; the report's input hashes match the sources. It gives the characteristics table, the Routh-Hurwitz margins and the corner plot.
-- `signoff sim signoff/emmtone.toml bp_curve --corner tt,ss_hot,ss_cold,ff_hot,ff_cold,xs_lo_hot_lv,xf_hi_cold_hv,xf_hi_hot_lv`, 2026-12-24 04:48 UTC.
-- `signoff sim signoff/emmtone.toml trim_table --corner tt`, 2026-12-24 04:49 UTC.
-- `signoff sim signoff/emmtone.toml tune --corner tt --samples 0 --at temp=-40,-9,27,56,85 --at vdd=1.62,1.8,1.98`, 2026-12-24 04:55 UTC.
-- `signoff sim signoff/emmtone.toml tune --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98`, 2026-12-24 04:57 UTC.
+- `signoff run signoff/emmtone.toml`, report of 2026-12-24 05:41 UTC, verdict **SIGNOFF PASS**; the report's input hashes match the sources. It gives the characteristics table, the Routh-Hurwitz margins and the corner plot.
+- `signoff sim signoff/emmtone.toml bp_curve --corner tt,ss_hot,ss_cold,ff_hot,ff_cold,xs_lo_hot_lv,xf_hi_cold_hv,xf_hi_hot_lv`, 2026-12-24 05:49 UTC.
+- `signoff sim signoff/emmtone.toml trim_table --corner tt`, 2026-12-24 05:50 UTC.
+- `signoff sim signoff/emmtone.toml tune --corner tt --samples 0 --at temp=-40,-9,27,56,85 --at vdd=1.62,1.8,1.98`, 2026-12-24 05:54 UTC.
+- `signoff sim signoff/emmtone.toml tune --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98`, 2026-12-24 05:55 UTC.
 
-Every figure on this page comes from transistors: the drawn core extracted by Magic (capacitance only) with the bias from its schematic (the report's run extracted build/layout/emmtone_core.gds and netgen matched it with the core's schematic, circuits match uniquely); none comes from the model. scripts/datasheet.py checks that every run above simulated the same cells, and reads that they are the extraction from each run's cells.spice; signoff's own tables call these runs "schematic" because the bias is one.
+Every figure on this page comes from transistors, the drawn core extracted by Magic (capacitance only) with the bias from its schematic (the report's run extracted build/layout/emmtone_core.gds and netgen matched it with the core's schematic, circuits match uniquely), except the plot of IM3 against tone level, which comes from the real-number model (its caption names the run), and the model rows, which compare the model with the same transistors. scripts/datasheet.py checks that every run above simulated the same cells, and reads that they are the extraction from each run's cells.spice; signoff's own tables call these runs "schematic" because the bias is one.
 
 ## 1. Description
 
@@ -127,26 +127,26 @@ Over the corners of signoff/emmtone.toml: the five locked (tt; ss and ff at 85 a
 | function_tt | Whole IP from power-up: 10 MHz tone over a 25 MHz tone, output ratio of gains | 20.5 (tt) | 20.5 | 20.5 (tt) | >= 16 | dB | 1 corner | met |
 | function | Whole IP from power-up: 10 MHz tone over a 25 MHz tone, at every corner | 19.79 (xs_lo_hot_lv) | 20.5 | 20.73 (xf_hi_cold_hv) | >= 16 | dB | 8 corners | met |
 | cmfb_pm | Phase margin of each common-mode feedback loop | 70.71 (ff_hot bp loop) | 71.57 / 71.69 | 74.61 (xs_lo_hot_lv lp loop) | >= 45 | deg | 16 figures: 8 corners x bp loop and lp loop; typ: tt bp loop / lp loop | met |
-| model_fc | Real-number model against transistors: centre frequency | - | - | - | <= 5 | % | not measured | open (pending): there is no [[bench]] named model yet |
-| model_q | Real-number model against transistors: Q | - | - | - | <= 5 | % | not measured | open (pending): there is no [[bench]] named model yet |
+| model_fc | Real-number model against transistors: centre frequency | 0.0563 (ss_hot) | 0.0919 | 0.169 (xf_hi_hot_lv) | <= 5 | % | 8 corners | met |
+| model_q | Real-number model against transistors: Q | 0.2881 (xf_hi_hot_lv) | 0.4605 | 0.4605 (tt) | <= 5 | % | 8 corners | met |
 | fc_drift (stretch) | Centre frequency drift from 27 C at one fixed trim code | 0 (tt 1.62 V) | 0 / 0 | 2.126 (xf_hi_hot_lv 1.62 V) | <= 3 | % | 16 figures: 8 corners x 1.62 V and 1.98 V; typ: tt 1.62 V / 1.98 V | stretch, met |
 | noise (stretch) | Output noise 5 to 15 MHz, rms, from .noise on the schematic | 258.3 (ff_cold) | 319 | 373.3 (ss_hot) | <= 300 | uV | 8 corners | stretch, **missed** |
 | fc_load | Centre frequency at 0.18 and 0.22 pF a side, code found at 0.2 pF and held | 9.67 (xf_hi_hot_lv 0.22 pF) | 9.953 / 9.911 | 10.29 (ss_cold 0.18 pF) | 9.5..10.5 | MHz | 16 figures: 8 corners x 0.18 pF and 0.22 pF; typ: tt 0.18 pF / 0.22 pF | met |
 
 ## 3. Loop stability: Routh-Hurwitz margin per corner
 
-With a lag pole p in each integrator the loop's fourth-order polynomial is stable only for p > p_min = wn (4Q - 1/Q)/2, 99 MHz at 10 MHz and Q = 5. The pole bench fits each integrator's lag pole in its place in the extracted core; the margin is p/p_min as the report's pole runs print it (rh_margin_gm1, rh_margin_gm2). The least lag pole is 2294 MHz (xf_hi_cold_hv gm1), 23.2 times the bound.
+With a lag pole p in each integrator and ideal integrators otherwise, the loop's fourth-order polynomial is stable only for p > p_min = wn (4Q - 1/Q)/2, 99 MHz at 10 MHz and Q = 5. The pole bench fits each integrator's gain, lag pole and lead in its place in the extracted core; the margin is the report's pole runs' figure (rh_margin): model/routh.py's Routh-Hurwitz test on the loop with those fitted figures, p over the p at which the loop turns unstable with both poles scaled together. The least lag pole is 2294 MHz (xf_hi_cold_hv gm1), 23.2 times the bound.
 
-| corner | lag pole p (MHz, gm1, gm2) | rh_margin_gm1 | rh_margin_gm2 | least margin |
-|---|---|---|---|---|
-| tt | 3913, 4419 | 39.5 | 44.6 | 39.5 |
-| ss_hot | 5686, 5189 | 57.4 | 52.4 | 52.4 |
-| ss_cold | 3513, 3331 | 35.5 | 33.6 | 33.6 |
-| ff_hot | 4782, 4430 | 48.3 | 44.8 | 44.8 |
-| ff_cold | 3393, 3225 | 34.3 | 32.6 | 32.6 |
-| xs_lo_hot_lv | 9314, 8215 | 94.1 | 83.0 | 83.0 |
-| xf_hi_cold_hv | 2294, 2467 | 23.2 | 24.9 | 23.2 |
-| xf_hi_hot_lv | 3058, 3384 | 30.9 | 34.2 | 30.9 |
+| corner | lag pole p (MHz, gm1, gm2) | rh_margin | least margin |
+|---|---|---|---|
+| tt | 3913, 4419 | 43.1 | 43.1 |
+| ss_hot | 5686, 5189 | 57.8 | 57.8 |
+| ss_cold | 3513, 3331 | 34.2 | 34.2 |
+| ff_hot | 4782, 4430 | 48.3 | 48.3 |
+| ff_cold | 3393, 3225 | 32.9 | 32.9 |
+| xs_lo_hot_lv | 9314, 8215 | 100.9 | 100.9 |
+| xf_hi_cold_hv | 2294, 2467 | 24.1 | 24.1 |
+| xf_hi_hot_lv | 3058, 3384 | 34.9 | 34.9 |
 
 ## 4. Curves
 
@@ -154,19 +154,19 @@ With a lag pole p in each integrator the loop's fourth-order polynomial is stabl
 
 ![Bandpass response at each corner, trimmed](datasheet/bp_response.png)
 
-|v(outp,outn)| over the 1 V differential source (1 kOhm a side, 0.2 pF a side on the output), 3..40 MHz, each corner at its own trim code (found at 27 C, 1.8 V) and its own supply and temperature. Dashed: the fc window 9.5..10.5 MHz and the peak gain limits -1.5..1.5 dB. Read off the curves by scripts/datasheet.py (as bp_ac.inc takes them): tt fc 9.93 MHz, Q 5.00, peak +0.08 dB; ss_hot fc 10.01 MHz, Q 4.82, peak -0.29 dB; ss_cold fc 10.26 MHz, Q 5.07, peak +0.06 dB; ff_hot fc 9.93 MHz, Q 4.94, peak +0.05 dB; ff_cold fc 10.20 MHz, Q 5.12, peak +0.32 dB; xs_lo_hot_lv fc 9.78 MHz, Q 4.53, peak -0.74 dB; xf_hi_cold_hv fc 10.02 MHz, Q 5.18, peak +0.38 dB; xf_hi_hot_lv fc 9.69 MHz, Q 4.94, peak +0.03 dB. Transistors: extracted core (Magic, C only) + bias schematic; run `signoff sim signoff/emmtone.toml bp_curve --corner tt,ss_hot,ss_cold,ff_hot,ff_cold,xs_lo_hot_lv,xf_hi_cold_hv,xf_hi_hot_lv`, 2026-12-24 04:48 UTC.
+|v(outp,outn)| over the 1 V differential source (1 kOhm a side, 0.2 pF a side on the output), 3..40 MHz, each corner at its own trim code (found at 27 C, 1.8 V) and its own supply and temperature. Dashed: the fc window 9.5..10.5 MHz and the peak gain limits -1.5..1.5 dB. Read off the curves by scripts/datasheet.py (as bp_ac.inc takes them): tt fc 9.93 MHz, Q 5.00, peak +0.08 dB; ss_hot fc 10.01 MHz, Q 4.82, peak -0.29 dB; ss_cold fc 10.26 MHz, Q 5.07, peak +0.06 dB; ff_hot fc 9.93 MHz, Q 4.94, peak +0.05 dB; ff_cold fc 10.20 MHz, Q 5.12, peak +0.32 dB; xs_lo_hot_lv fc 9.78 MHz, Q 4.53, peak -0.74 dB; xf_hi_cold_hv fc 10.02 MHz, Q 5.18, peak +0.38 dB; xf_hi_hot_lv fc 9.69 MHz, Q 4.94, peak +0.03 dB. Transistors: extracted core (Magic, C only) + bias schematic; run `signoff sim signoff/emmtone.toml bp_curve --corner tt,ss_hot,ss_cold,ff_hot,ff_cold,xs_lo_hot_lv,xf_hi_cold_hv,xf_hi_hot_lv`, 2026-12-24 05:49 UTC.
 
 ### Centre frequency, Q, peak gain and IM3 against corner
 
 ![Centre frequency, Q, peak gain and IM3 against corner](datasheet/corners.png)
 
-The report's figures at each corner: fc, Q and gain at 1.62 and 1.98 V (the rows' two supplies), IM3 at the corner's own supply, each at the corner's trim code. Dashed: the rows' limits. Transistors: extracted core (Magic, C only) + bias schematic; run `signoff run signoff/emmtone.toml`, 2026-12-24 04:23 UTC.
+The report's figures at each corner: fc, Q and gain at 1.62 and 1.98 V (the rows' two supplies), IM3 at the corner's own supply, each at the corner's trim code. Dashed: the rows' limits. Transistors: extracted core (Magic, C only) + bias schematic; run `signoff run signoff/emmtone.toml`, 2026-12-24 05:41 UTC.
 
 ### Centre frequency against temperature, one held code, tt
 
 ![Centre frequency against temperature, one held code, tt](datasheet/fc_vs_temp.png)
 
-tt process, code 13 found by the trim search at 27 C and 1.8 V, held; the bench then sets the temperature and supply of each point (the script checks the trim search's report of both in each run's log). Dashed: the fc window. Transistors: extracted core (Magic, C only) + bias schematic; run `signoff sim signoff/emmtone.toml tune --corner tt --samples 0 --at temp=-40,-9,27,56,85 --at vdd=1.62,1.8,1.98`, 2026-12-24 04:55 UTC.
+tt process, code 13 found by the trim search at 27 C and 1.8 V, held; the bench then sets the temperature and supply of each point (the script checks the trim search's report of both in each run's log). Dashed: the fc window. Transistors: extracted core (Magic, C only) + bias schematic; run `signoff sim signoff/emmtone.toml tune --corner tt --samples 0 --at temp=-40,-9,27,56,85 --at vdd=1.62,1.8,1.98`, 2026-12-24 05:54 UTC.
 
 | vdd (V) | temp (C) | fc (MHz) | drift from 27 C (%) | Q | gain (dB) |
 |---|---|---|---|---|---|
@@ -190,7 +190,7 @@ tt process, code 13 found by the trim search at 27 C and 1.8 V, held; the bench 
 
 ![Centre frequency, Q and peak gain against supply, tt](datasheet/q_gain_vs_vdd.png)
 
-tt, 27 C, code 13 (found at 1.8 V), supply swept. Dashed: the rows' limits. Transistors: extracted core (Magic, C only) + bias schematic; run `signoff sim signoff/emmtone.toml tune --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98`, 2026-12-24 04:57 UTC.
+tt, 27 C, code 13 (found at 1.8 V), supply swept. Dashed: the rows' limits. Transistors: extracted core (Magic, C only) + bias schematic; run `signoff sim signoff/emmtone.toml tune --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98`, 2026-12-24 05:55 UTC.
 
 | vdd (V) | fc (MHz) | Q | gain (dB) |
 |---|---|---|---|
@@ -202,7 +202,9 @@ tt, 27 C, code 13 (found at 1.8 V), supply swept. Dashed: the rows' limits. Tran
 
 ### IM3 against tone level (real-number model)
 
-**Not yet made (model record).** This curve comes from the real-number model (model/), which is not built yet; this slot takes doc/datasheet/im3_vs_level.png and its caption doc/datasheet/im3_vs_level.caption.md when they exist. The transistor figure at the row's level (50 mVpp a tone) is the im3 row above.
+![IM3 against tone level (real-number model)](datasheet/im3_vs_level.png)
+
+Real-number model at tt (model/emmtone_filter.sv in Icarus), its parameters fitted by the model bench on the extracted core (signoff sim signoff/emmtone.toml model im3 --corner tt, at fa37f59 on 2026-12-24); two tones at 9.8 and 10.2 MHz, IM3 over 3..8 us as the im3 bench measures it. The square: the transistors' figure at 25 mV (im3 bench, tt, extracted core). Made by `make model-records` (model/records.py); doc/model-records.md has the table.
 
 ### Layout of the core
 
@@ -227,21 +229,15 @@ The drawn core (layout/emmtone_core.tcl, `make layout`), rendered by scripts/lay
 - Mismatch: 16 fixed-seed samples at tt for fc, Q and gain only; none at the other
   corners, none for IM3, the poles or the CMFB margins.
 - Supply and substrate rejection, common-mode rejection, ESD, the package, ageing and
-  any input beyond 50 mVpp a tone are not simulated. IM3 against level is left to the
-  real-number model, which is not built yet.
+  any input beyond 50 mVpp a tone are not simulated on transistors. IM3 against level
+  comes from the real-number model (section 4), checked against the transistors at 25 mV.
 - The temperature and supply curves are at tt alone; the corners cover the extremes.
 
-Open items (signoff/pending, as this page was made): no release is cut while one stands.
+Open items (signoff/pending, as this page was made): a stretch row missed and the plan's targets that no row judges.
 
 | item | what is open |
 |---|---|
-| emmtone:spec:model_fc | the real-number model and its model bench are not built yet (build order step 3) |
-| emmtone:spec:model_q | the real-number model and its model bench are not built yet (build order step 3) |
-| noise-stretch | stretch row noise, printed by signoff and gating nothing, missed: 373 uV rms over 5..15 MHz at ss_hot, 258..373 uV over the corners (noise bench, signoff run, extracted core), above 300 uV; not worked on yet |
-| model | model/emmtone_filter.sv (real-number model with fitted A, p, z per integrator) and the model bench (build order step 3) |
-| routh-script | model/routh.py with its tests (numpy.roots, 9.9 wn at Q = 5, the published Q = 10, 36 MHz case, a net lead) (build order step 3) |
-| fault-model | the planted circuit fault that must move a figure of the model comes with the model |
-| datasheet-im3 | the datasheet's IM3 against tone level comes from the real-number model, not built yet: doc/datasheet.md prints its slot as not yet made |
+| noise-stretch | stretch row noise, printed by signoff and gating nothing, missed: 373 uV rms over 5..15 MHz at ss_hot, 258..373 uV over the corners (noise bench, signoff run, extracted core), above 300 uV; one recorded attempt (doc/design-notes.md, noise 1): every OTA and both banks at twice the size on the schematic gave 430 uV at ss_hot (375 uV unchanged) and 582 uA at tt, so it was not taken |
 | review-F5-temperature | the plan's +-0.8 % share of fc for -40..85 C is not met: drift 0.55..2.13 % from 27 C at one code (tune bench, signoff run, extracted core), after one recorded attempt (doc/design-notes.md, emmtone_bias 3); the fc row and the 3 % stretch row are met |
 | review-F2-cm-tail | the bp common mode settles after power-up with a slow tail, no ringing: mean over 3..6 us 0.81..1.04 V over the corners, at tt 0.86 V at 1.5 us and 0.93 V at 6 us, still rising (function bench, signoff run, extracted core; 0.97..1.00 V on the schematic); open, not worked on in this pass (doc/design-notes.md, emmtone_cmfb 3) |
 | review-F1-slew | the plan's slew ratio I_max/gm >= 0.3 V at ss_cold is missed by 3 mV: 0.297 V (0.264 V at xf_hi_cold_hv, 0.389 V at tt; ota_im3 bench, make review, schematic leaves); the two-tone peak it guards is 54 mV; not worked on in this pass |
