@@ -92,6 +92,34 @@ def select_db(t, x_in, x_out, f_pass, f_stop, t0, t1):
     return 20 * math.log10(g_pass / g_stop)
 
 
+def bandpass_figures(f, mag):
+    """fc, Q and peak (dB) of a sampled bandpass magnitude |h| as benches/bp_ac.inc takes
+    them with ngspice's meas: f1 and f2 where |h| crosses the peak over sqrt(2) on its
+    rising and falling sides (linear interpolation in f, as meas when), fc = sqrt(f1 f2),
+    Q = fc/(f2 - f1). Fails where either edge lies outside the data."""
+    f = np.asarray(f, dtype=float)
+    m = np.abs(np.asarray(mag))
+    if f.ndim != 1 or f.shape != m.shape or f.size < 8:
+        raise MeasureError("frequency and response do not match or are too short")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(m))) or np.any(f <= 0):
+        raise MeasureError("non-finite or non-positive sample in a response")
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("frequency is not increasing")
+    k = int(np.argmax(m))
+    lim = m[k] / math.sqrt(2)
+    below_lo = np.nonzero(m[:k] < lim)[0]
+    below_hi = np.nonzero(m[k:] < lim)[0]
+    if below_lo.size == 0 or below_hi.size == 0:
+        raise MeasureError("a -3 dB edge lies outside %.3g..%.3g Hz" % (f[0], f[-1]))
+
+    def cross(i):                       # |h| crosses lim between samples i and i + 1
+        return f[i] + (lim - m[i]) * (f[i + 1] - f[i]) / (m[i + 1] - m[i])
+    f1 = cross(below_lo[-1])
+    f2 = cross(k + below_hi[0] - 1)
+    fc = math.sqrt(f1 * f2)
+    return fc, fc / (f2 - f1), 20 * math.log10(m[k])
+
+
 # ---------------------------------------------------------------- step
 def ringing_pct(t, x, t_step, t_window, settle_span=None):
     """Ringing left after a step, in % of its first peak (design review F6).

@@ -18,6 +18,8 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+import emmtone_meas as meas  # noqa: E402  (the bandpass reading)
 import routh  # noqa: E402  (the parameter file and the Routh-Hurwitz test)
 
 SOURCES = [os.path.join(HERE, "emmtone_filter.sv"), os.path.join(HERE, "tb_emmtone_filter.sv")]
@@ -91,26 +93,12 @@ def response(t, x, y, f=GRID):
 
 
 def bp_figures(f, h):
-    """fc = sqrt(f1 f2) of the -3 dB edges of |h| (linear interpolation in f, as
-    ngspice's meas when), Q = fc/(f2 - f1), peak gain in dB. The peak must lie inside
-    the grid with an edge on each side."""
-    f = np.asarray(f, dtype=float)
-    m = np.abs(np.asarray(h))
-    if f.ndim != 1 or f.shape != m.shape or f.size < 8 or not np.all(np.isfinite(m)):
-        raise ModelError("frequency and response do not match or are not finite")
-    k = int(np.argmax(m))
-    lim = m[k] / math.sqrt(2)
-    below_lo = np.nonzero(m[:k] < lim)[0]
-    below_hi = np.nonzero(m[k:] < lim)[0]
-    if below_lo.size == 0 or below_hi.size == 0:
-        raise ModelError("no -3 dB edge on each side of the peak inside %g..%g Hz" % (f[0], f[-1]))
-
-    def cross(i):
-        return f[i] + (lim - m[i]) * (f[i + 1] - f[i]) / (m[i + 1] - m[i])
-    fa = cross(below_lo[-1])
-    fb = cross(k + below_hi[0] - 1)
-    fc = math.sqrt(fa * fb)
-    return fc, fc / (fb - fa), 20 * math.log10(m[k])
+    """fc (Hz), Q and peak gain (dB) of a response, by emmtone_meas.bandpass_figures (the
+    transistors' reading); its refusal is the model's."""
+    try:
+        return meas.bandpass_figures(f, np.abs(np.asarray(h)))
+    except meas.MeasureError as err:
+        raise ModelError(str(err)) from err
 
 
 def measure(params_path, workdir, image=None, tstop=3e-6):

@@ -27,12 +27,14 @@ import numpy as np
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-import emmtone_meas  # noqa: E402  (its wrdata reader)
+import emmtone_meas  # noqa: E402  (its wrdata reader and the bandpass reading)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import routh  # noqa: E402  (the Routh-Hurwitz bound)
 
 CONFIG = "signoff/emmtone.toml"
 FC_TARGET_HZ = 10.08e6          # the trim search's target (benches/trim_search.inc)
 CURVE_BAND_HZ = (3e6, 40e6)     # the AC sweep of bp_ac.inc and bp_curve.sp
-F_BOUND_MHZ = 10.0 * (4 * 5.0 - 1 / 5.0) / 2   # Routh-Hurwitz p_min at 10 MHz, Q = 5: 99 MHz
+F_BOUND_MHZ = routh.p_min_ideal(10.0, 5.0)     # Routh-Hurwitz p_min at 10 MHz, Q = 5: 99 MHz
 
 
 class DatasheetError(Exception):
@@ -41,35 +43,12 @@ class DatasheetError(Exception):
 
 # ---------------------------------------------------------------- measurements
 def bandpass_figures(f, h_db):
-    """Centre frequency, Q and peak (dB) of a sampled bandpass magnitude, as
-    bp_ac.inc takes them: f1 and f2 the first rise and the last fall through the
-    peak less 3.0103 dB (linear interpolation in log f), fc = sqrt(f1 f2),
-    Q = fc/(f2 - f1). Fails where either edge lies outside the data."""
-    f = np.asarray(f, dtype=float)
-    h = np.asarray(h_db, dtype=float)
-    if f.ndim != 1 or f.shape != h.shape or f.size < 8:
-        raise DatasheetError("frequency and response do not match or are too short")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(h))) or np.any(f <= 0):
-        raise DatasheetError("non-finite or non-positive sample in a response")
-    if np.any(np.diff(f) <= 0):
-        raise DatasheetError("frequency is not increasing")
-    k = int(np.argmax(h))
-    peak = float(h[k])
-    lim = peak - 10 * math.log10(2)
-    below = np.nonzero(h[:k] < lim)[0]
-    after = np.nonzero(h[k:] < lim)[0]
-    if below.size == 0 or after.size == 0:
-        raise DatasheetError("a -3 dB edge lies outside %.3g..%.3g Hz" % (f[0], f[-1]))
-    lf = np.log(f)
-
-    def cross(i, j):  # h crosses lim between samples i and j
-        return math.exp(lf[i] + (lim - h[i]) * (lf[j] - lf[i]) / (h[j] - h[i]))
-    i1 = below[-1]
-    f1 = cross(i1, i1 + 1)
-    i2 = k + after[0]
-    f2 = cross(i2 - 1, i2)
-    fc = math.sqrt(f1 * f2)
-    return fc, fc / (f2 - f1), peak
+    """Centre frequency, Q and peak (dB) of a sampled bandpass magnitude in dB, read as
+    the benches read it (emmtone_meas.bandpass_figures); its refusal is the datasheet's."""
+    try:
+        return emmtone_meas.bandpass_figures(f, np.power(10.0, np.asarray(h_db, dtype=float) / 20))
+    except emmtone_meas.MeasureError as err:
+        raise DatasheetError(str(err)) from err
 
 
 def nearest_code(codes, fcs, target=FC_TARGET_HZ):
