@@ -98,6 +98,7 @@ model-records: netlists layout
 # run here every time, each into its own folder under DS_OUT.
 DS_OUT ?= build/datasheet
 DS_J ?= 3
+DS_SAMPLES := 8
 DS_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold,xs_lo_hot_lv,xf_hi_cold_hv,xf_hi_hot_lv
 DS_TEMPS := -40,-9,27,56,85
 DS_TEMP_VDDS := 1.62,1.8,1.98
@@ -109,12 +110,14 @@ datasheet: netlists layout
 	@test -f "$(DS_REPORT)/report.json" || { echo "make datasheet: no $(DS_REPORT)/report.json:" \
 	  "REPORT must name the --out folder of a whole 'signoff run signoff/emmtone.toml'"; exit 1; }
 	$(DS_SIM) bp_curve --corner $(DS_CORNERS) -j $(DS_J) --out $(DS_OUT)/bp_curve
-	$(DS_SIM) trim_table --corner tt -j $(DS_J) --out $(DS_OUT)/trim_table
+	$(DS_SIM) trim_table --corner $(DS_CORNERS) -j $(DS_J) --out $(DS_OUT)/trim_table
+	$(DS_SIM) startup --corner tt --samples $(DS_SAMPLES) -j $(DS_J) --out $(DS_OUT)/idd_mm
+	$(DS_SIM) psrr --corner tt --samples $(DS_SAMPLES) -j $(DS_J) --out $(DS_OUT)/psrr
 	$(DS_SIM) tune --corner tt --samples 0 --at temp=$(DS_TEMPS) --at vdd=$(DS_TEMP_VDDS) \
 	  -j $(DS_J) --out $(DS_OUT)/tune_temp
 	$(DS_SIM) tune --corner tt --samples 0 --at vdd=$(DS_VDDS) -j $(DS_J) --out $(DS_OUT)/tune_vdd
 	$(PYTHON) scripts/datasheet.py --report $(DS_REPORT) --runs $(DS_OUT) --temps=$(DS_TEMPS) \
-	  --temp-vdds=$(DS_TEMP_VDDS) --vdds=$(DS_VDDS)
+	  --temp-vdds=$(DS_TEMP_VDDS) --vdds=$(DS_VDDS) --samples $(DS_SAMPLES)
 
 clean:
 	rm -rf build

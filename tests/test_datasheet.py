@@ -197,11 +197,68 @@ def test_check_inputs_sees_a_changed_source(tmp_path, monkeypatch):
 def test_main_fails_without_a_report(tmp_path):
     with pytest.raises(ds.DatasheetError):
         ds.main(["--report", str(tmp_path / "none"), "--runs", str(tmp_path), "--temps=27",
-                 "--temp-vdds=1.8", "--vdds=1.8", "--doc", str(tmp_path / "doc")])
+                 "--temp-vdds=1.8", "--vdds=1.8", "--samples", "8", "--doc", str(tmp_path / "doc")])
     bad = tmp_path / "bad"
     bad.mkdir()
     (bad / "report.json").write_text("{not json")
     with pytest.raises(ds.DatasheetError):
         ds.main(["--report", str(bad), "--runs", str(tmp_path), "--temps=27",
-                 "--temp-vdds=1.8", "--vdds=1.8", "--doc", str(tmp_path / "doc")])
+                 "--temp-vdds=1.8", "--vdds=1.8", "--samples", "8", "--doc", str(tmp_path / "doc")])
     assert not (tmp_path / "doc").exists()
+
+
+def test_code_steps_known_table_and_ends():
+    # fc falls 5 % then 2 % a code: the steps on either side of code 1 are 5 and 2 %
+    table = [(0, 10.5e6, 5, 0), (1, 10.0e6, 5, 0), (2, 10.0e6 / 1.02, 5, 0)]
+    down, up = ds.code_steps(table, 1)
+    assert down == pytest.approx(5.0, abs=1e-9) and up == pytest.approx(2.0, abs=1e-9)
+    assert ds.code_steps(table, 0) == (None, pytest.approx(5.0, abs=1e-9))
+    assert ds.code_steps(table, 2) == (pytest.approx(2.0, abs=1e-9), None)
+
+
+def test_statistic_of_known_samples_and_refusals():
+    sp = {"name": "iref_mismatch", "statistic": "sigma/mean"}
+    vals = [9.0, 10.0, 11.0]           # mean 10, sample sigma 1
+    assert ds.statistic_of(sp, vals) == pytest.approx(0.1, rel=1e-12)
+    assert ds.statistic_of(sp, vals[::-1]) == pytest.approx(0.1, rel=1e-12)
+    assert ds.statistic_of(dict(sp, statistic="3sigma"), vals) == pytest.approx(3.0, rel=1e-12)
+    assert ds.statistic_of(dict(sp, statistic="mean"), vals) == pytest.approx(10.0, rel=1e-12)
+    with pytest.raises(ds.DatasheetError):
+        ds.statistic_of(sp, [10.0])
+    with pytest.raises(ds.DatasheetError):
+        ds.statistic_of(dict(sp, statistic="median"), vals)
+
+
+def test_row_summary_samples_at_another_corner():
+    s = ds.row_summary("im3_mismatch", [("xf_hi_cold_hv sample 1", -44.0),
+                                        ("xf_hi_cold_hv sample 2", -41.0)])
+    assert s["typ"] == "-42.5 (mean)"
+    assert "xf_hi_cold_hv" in s["how"] and s["max"] == -41.0 and s["min"] == -44.0
+
+
+def _sample_run(base, name, text):
+    d = base / "idd_mm" / "spec" / "startup" / name
+    d.mkdir(parents=True)
+    (d / "run.log").write_text(text)
+
+
+def test_load_samples_reads_each_sample_and_refuses_gaps(tmp_path):
+    _sample_run(tmp_path, "tt_sample_2", "idd_ua = 330.5\n")
+    _sample_run(tmp_path, "tt_sample_1", "idd_ua = 320.0\n")
+    got, dirs = ds.load_samples(str(tmp_path), "idd_mm", "startup", ("idd_ua",))
+    assert got == [(1, {"idd_ua": 320.0}), (2, {"idd_ua": 330.5})]
+    _sample_run(tmp_path, "tt_sample_3", "idd_ua = nan\n")
+    with pytest.raises(ds.DatasheetError):
+        ds.load_samples(str(tmp_path), "idd_mm", "startup", ("idd_ua",))
+
+
+def test_load_samples_refuses_a_corner_run_and_a_missing_figure(tmp_path):
+    _sample_run(tmp_path, "tt_sample_1", "idd_ua = 320.0\n")
+    _sample_run(tmp_path, "tt_sample_2", "something = 1\n")
+    with pytest.raises(ds.DatasheetError):
+        ds.load_samples(str(tmp_path), "idd_mm", "startup", ("idd_ua",))
+    other = tmp_path / "o"
+    _sample_run(other, "tt", "idd_ua = 320.0\n")
+    _sample_run(other, "tt_sample_1", "idd_ua = 320.0\n")
+    with pytest.raises(ds.DatasheetError):
+        ds.load_samples(str(other), "idd_mm", "startup", ("idd_ua",))
