@@ -1,12 +1,6 @@
 # emmtone: 10 MHz, Q = 5 gm-C bandpass filter, SKY130, 1.8 V.
-#   make            netlists (xschem leaves, the core's schematic) and the core's layout
-#   make run        the whole-IP bench (function) at the typical corner
-#   make test       the measurement scripts' tests, then signoff run, then the pending list
-#   make review     the design review's records (doc/design_review.rst), outside CI
-#   make crossings  every block's shortest bench at the crossings (doc/crossings.md), outside CI
-#   make model-records  the real-number model's long records (doc/model-records.md), outside CI
-#   make datasheet  doc/datasheet.md and its plots (REPORT=DIR names a whole signoff run's
-#                   folder; without it, one is made in build/datasheet/signoff first)
+#   make        netlists and the core's layout;  make run   the whole-IP testbench at tt
+#   make test   the tests, then signoff run on each configuration, then the pending list
 SHELL := /bin/bash
 CELLS := emmtone_bias emmtone_ota emmtone_ota_q emmtone_ota_in emmtone_cmfb emmtone_capbank
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

@@ -1,8 +1,4 @@
-* bp_ac.inc: one AC of the whole IP and its bandpass figures, from the source
-* (src_p, src_n; 1 V differential AC) to the bp output (outp, outn).
-* Sets bp_fc (Hz): sqrt(f1 f2), f1 and f2 the -3 dB edges of |v(outp,outn)|;
-* bp_q = bp_fc/(f2 - f1); bp_gain_db = 20 log10 of the peak. Included once for
-* each measurement; every use runs in the order of the deck.
+* bp_ac.inc: one AC of the whole IP; sets bp_fc = sqrt(f1 f2) (Hz), bp_q, bp_gain_db.
 .control
 ac dec 400 3e6 40e6
 let bp_h = abs(v(outp) - v(outn))

@@ -1,21 +1,7 @@
-// emmtone_filter: real-number model of the emmtone two-integrator gm-C loop.
-//
-//   node 1 (bp):  V1 = N1(s) L1(s) (-f1(V2) + kin fin(Vin) - kq fq(V1))
-//   node 2 (lp):  V2 = N2(s) L2(s) f2(V1)
-//   N_i(s) = wu_i (1 + s/z_i) / (s + wu_i/A_i)    integrator i: gm_i/C_i, DC gain A_i,
-//                                                  lead zero z_i of its node (trim switches)
-//   L_i(s) = 1/(1 + s/p_i)                         lag pole of integrator i's transconductors
-//                                                  (the damping and input OTAs share p1)
-//   f(v)   = vl tanh(v/vl)                         each transconductor's large-signal curve,
-//                                                  normalised to its own gm (vl: linear range)
-// Currents into node 1 are in units of gm1, so kq = gm_q/gm1 and kin = gm_in/gm1.
-// model/routh.py forms the characteristic polynomial of the same equations.
-//
-// Discretisation, step T: each pole is advanced exactly for an input that is linear over
-// the step (first-order hold), so a 4 GHz lag pole (p T = 0.13 at 5 ps) stays exact and
-// stable at any step and adds no half-step delay. The one delay in the loop is where
-// node 1 reads V1 and V2: they are extrapolated from the last two steps, which leaves a
-// phase error of order (w T)^2 (1e-7 at 10 MHz, 5 ps).
+// Real-number model of the emmtone two-integrator gm-C loop.
+//   V1 = N1 L1 (-f1(V2) + kin fin(Vin) - kq fq(V1)),  V2 = N2 L2 f2(V1)
+//   N_i = wu_i (1 + s/z_i)/(s + wu_i/A_i),  L_i = 1/(1 + s/p_i),  f(v) = vl tanh(v/vl)
+// Currents into node 1 are in units of gm1: kq = gm_q/gm1, kin = gm_in/gm1.
 `timescale 1ps/1fs
 module emmtone_filter #(
   parameter real T = 5e-12              // step, s
@@ -76,6 +62,9 @@ module emmtone_filter #(
 
   real v1_old = 0.0, v2_old = 0.0, u1_old = 0.0, u2_old = 0.0, x1_old, x2_old;
   real v1_pred, v2_pred;
+  // The one delay in the loop: node 1 reads V1 and V2 extrapolated from the last two
+  // steps, a phase error of order (w T)^2 (1e-7 at 10 MHz, 5 ps). Each pole is advanced
+  // exactly (first-order hold, task pole), so a 4 GHz lag stays exact at any step.
   always @(posedge clk) begin
     v1_pred = 2.0*vbp - v1_old;  v1_old = vbp;
     v2_pred = 2.0*vlp - v2_old;  v2_old = vlp;

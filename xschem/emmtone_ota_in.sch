@@ -4,11 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {emmtone_ota_in: input OTA gm_in (inp,inn -> bp), sets the peak gain gm_in/gm_q_eff.
-fully differential, non-inverting: i(outp) - i(outn) into the load = gm (v(inp) - v(inn)).
-Loads and tails a 1/5-scale copy of emmtone_ota's (same density), 20 uA at tt,
-with 4 Rs units: gm = 1/(1/gm_pair + 4 Rs/2). Supply 1.62..1.98 V.
-Its distortion is not magnified by the loop, so its degeneration is free to set the gm ratio.} -760 -460 0 0 0.25 0.25 {}
+T {emmtone_ota_in: input gm_in (inp,inn -> bp)
+1/5 copy of emmtone_ota at the same density, 4 Rs units; 20 uA at tt
+reasons: doc/design-notes.md, emmtone_ota} -760 -460 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -700 -200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -700 -170 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -700 -140 0 0 {name=p3 lab=inp}
@@ -22,8 +20,7 @@ C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=cmc}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=outn}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
-T {m_load_n, m_load_p: 16/2, 10 uA: 1/5 of the integrator's load at the
-same density, so one cmc serves every OTA on the node.} 60 -260 0 0 0.2 0.2 {}
+T {m_load: 16/2, 10 uA (1/5 of the integrator's)} 60 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=m_load_p L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l6 lab=cmc}
@@ -34,9 +31,8 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l9 lab=outn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=inp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l11 lab=src_p}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
-T {m_in_p, m_in_n: lvt 4/1, 10 uA, one finger (a 2-finger 4/1 lvt fails the model's
-check); drawn as two 2/1 fingers a side, ABBA with dummies. It sits on the fixed input
-CM: W = 4 keeps its tail in saturation at the C1 crossing.} 60 -60 0 0 0.2 0.2 {}
+T {m_in: lvt 4/1, 10 uA, two 2/1 fingers a side
+matched: ABBA, dummies} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=m_in_n L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l13 lab=outp}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l14 lab=inn}
@@ -58,15 +54,13 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 340 100 0 0 {name=r_deg_4 L=7.4 model=res_
 C {devices/lab_pin.sym} 340 70 0 0 {name=lr4a lab=deg_3}
 C {devices/lab_pin.sym} 340 130 0 0 {name=lr4b lab=src_n}
 C {devices/lab_pin.sym} 320 100 0 0 {name=lr4c lab=vss}
-T {r_deg_1..4: 4 units of the integrator's Rs (4.0 kOhm, 0p69, 7.4 um)
-in series, 16 kOhm: gm_in, the peak gain over the damping.
-The units match the integrator's r_deg: one unit cell for every Rs.} 160 150 0 0 0.2 0.2 {}
+T {r_deg_1..4: 4 x Rs unit in series, 16 kOhm} 160 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=m_tail_p L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l20 lab=src_p}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l21 lab=nb}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l23 lab=vss}
-T {m_tail_p, m_tail_n: 8/2, a copy of the nb diode: 10 uA.} 60 240 0 0 0.2 0.2 {}
+T {m_tail: 8/2 = nb diode, 10 uA} 60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=m_tail_n L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l24 lab=src_n}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l25 lab=nb}

@@ -7,6 +7,29 @@ pending as out of reach.
 
 ## emmtone_ota (integrator OTA)
 
+Sizes and their reasons, from the sheets (xschem/emmtone_ota*.sch carry the sizes alone):
+- m_load 80/2 (8 x 10), 50 uA: L = 2 for output resistance; W so that |Vgs| is about
+  1.21 V at tt, which keeps cmc >= 0.3 V where the constant-gm current doubles (ss, low R,
+  85 C, 1.62 V: design review C1); |Vds| >= 0.6 V at 1.62 V.
+- m_in lvt 30/1 (6 x 5), 50 uA, near weak inversion: gm rises with T against Rs's TC
+  (fc drift, emmtone_bias 3); the low Vgs leaves the tail its Vds at the C1 crossing;
+  40/1 cost IM3 where the current is least (C3). L = 1 keeps the lag pole above 1 GHz.
+- r_deg 4.0 kOhm (res_high_po_0p69, 7.4 um) between the split tails: gm Rs/2 about 1
+  halves gm and cuts the pair's third-order term (F1); gm_eff follows the same
+  res_high_po as the bias.
+- m_tail 40/2, five times the nb diode (8/2 at 10 uA): Vdsat about 0.2 V, Vds >= 0.3 V
+  at every corner and crossing.
+- Gain in place is 33..35 dB (pole testbench, extracted core), under the plan's 40 dB:
+  the CMFB sense resistors and the other OTAs load the node; gm_q and gm_in are set with
+  that loss (Filter core 1).
+- emmtone_ota_q and emmtone_ota_in are 1/5 copies at the same density (16/2 loads, one
+  cmc serves every OTA on a node), their pairs lvt 4/1 as one finger each side split in
+  two 2/1 fingers (a 2-finger 4/1 lvt fails the model's check); 6 and 4 Rs units set
+  gm_q and gm_in as ratios of the integrator's Rs, drawn from the same unit cell. Their
+  distortion is not magnified by the loop, so their degeneration is free to set the
+  ratios; gm_in's W = 4 keeps its tail in saturation on the fixed input CM at the C1
+  crossing.
+
 1. **Tail out of headroom (first sizing).** Pair nfet_01v8_lvt 5/1 at 50 uA: the
    source sat at 0.216 V at tt (a DC run of the pair with outputs held at 1.0 V and
    inputs at 1.0 V, kit tt models). Cause: body effect (Vsb 0.2 V) lifted Vgs to
