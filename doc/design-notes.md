@@ -90,6 +90,16 @@ Sizes and their reasons, from the sheets (xschem/emmtone_ota*.sch carry the size
 
 ## emmtone_capbank
 
+Sizes and their reasons, from the sheet (xschem/emmtone_capbank.sch carries the sizes alone):
+every capacitor is one unit MIM with its own unit switch from its bottom plate to vss, the
+bits' switches on their trim pin and C0's on vdd, always on, so C0's branch R*C tracks the
+bits' at every corner and code (design review F4) and the layout draws one tile,
+interleaved with the other bank (doc/layout.md). The switch is nfet_01v8 2/0.15 at
+Vds = 0 (no DC through a branch, deep triode); a wide multi-finger device would land in
+another model bin, so there is one unit switch per unit. An off unit adds about 3 fF in
+series (the switch's drain junction). The branch R*C is 0.061..0.064 ns at tt and up to
+0.102 ns at ss_hot (capbank_rc testbench, make review, schematic leaf; pending review-F4).
+
 1. **Model fatal at ff on a 2-finger switch** (6/0.15 nf=2): the bin is picked from
    the total width while the size-dependent parameters come from the 3 um finger,
    and at ff they extrapolate to non-physical values. Fix: every bit is 2^k separate
