@@ -364,8 +364,13 @@ def main(argv):
             print("a_db_%s = %.2f" % (tag, 20 * math.log10(abs(fit["A"]))))
             print("z_mhz_%s = %.1f" % (tag, fit["z"] / (2 * math.pi * 1e6)))
             print("gm_over_c_mhz_%s = %.3f" % (tag, abs(fit["A"]) * fit["wd"] / (2 * math.pi * 1e6)))
-        # p over the Routh-Hurwitz bound of the loop with its fitted A, p, z and damping
-        print("rh_margin = %.3f" % routh.margin(loop_params(d)))
+        # p over the Routh-Hurwitz bound of the loop with its fitted A, p, z and damping:
+        # the highest p below today's, both poles scaled, at which the loop is unstable
+        try:
+            m = routh.margin(loop_params(d))
+        except ArithmeticError as err:       # no Routh verdict: no figure, never a pass
+            raise MeasureError("Routh-Hurwitz: %s" % err) from None
+        print("rh_margin = %.3f" % m)
     else:
         raise MeasureError("unknown measurement %s" % what)
 

@@ -170,6 +170,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (meas.MeasureError, model.ModelError, ValueError, OSError) as err:
+    except (meas.MeasureError, model.ModelError, ValueError, ArithmeticError, OSError) as err:
         print("model bench: %s" % err, file=sys.stderr)
         sys.exit(1)

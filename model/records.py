@@ -63,6 +63,19 @@ def fc_q(params, workdir, image):
     return "fails", why
 
 
+def margin_cell(params):
+    """The RH margin column: routh.margin, its no-bound cases and failures in words."""
+    try:
+        m = routh.margin(params)
+    except (ValueError, ArithmeticError) as err:   # garbled, or no Routh verdict
+        return "fails (%s)" % err
+    if m == math.inf:
+        return "none: stable down to %g sqrt(wu1 wu2)" % routh.FLOOR
+    if m == 0.0:
+        return "0: unstable at %g sqrt(wu1 wu2)" % routh.CEILING
+    return "%.2f" % m
+
+
 def sweep_table(base, image, tmp):
     """Rows of (parameter, scale, value, fc, Q, RH margin), one parameter moved at a time."""
     jobs = []
@@ -76,10 +89,7 @@ def sweep_table(base, image, tmp):
         res = list(ex.map(lambda j: fc_q(j[0][2], j[1], image), zip(jobs, dirs)))
     rows = []
     for (key, k, p), (fc, q) in zip(jobs, res):
-        try:
-            m = "%.2f" % routh.margin(p)
-        except ValueError as err:
-            m = "none (%s)" % err
+        m = margin_cell(p)
         unit = 2 * math.pi * 1e6 if key.startswith("p") else 1.0
         rows.append((key, k, p[key.split(",")[0]] / unit, fc, q, m))
     return rows
@@ -191,7 +201,9 @@ def main(argv):
               "## fc and Q against each integrator's gain and pole", "",
               "One parameter scaled at a time from the fitted set; fc and Q measured as the"
               " model bench does (pulse response, -3 dB edges); the margin from"
-              " model/routh.py. A failure stays in the table with its reason.", "",
+              " model/routh.py: the lag poles over the highest pair below them, both scaled"
+              " together, at which the loop is unstable. A failure stays in the table with its"
+              " reason.", "",
               "| parameter | scale | value | fc, MHz | Q | RH margin |", "|---|---|---|---|---|---|"]
     for key, k, v, fc, q, m in rows:
         lines.append("| %s | %g | %.4g%s | %s | %s | %s |"

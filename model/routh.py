@@ -1,21 +1,6 @@
-"""Routh-Hurwitz stability of emmtone's two-integrator loop (Tow-Thomas, gm-C).
+"""Routh-Hurwitz stability of emmtone's two-integrator loop and its margin in the lag poles.
 
-The loop as the real-number model writes it, all in rad/s:
-    node 1 (bp):  V1 = N1(s) L1(s) (-V2 + kin Vin - kq V1)
-    node 2 (lp):  V2 = N2(s) L2(s) V1
-    N_i(s) = wu_i (1 + s/z_i) / (s + wu_i/A_i)   wu_i = gm_i/C_i, DC gain A_i, node's lead z_i
-    L_i(s) = 1 / (1 + s/p_i)      lag pole of integrator i's gm; the damping OTA shares L1
-A, p, z may be inf (ideal); z < 0 is a right-half-plane zero; z = 0 is refused.
-
-1 + kq N1 L1 + N1 L1 N2 L2 = 0, times D1 D2 with D_i = (s + wu_i/A_i)(1 + s/p_i):
-    D1 D2 + kq wu1 (1 + s/z1) D2 + wu1 wu2 (1 + s/z1)(1 + s/z2) = 0
-
-Ideal A and z, p1 = p2 = p, wu1 = wu2 = wn, kq = 1/Q; times p^2:
-    s^4 + 2p s^3 + (p^2 + wn p/Q) s^2 + (wn p^2/Q) s + wn^2 p^2
-    Routh rows [1, p^2 + wn p/Q, wn^2 p^2], [2p, wn p^2/Q],
-    [b1 = (2p (p^2 + wn p/Q) - wn p^2/Q)/(2p) = p (p + wn/(2Q)), b2 = wn^2 p^2],
-    [c1 = wn p^2/Q - 2p b2/b1], [wn^2 p^2];  c1 > 0  <=>  p + wn/(2Q) > 2Q wn
-    so stable  <=>  2p/wn > 4Q - 1/Q   (Bakken and Choma's (38)); Q = 5: p_min = 9.9 wn.
+The loop (Tow-Thomas, gm-C): bp = N1 L1 (kin in - kq bp - lp), lp = N2 L2 bp, all in rad/s.
 """
 import math
 import pathlib
@@ -38,11 +23,16 @@ class UndecidedError(ArithmeticError):
     """A zero in the Routh array's first column: marginal, no verdict."""
 
 
+# THE LOOP AND THE ROUTH TEST
 def loop_poly(wu1, wu2, kq, p1=INF, p2=INF, a1=INF, a2=INF, z1=INF, z2=INF):
     """Characteristic polynomial in s (rad/s), highest power first, made monic; leading
-    zeros from ideal poles and zeros dropped."""
+    zeros from ideal poles and zeros dropped. A, p, z may be inf (ideal); z < 0 is a
+    right-half-plane zero."""
     def one_plus(w):                     # 1 + s/w; w = inf gives a leading 0
         return np.array([1.0 / w, 1.0])
+    # N_i = wu_i (1 + s/z_i)/(s + wu_i/A_i), L_i = 1/(1 + s/p_i), gm_q shares L1:
+    # 1 + kq N1 L1 + N1 L1 N2 L2 = 0 times D1 D2, D_i = (s + wu_i/A_i)(1 + s/p_i), is
+    # D1 D2 + kq wu1 (1 + s/z1) D2 + wu1 wu2 (1 + s/z1)(1 + s/z2) = 0
     d1 = np.polymul([1.0, wu1 / a1], one_plus(p1))
     d2 = np.polymul([1.0, wu2 / a2], one_plus(p2))
     c = np.polyadd(np.polyadd(np.polymul(d1, d2), kq * wu1 * np.polymul(one_plus(z1), d2)),
@@ -87,63 +77,105 @@ def stable(coeffs):
     return bool(np.all(routh_array(coeffs)[:, 0] > 0))
 
 
-def _bound(wu1, wu2, kq, a1, a2, z1, z2, r1, r2):
-    """The p where the loop with lag poles p r1, p r2 turns stable, by bisection on log p over
-    1e-3..1e6 sqrt(wu1 wu2); 0.0 if stable at the lowest p, inf if unstable at the highest."""
+# THE BOUND IN THE LAG POLES
+FLOOR, CEILING = 1e-3, 1e6    # the scan's span in p, times sqrt(wu1 wu2)
+GRID = 50                     # scan points a decade, 4.7 % apart in p
+
+
+def _verdict(g, r1, r2):
+    """stable(p): the loop with lag poles p r1, p r2; UndecidedError names the p."""
     def ok(p):
-        return stable(loop_poly(wu1, wu2, kq, p * r1, p * r2, a1, a2, z1, z2))
-    w0 = math.sqrt(wu1 * wu2)
-    lo, hi = math.log(1e-3 * w0), math.log(1e6 * w0)
-    if ok(math.exp(lo)):
+        try:
+            return stable(loop_poly(**g, p1=p * r1, p2=p * r2))
+        except UndecidedError as e:
+            raise UndecidedError("%s at p = %.6g rad/s" % (e, p)) from None
+    return ok
+
+
+def _scan_down(ok, top, floor):
+    """The highest p below top, where ok(top) holds, at which the loop is not stable: a
+    walk down a log grid anchored at top, GRID points a decade, to floor (the last point),
+    then bisection between the last stable point and the first unstable one. 0.0 when every
+    grid point down to floor is stable. An undecided grid point raises UndecidedError."""
+    step = math.log(10.0) / GRID
+    hi, end = math.log(top), math.log(floor)
+    while hi > end:
+        lo = max(hi - step, end)
+        if not ok(math.exp(lo)):
+            break
+        hi = lo
+    else:
         return 0.0
-    if not ok(math.exp(hi)):
-        return INF
     while hi - lo > 1e-10:
         mid = 0.5 * (lo + hi)
         try:
-            lo, hi = (lo, mid) if ok(math.exp(mid)) else (mid, hi)
-        except UndecidedError:      # marginal: the midpoint is the bound
-            return math.exp(mid)
+            up = ok(math.exp(mid))
+        except UndecidedError:      # a root on the axis inside the step: not stable
+            up = False
+        lo, hi = (lo, mid) if up else (mid, hi)
     return math.exp(0.5 * (lo + hi))
 
 
 def p_min(wu1, wu2, kq, a1, a2, z1, z2, p1_over_p2=1.0):
-    """Lag pole p1 at the Routh-Hurwitz bound, p2 = p1/p1_over_p2 scaled with it (rad/s).
-    Raises ValueError when there is no bound in the bracket: stable at the lowest p
-    (e.g. a net lead, or Q <= 1/2) or unstable at the highest."""
+    """Lag pole p1 at the highest Routh-Hurwitz crossing, p2 = p1/p1_over_p2 scaled with it
+    (rad/s): the loop is stable at every grid point from there up to CEILING sqrt(wu1 wu2).
+    Raises ValueError when there is no bound in the scan: stable at every point down to
+    FLOOR sqrt(wu1 wu2) (e.g. a net lead, or Q <= 1/2) or unstable at the ceiling."""
     if not (0 < p1_over_p2 < INF):
         raise ValueError("p1_over_p2 must be positive and finite, got %r" % p1_over_p2)
-    p = _bound(wu1, wu2, kq, a1, a2, z1, z2, 1.0, 1.0 / p1_over_p2)
-    if p in (0.0, INF):
-        raise ValueError("no bound: %s at p = %s sqrt(wu1 wu2)"
-                         % (("stable", "1e-3") if p == 0.0 else ("unstable", "1e6")))
+    g = check_params(dict(wu1=wu1, wu2=wu2, kq=kq, kin=0.0, a1=a1, a2=a2, p1=1.0, p2=1.0,
+                          z1=z1, z2=z2))
+    g = {k: g[k] for k in ("wu1", "wu2", "kq", "a1", "a2", "z1", "z2")}
+    ok = _verdict(g, 1.0, 1.0 / p1_over_p2)
+    w0 = math.sqrt(wu1 * wu2)
+    if not ok(CEILING * w0):
+        raise ValueError("no bound: unstable at p = %g sqrt(wu1 wu2)" % CEILING)
+    p = _scan_down(ok, CEILING * w0, FLOOR * w0)
+    if p == 0.0:
+        raise ValueError("no bound: stable at every p down to %g sqrt(wu1 wu2)" % FLOOR)
     return p
 
 
 def p_min_ideal(wn, q):
     """Closed form of the bound, ideal A and z: wn (4Q - 1/Q)/2; 0 for Q <= 1/2."""
+    # p1 = p2 = p, wu1 = wu2 = wn, kq = 1/Q; times p^2 the loop is s^4 + 2p s^3
+    # + (p^2 + wn p/Q) s^2 + (wn p^2/Q) s + wn^2 p^2; its Routh column's one sign that can
+    # change, wn p^2/Q - 2 wn^2 p^2/(p + wn/(2Q)), is > 0 <=> 2p/wn > 4Q - 1/Q: (38) in
+    # Bakken and Choma, "Stability of a Continuous-Time State Variable Filter with Op-amp
+    # and OTA-C Integrators", Section IV.A, with their BW as p
     return max(0.0, wn * (4 * q - 1 / q) / 2)
 
 
 def _bound_of(params):
-    """(p, p at the bound) of the pole margin() refers to: p1, or p2 if p1 is ideal."""
+    """(p, p at the bound) of the pole margin() refers to: p1, or p2 if p1 is ideal. Both
+    poles scaled together from today's. Stable today: the bound is the highest p below
+    today's at which the loop is not stable (_scan_down from today's p), 0.0 if stable at
+    every grid point down to FLOOR sqrt(wu1 wu2). Unstable today: the bound is the highest
+    unstable p, scanning down from CEILING sqrt(wu1 wu2), inf if unstable there."""
     g = {k: params[k] for k in ("wu1", "wu2", "kq", "a1", "a2", "z1", "z2")}
     p1, p2 = params["p1"], params["p2"]
     if math.isinf(p1) and math.isinf(p2):
         return INF, (0.0 if stable(loop_poly(**g)) else INF)
     ref = p1 if math.isfinite(p1) else p2
-    pb = _bound(**g, r1=p1 / ref, r2=p2 / ref)
-    if 0 < pb < INF and abs(ref / pb - 1) > 1e-6 and \
-            stable(loop_poly(**g, p1=p1, p2=p2)) != (ref > pb):
-        raise ArithmeticError("stability is not monotonic in the lag poles here")
-    return ref, pb
+    ok = _verdict(g, p1 / ref, p2 / ref)
+    w0 = math.sqrt(g["wu1"] * g["wu2"])
+    if ok(ref):
+        return ref, _scan_down(ok, ref, min(ref, FLOOR * w0))
+    if ref >= CEILING * w0 or not ok(CEILING * w0):
+        return ref, INF
+    return ref, _scan_down(ok, CEILING * w0, ref)
 
 
 def margin(params):
-    """p1/p_min, p_min taken with the same p1/p2 (p2/p_min if p1 is ideal): > 1 is stable.
-    params: a dict with wu1 wu2 kq kin p1 p2 a1 a2 z1 z2 (kin unused here).
-    math.inf when no bound exists: stable however low both poles go (e.g. a net lead), or
-    ideal poles and a stable loop. 0.0 when no lag pole makes the loop stable."""
+    """Today's lag pole over the bound, both poles scaled together (p1/p_b, or p2/p_b if p1
+    is ideal). params: a dict with wu1 wu2 kq kin p1 p2 a1 a2 z1 z2 (kin unused here).
+    > 1: stable, and the poles may fall by this factor before the loop turns unstable.
+    < 1: unstable; the poles must rise by 1/margin to be stable at every grid point up to
+    CEILING sqrt(wu1 wu2). 0.0: unstable at the ceiling (or ideal poles, unstable loop).
+    math.inf: stable at every grid point from today's poles down to FLOOR sqrt(wu1 wu2)
+    (e.g. a net lead, Q <= 1/2), or ideal poles and a stable loop; the scan holds nothing
+    below the floor nor in an unstable band narrower than its step.
+    Raises UndecidedError when a grid point, or today's poles, give no Routh verdict."""
     return _ratio(*_bound_of(check_params(params)))
 
 
@@ -151,6 +183,7 @@ def _ratio(ref, pb):
     return INF if pb == 0.0 else 0.0 if pb == INF else ref / pb
 
 
+# PARAMETER FILES
 def check_params(params, where="params"):
     """A copy of params with the optional keys filled (inf), or ParamError."""
     unknown, missing = set(params) - set(REQUIRED + OPTIONAL), set(REQUIRED) - set(params)
@@ -216,8 +249,10 @@ def write_params(path, params):
             f.write("%-5s %s\n" % (k, "1e30" if math.isinf(p[k]) else repr(p[k])))
 
 
+# COMMAND LINE
 def main(argv):
-    """routh.py PARAMFILE: rh_margin and p_min_mhz (p1, or p2 if p1 is ideal, at the bound)."""
+    """routh.py PARAMFILE: rh_margin and p_min_mhz (p1, or p2 if p1 is ideal, at the bound);
+    exit 1, no margin, on a garbled file or an undecided Routh verdict."""
     try:
         if len(argv) != 2:
             raise ValueError("usage: routh.py PARAMFILE")
@@ -226,7 +261,12 @@ def main(argv):
         print("routh.py: %s" % e, file=sys.stderr)
         return 1
     print("rh_margin = %.6g" % _ratio(ref, pb))
-    print("p_min_mhz = %.6g" % (pb / (2 * math.pi * 1e6)))
+    if pb == 0.0:
+        print("p_min_mhz: none, stable at every grid point down to %g sqrt(wu1 wu2)" % FLOOR)
+    elif pb == INF:
+        print("p_min_mhz: none, unstable at %g sqrt(wu1 wu2)" % CEILING)
+    else:
+        print("p_min_mhz = %.6g" % (pb / (2 * math.pi * 1e6)))
     return 0
 
 

@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import emmtone_meas as meas  # noqa: E402
 import emmtone_model as model  # noqa: E402
 import model_bench  # noqa: E402
+import records  # noqa: E402
 import routh  # noqa: E402
 
 WN = 2 * math.pi * 10e6
@@ -267,3 +268,13 @@ def test_linear_ranges_refuse_garbage(tmp_path):
         model_bench.linear_ranges(str(tmp_path / "ramps.txt"))
     with pytest.raises(meas.MeasureError):
         model_bench.linear_ranges(str(tmp_path / "none.txt"))
+
+
+def test_records_margin_cell_says_each_case():
+    """The records' RH margin column: a figure, no bound in the scan, unstable at the
+    ceiling, and an undecided verdict, which is a failure and never a figure."""
+    base = dict(IDEAL, p1=19.8 * WN, p2=19.8 * WN)
+    assert records.margin_cell(base) == "2.00"
+    assert records.margin_cell(dict(base, kq=2.5)).startswith("none: stable down to")
+    assert records.margin_cell(dict(base, kq=0.0)).startswith("0: unstable at")
+    assert records.margin_cell(dict(IDEAL, kq=0.0)).startswith("fails (")

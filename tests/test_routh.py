@@ -1,6 +1,6 @@
 """Tests of model/routh.py: the Routh test against numpy.roots, the 9.9 wn bound at
-Q = 5, Bakken and Choma's Table 2 (Q = 10), a net lead, and garbled inputs, which
-must fail."""
+Q = 5, Bakken and Choma's Table 2 (Q = 10), a net lead, loops with more than one
+crossing, and garbled or undecided inputs, which must fail."""
 import math
 import os
 import subprocess
@@ -149,6 +149,105 @@ def test_net_lead_stabilises_below_the_bound():
     for f, sign in ((1.001, -1), (0.999, 1)):   # numpy.roots cross there
         c = r.loop_poly(WN, WN, 0.2, f * 5 * WN / m, f * 5 * WN / m, z1=4 * WN, z2=4 * WN)
         assert sign * max(np.roots(c).real) > 0
+
+
+# ---------------------------------------------------------------- more than one crossing (review H1)
+MHZ = 2 * math.pi * 1e6
+H1 = dict(wu1=9.622 * MHZ, wu2=10.24 * MHZ, kq=0.1696, kin=0.2081, a1=57.94, a2=57.95,
+          p1=3913 * MHZ, p2=88.38 * MHZ, z1=3953 * MHZ, z2=3668 * MHZ)   # fitted tt, p2 x 0.02
+
+
+def top_real(p, k):
+    """Largest real part of the loop's roots with both lag poles times k (numpy.roots)."""
+    g = {n: p[n] for n in ("wu1", "wu2", "kq", "a1", "a2", "z1", "z2")}
+    return max(np.roots(r.loop_poly(**g, p1=k * p["p1"], p2=k * p["p2"])).real)
+
+
+def first_unstable(p, decades=3, per_decade=2000):
+    """Scale of both poles at the first unstable root on a fine scan down from 1."""
+    for k in np.logspace(0, -decades, int(decades * per_decade) + 1):
+        if top_real(p, k) > 0:
+            return k
+    return None
+
+
+def test_h1_fitted_set_with_p2_lowered_has_a_finite_margin():
+    """Stable today, unstable from about 0.54 times both poles down past p1 = 0.4 MHz;
+    the old bracket saw it stable at 1e-3 wn and returned inf."""
+    assert top_real(H1, 1.0) < 0
+    assert top_real(H1, 0.4) / MHZ == pytest.approx(0.30, abs=0.01)
+    assert top_real(H1, 0.4 / 3913) > 0                       # p1 = 0.4 MHz: still unstable
+    m = r.margin(H1)
+    assert 1.5 < m < 2.0
+    k = first_unstable(H1)
+    assert k <= 1 / m <= k * 10 ** (1 / 2000)
+    assert r.p_min(*(H1[n] for n in ("wu1", "wu2", "kq", "a1", "a2", "z1", "z2")),
+                   p1_over_p2=H1["p1"] / H1["p2"]) == pytest.approx(H1["p1"] / m, rel=1e-6)
+
+
+def test_two_crossings_give_the_upper_one():
+    """A = 5, ideal leads: stable above 2.9 wn, unstable down to 0.013 wn, stable again
+    below; the scan from 20 wn stops at the upper crossing (the old bracket, stable at
+    1e-3 wn, returned inf)."""
+    p = params(p1=20 * WN, p2=20 * WN, a1=5.0, a2=5.0)
+    assert top_real(p, 1.0) < 0 < top_real(p, 0.1 / 20) and top_real(p, 0.005 / 20) < 0
+    m = r.margin(p)
+    assert 20 / m == pytest.approx(2.886, rel=1e-3)
+    k = first_unstable(p)
+    assert k <= 1 / m <= k * 10 ** (1 / 2000)
+    assert r.p_min(WN, WN, 0.2, 5.0, 5.0, INF, INF) == pytest.approx(20 * WN / m, rel=1e-6)
+    # in the lower stable band the margin looks down only: nothing unstable below
+    assert r.margin(params(p1=0.005 * WN, p2=0.005 * WN, a1=5.0, a2=5.0)) == INF
+
+
+def test_stable_down_to_the_floor_is_inf_and_no_p_min():
+    """A = 2: stable at every lag pole; margin inf says the whole scan down to
+    FLOOR sqrt(wu1 wu2) was stable, and p_min has no bound to give."""
+    p = params(a1=2.0, a2=2.0)
+    assert first_unstable(p, decades=4.3, per_decade=200) is None
+    assert r.margin(p) == INF
+    with pytest.raises(ValueError, match="stable at every p"):
+        r.p_min(WN, WN, 0.2, 2.0, 2.0, INF, INF)
+
+
+@pytest.mark.parametrize("p1, p2", [(30, 15), (15, 30)])
+def test_unequal_loops_in_both_orders(p1, p2):
+    """Unequal wu, A, z and p, each order: the bound is where numpy.roots cross."""
+    p = params(wu1=0.9 * WN, wu2=1.1 * WN, a1=40.0, a2=400.0, z1=60 * WN, z2=-80 * WN,
+               p1=p1 * WN, p2=p2 * WN)
+    m = r.margin(p)
+    assert 1 < m < INF
+    assert top_real(p, 1.001 / m) < 0 < top_real(p, 0.999 / m)
+    q = dict(p, wu1=p["wu2"], wu2=p["wu1"], a1=p["a2"], a2=p["a1"], z1=p["z2"], z2=p["z1"])
+    mq = r.margin(q)
+    assert top_real(q, 1.001 / mq) < 0 < top_real(q, 0.999 / mq)
+
+
+@pytest.mark.parametrize("bad", [dict(kq="0.2x"), dict(wu1=math.nan), dict(p2=-1.0), dict(z2=0.0),
+                                 dict(kout=1.0)])
+def test_garbled_dict_fails(bad):
+    with pytest.raises(r.ParamError):
+        r.margin(params(**bad))
+    with pytest.raises(r.ParamError):
+        r.margin({k: v for k, v in params().items() if k != "a2"})
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1.0, INF, math.nan])
+def test_garbled_p_min_fails(ratio):
+    with pytest.raises(ValueError):
+        r.p_min(WN, WN, 0.2, INF, INF, INF, INF, p1_over_p2=ratio)
+    with pytest.raises(ValueError):
+        r.p_min(WN, math.nan, 0.2, INF, INF, INF, INF)
+
+
+def test_undecided_is_an_error_not_a_pass(tmp_path):
+    """kq = 0 and ideal poles: s^2 + wn^2, no verdict; margin and the script refuse."""
+    p = params(kq=0.0, p1=INF, p2=INF)
+    with pytest.raises(r.UndecidedError):
+        r.margin(p)
+    r.write_params(tmp_path / "p.txt", p)
+    out = run_cli(tmp_path / "p.txt")
+    assert out.returncode == 1 and "rh_margin" not in out.stdout and "marginal" in out.stderr
 
 
 # ---------------------------------------------------------------- parameter files

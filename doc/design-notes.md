@@ -289,6 +289,15 @@ Each failure met while drawing, with its cause and fix; the checks are sign-off'
 5. The input OTA's curve does not compress within 0.2 V at some corners (its fitted cubic
    term has the sign of an expansion; tt, ss_hot, ff_hot): the model's tanh cannot
    expand, so vlin is ideal there (linear), and the model bench says so.
+6. **routh.margin read an unstable loop as stable however low its poles go** (design
+   review H1): the fitted tt set with p2 x 0.02 (88.4 MHz) printed inf in the records,
+   yet with both poles scaled by 0.4 numpy.roots put a root at +0.30 MHz, and the loop
+   stays unstable down to p1 = 0.4 MHz. Cause: the bound was one bisection over
+   1e-3..1e6 sqrt(wu1 wu2), and this loop is stable again near the bracket's floor, so it
+   read "stable at the lowest p". Fix: a scan down from today's poles (50 points a decade,
+   both poles scaled), bisected between the last stable and first unstable point; an
+   undecided point is an error. That set's margin is 1.85 (routh.py on the params.txt of
+   doc/model-records.md: model bench, tt, extracted core; tests/test_routh.py).
 
 ## Noise (stretch row)
 
