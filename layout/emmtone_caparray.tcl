@@ -105,13 +105,13 @@ namespace eval ::emmtone_caparray {
 }
 
 # A coordinate on the 5 nm grid, as text.
-proc ::emmtone_caparray::g {v} {
+proc ::emmtone_caparray::snap {v} {
     return [format %.3f [expr {round($v * 200.0) / 200.0}]]
 }
 
 # One rectangle of one layer, corners in um.
 proc ::emmtone_caparray::rect {layer x1 y1 x2 y2} {
-    box values [g $x1] [g $y1] [g $x2] [g $y2]
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
     paint $layer
 }
 
@@ -136,7 +136,7 @@ proc ::emmtone_caparray::device {gen inst x y args} {
     box values 0 0 0 0
     magic::gencell sky130::$gen $inst {*}$args
     select cell $inst
-    move to [g $x] [g $y]
+    move to [snap $x] [snap $y]
     select cell $inst
     set bb [box values]
     select clear
@@ -365,7 +365,7 @@ proc emmtone_caparray_draw {cellname} {
         for {set i 0} {$i < $NX} {incr i} {
             set x [expr {$XA + $i * $px}]
             set y [expr {$j * $py}]
-            set gx [::emmtone_caparray::g $x]; set gy [::emmtone_caparray::g $y]
+            set gx [::emmtone_caparray::snap $x]; set gy [::emmtone_caparray::snap $y]
             box values $gx $gy $gx $gy
             getcell $tilename child 0 0 parent $gx $gy
             identify t_${i}_$j
@@ -423,8 +423,8 @@ proc emmtone_caparray_draw {cellname} {
         set i [expr {$a + 1}]
         set x [expr {$XA + $i * $px}]
         set y [expr {($NY - 2) * $py}]                  ;# top active row
-        set s0 [::emmtone_caparray::g [expr {$x + $sc - $SW / 2}]]
-        set s1 [::emmtone_caparray::g [expr {$s0 + $SW}]]
+        set s0 [::emmtone_caparray::snap [expr {$x + $sc - $SW / 2}]]
+        set s1 [::emmtone_caparray::snap [expr {$s0 + $SW}]]
         # jog from the top unit's plate into the channel, strap to the cell top
         ::emmtone_caparray::rect metal4 $s0 [expr {$y + $pb1 - 1.6}] [expr {$x + $pl0 + 0.4}] [expr {$y + $pb1}]
         ::emmtone_caparray::rect metal4 $s0 [expr {$y + $pb1 - 1.6}] $s1 $ytop
@@ -482,18 +482,18 @@ proc emmtone_caparray_draw {cellname} {
         ::emmtone_caparray::rect metal2 0 $y $x1 [expr {$y + 0.4}]
         ::emmtone_caparray::rect via2 [expr {($x0 + $x1) / 2 - 0.15}] [expr {$y + 0.05}] \
             [expr {($x0 + $x1) / 2 + 0.15}] [expr {$y + 0.35}]
-        dict set lpins $g [::emmtone_caparray::g $y]
+        dict set lpins $g [::emmtone_caparray::snap $y]
     }
 
     # --- labels ----------------------------------------------------------------------
     dict for {net xx} $pins {
         lassign $xx s0 s1
-        box values [::emmtone_caparray::g $s0] [::emmtone_caparray::g [expr {$ytop - 0.8}]] \
-            [::emmtone_caparray::g $s1] [::emmtone_caparray::g $ytop]
+        box values [::emmtone_caparray::snap $s0] [::emmtone_caparray::snap [expr {$ytop - 0.8}]] \
+            [::emmtone_caparray::snap $s1] [::emmtone_caparray::snap $ytop]
         label $net FreeSans 0.4 0 0 0 c metal4
     }
     dict for {g y} $lpins {
-        box values 0 [::emmtone_caparray::g $y] 0.4 [::emmtone_caparray::g [expr {$y + 0.4}]]
+        box values 0 [::emmtone_caparray::snap $y] 0.4 [::emmtone_caparray::snap [expr {$y + 0.4}]]
         label $g FreeSans 0.4 0 0 0 c metal2
     }
     select clear
@@ -502,7 +502,7 @@ proc emmtone_caparray_draw {cellname} {
     snap $oldsnap
     # what the level above needs: size, labelled pins, every strap of each net
     set ::emmtone_caparray::placed [dict create \
-        size [list [::emmtone_caparray::g [expr {$XA + $NX * $px}]] [::emmtone_caparray::g $ytop]] \
+        size [list [::emmtone_caparray::snap [expr {$XA + $NX * $px}]] [::emmtone_caparray::snap $ytop]] \
         top $pins left $lpins straps $straps]
     return [list [expr {$XA + $NX * $px}] $ytop]
 }

@@ -65,13 +65,13 @@ namespace eval ::emmtone_ota {
 }
 
 # Snap to Magic's 5 nm internal grid and format for a box command.
-proc ::emmtone_ota::g {v} { return [expr {round($v / 0.005) * 0.005}] }
-proc ::emmtone_ota::u {v} { return [format %.3fum [g $v]] }
+proc ::emmtone_ota::snap {v} { return [expr {round($v / 0.005) * 0.005}] }
+proc ::emmtone_ota::in_um {v} { return [format %.3fum [snap $v]] }
 
 proc ::emmtone_ota::paint_box {layer x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box [u $x1] [u $y1] [u $x2] [u $y2]
+    box [in_um $x1] [in_um $y1] [in_um $x2] [in_um $y2]
     paint $layer
 }
 
@@ -81,7 +81,7 @@ proc ::emmtone_ota::paint_box {layer x1 y1 x2 y2} {
 proc ::emmtone_ota::via1 {x y} {
     variable vias
     # Snap the centre first: snapping the edges of an off-grid centre can leave 0.255 um.
-    set x [g $x]; set y [g $y]
+    set x [snap $x]; set y [snap $y]
     set x0 $x; set x1 $x
     foreach v $vias {
         lassign $v vx vy
@@ -98,23 +98,23 @@ proc ::emmtone_ota::via1 {x y} {
 # Horizontal met2 track centred on y.
 proc ::emmtone_ota::track {x1 x2 y} {
     variable tw
-    set y [g $y]
+    set y [snap $y]
     paint_box m2 $x1 [expr {$y - $tw / 2}] $x2 [expr {$y + $tw / 2}]
 }
 
 # Vertical met1 from y1 to y2 centred on x, 0.3 wide.
 proc ::emmtone_ota::vwire {x y1 y2} {
-    set x [g $x]
+    set x [snap $x]
     paint_box m1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
 }
 
 # Labelled met2 pin; its index follows the schematic's port order.
 proc ::emmtone_ota::pin {name idx x1 y1 x2 y2} {
     paint_box m2 $x1 $y1 $x2 $y2
-    box [u $x1] [u $y1] [u $x2] [u $y2]
+    box [in_um $x1] [in_um $y1] [in_um $x2] [in_um $y2]
     label $name FreeSans 0.2 0 0 0 c metal2
     port make $idx
-    return [list [g $x1] [g $y1] [g $x2] [g $y2]]
+    return [list [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
 }
 
 # Geometry of one generated MOS (guard 0, gate contacts on one side only), relative to the
@@ -157,7 +157,7 @@ proc ::emmtone_ota::place_mos {inst dev w l nf gatepos x y} {
     set geo [mos_geom $dev $w $l $nf $gatepos]
     set tc [expr {$gatepos eq "top"}]
     set bc [expr {$gatepos eq "bot"}]
-    box [u $x] [u $y] [u $x] [u $y]
+    box [in_um $x] [in_um $y] [in_um $x] [in_um $y]
     magic::gencell sky130::$dev $inst w $w l $l nf $nf guard 0 topc $tc botc $bc
     select cell $inst
     set bb [box values]
@@ -304,12 +304,12 @@ proc ::emmtone_ota::ring_metal {x0 y0 x1 y1} {
     }
 }
 proc ::emmtone_ota::ptap_ring {x0 y0 x1 y1} {
-    box [u $x0] [u $y0] [u $x1] [u $y1]
+    box [in_um $x0] [in_um $y0] [in_um $x1] [in_um $y1]
     sky130::subconn_guard_draw
     ring_metal $x0 $y0 $x1 $y1
 }
 proc ::emmtone_ota::nwell_ring {x0 y0 x1 y1} {
-    box [u $x0] [u $y0] [u $x1] [u $y1]
+    box [in_um $x0] [in_um $y0] [in_um $x1] [in_um $y1]
     sky130::nwell_draw
     ring_metal $x0 $y0 $x1 $y1
 }
@@ -400,7 +400,7 @@ proc emmtone_ota_draw {cellname {params ""}} {
     set xL 2.6
     set xc [expr {$xL + $hr}]
     set xR [expr {$xc + $hr}]
-    set xE [${ns}::g [expr {$xR + 0.265 + 0.6}]]
+    set xE [${ns}::snap [expr {$xR + 0.265 + 0.6}]]
 
     # ---- NMOS region: y from the bottom ---------------------------------------------------
     # vss strap 0..1 on the p+ ring's bottom side.
@@ -433,7 +433,7 @@ proc emmtone_ota_draw {cellname {params ""}} {
         set ytop [expr {$yup + $lh}]
     }
     set yN1 [expr {$ytop + $cring}]
-    set yE [${ns}::g [expr {$yN1 + 0.5}]]
+    set yE [${ns}::snap [expr {$yN1 + 0.5}]]
 
     # ---- rings and straps ---------------------------------------------------------------
     # p+ substrate-tap ring round the NMOS and the degeneration, tied to vss; n-well with an
@@ -635,11 +635,11 @@ proc emmtone_ota_draw {cellname {params ""}} {
     ${ns}::via1 $xvl $y_srcp
     ${ns}::via1 $xvr $y_srcn
 
-    box [${ns}::u [expr {$xc - $hw_r}]] [${ns}::u $yres] [${ns}::u [expr {$xc - $hw_r}]] [${ns}::u $yres]
+    box [${ns}::in_um [expr {$xc - $hw_r}]] [${ns}::in_um $yres] [${ns}::in_um [expr {$xc - $hw_r}]] [${ns}::in_um $yres]
     magic::gencell sky130::$rdev r_deg l $rL guard 0 nx $rN
     select cell r_deg
     if {$rhoriz} { rotate 90 }
-    move to [${ns}::u [expr {$xc - $hw_r}]] [${ns}::u $yres]
+    move to [${ns}::in_um [expr {$xc - $hw_r}]] [${ns}::in_um $yres]
     select cell r_deg
     set bb [box values]
     select clear
