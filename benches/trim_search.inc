@@ -1,8 +1,7 @@
-* trim_search.inc: the trim search that every bench of a trimmed filter runs first.
-* At 27 C and 1.8 V it keeps the code whose sqrt(f1 f2) lies nearest 10.08 MHz, 0.8 %
-* above 10 MHz: fc falls 1.6..2.2 % from 27 to 85 C and rises 0.2..0.4 % at -40 C
-* at one code (tune bench, drift_pct), so the target centres that. Then it puts the
-* corner's temperature and supply back. Needs vdd, vcode, vtrimhi and btemp (tmon).
+* trim_search.inc: at 27 C and 1.8 V, the code whose sqrt(f1 f2) lies nearest 10.08 MHz;
+* then the corner's temperature and supply back. Needs vdd, vcode, vtrimhi, btemp (tmon).
+* 10.08 MHz, 0.8 % high: at one code fc falls up to 2.1 % from 27 to 85 C and rises
+* 0.55..0.86 % to -40 C (tune testbench, every corner and crossing, extracted core).
 .control
 op
 set tcorner = "$&v(tmon)"
