@@ -153,8 +153,8 @@ def test_net_lead_stabilises_below_the_bound():
 
 # ---------------------------------------------------------------- more than one crossing (review H1)
 MHZ = 2 * math.pi * 1e6
-H1 = dict(wu1=9.622 * MHZ, wu2=10.24 * MHZ, kq=0.1696, kin=0.2081, a1=57.94, a2=57.95,
-          p1=3913 * MHZ, p2=88.38 * MHZ, z1=3953 * MHZ, z2=3668 * MHZ)   # fitted tt, p2 x 0.02
+H1_FILE = os.path.join(HERE, "cases", "routh_h1.txt")     # fitted tt, p2 x 0.02
+H1 = {k: v for k, v in r.read_params(H1_FILE).items() if not k.startswith("vl")}
 
 
 def top_real(p, k):
@@ -183,6 +183,10 @@ def test_h1_fitted_set_with_p2_lowered_has_a_finite_margin():
     assert k <= 1 / m <= k * 10 ** (1 / 2000)
     assert r.p_min(*(H1[n] for n in ("wu1", "wu2", "kq", "a1", "a2", "z1", "z2")),
                    p1_over_p2=H1["p1"] / H1["p2"]) == pytest.approx(H1["p1"] / m, rel=1e-6)
+    out = run_cli(H1_FILE)
+    assert out.returncode == 0
+    assert float(out.stdout.split("rh_margin =")[1].split()[0]) == pytest.approx(m, rel=1e-5)
+    assert float(out.stdout.split("p_min_mhz =")[1]) == pytest.approx(3913 / m, rel=1e-3)
 
 
 def test_two_crossings_give_the_upper_one():
