@@ -1,21 +1,6 @@
-# emmtone_core.tcl: top-level layout of the filter core (LVS reference:
-# build/netlist/emmtone_core.spice, from spice/emmtone_core.spice). Run by `make layout`
-# in build/layout/; writes emmtone_core.gds there.
-#
-# Floorplan (x to the right, y up, um; the caparray's corner at the origin):
-#   - emmtone_caparray turned a quarter clockwise at the left: its c1p..c2n straps face
-#     right, its trim/vdd/vss pins face the top edge;
-#   - the left channel: the node bundle vss lpp lpn vss outp outn vss, full height, in met3,
-#     then inp and inn up from gm_in;
-#   - the OTA column: gm2, gm1 (both emmtone_ota, same orientation), gm_q, gm_in (top);
-#   - the right channel: cmg, nb, cmc, vcm in met3; vss and vdd run over the big OTAs;
-#   - the two CMFBs stacked on their vss edges, bias pins facing the channel: x_cmfb_lp
-#     below (turned 180), x_cmfb_bp above (mirrored), so each one's outp/outn tabs face
-#     a met4 channel along the core's bottom (lp) or top (bp) edge.
-# Ports: outp outn inp inn trim0..4 vdd vss nb vcm cmg_bp cmc_bp on the top edge, lpp lpn
-# cmg_lp cmc_lp on the bottom edge.
-# Write the GDS before any `drc check`: after a drc(full) check, Magic 8.3.629 writes it
-# without the RPM layer (86/20) and the poly resistors extract as res_generic_po.
+# emmtone_core.tcl: the filter core's layout, drawn in Magic by `make layout` into
+# build/layout/emmtone_core.gds; LVS against build/netlist/emmtone_core.spice.
+# Floorplan and ports: doc/design-notes.md, Layout.
 
 set here [file dirname [file normalize [info script]]]
 file delete -force emmtone_core.gds    ;# no stale GDS if the script stops early
@@ -32,14 +17,14 @@ emmtone_caparray_draw emmtone_caparray
 units microns
 snap internal
 
-proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+proc snap {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 proc rect {layer x1 y1 x2 y2} {
-    box values [g [expr {min($x1, $x2)}]] [g [expr {min($y1, $y2)}]] \
-        [g [expr {max($x1, $x2)}]] [g [expr {max($y1, $y2)}]]
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
     paint $layer
 }
-proc hw {layer y w x1 x2} { rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}] }
-proc vw {layer x w y1 y2} { rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2 }
+proc hwire {layer y w x1 x2} { rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}] }
+proc vwire {layer x w y1 y2} { rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2 }
 # Vias centred at x y, pads as in emmtone_cmfb.tcl.
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -77,12 +62,12 @@ box values 0 0 0 0
 # 0, h (mirrored left to right), 180, 90 (a quarter clockwise).
 proc place {cell inst orient x y} {
     global placed
-    box values [g $x] [g $y] [g $x] [g $y]
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
     select cell [getcell $cell $orient]
     identify $inst
-    move to [g $x] [g $y]
+    move to [snap $x] [snap $y]
     select clear
-    set placed($inst) [list $cell $orient [g $x] [g $y]]
+    set placed($inst) [list $cell $orient [snap $x] [snap $y]]
 }
 # A point of inst's cell in core coordinates.
 proc at {inst x y} {
@@ -116,26 +101,26 @@ set XC [expr {$cy1 - $cy0}]       ;# the turned caparray's width
 set YB 2.6                        ;# bottom channel: the lp tabs' two met4 lines
 set YT [expr {$YB + 2 * $Hc}]     ;# top of the CMFB stack
 set HT [expr {$YT + 2.6}]         ;# top edge, over the bp channel
-set tw 0.6                        ;# signal track width (met3 verticals, met4 lines)
-set tp 1.1                        ;# track pitch
+set track_w 0.6                   ;# signal track width (met3 verticals, met4 lines)
+set track_pitch 1.1               ;# track pitch
 # Left channel: the node bundle, lp and bp pairs each between vss shields, then inp, inn.
 set k 0
 foreach n {vssL lpp lpn vssM outp outn vssR inp inn} {
-    set xt($n) [expr {$XC + 0.7 + $k * $tp}]
+    set xt($n) [expr {$XC + 0.7 + $k * $track_pitch}]
     incr k
 }
-set X0 [expr {$xt(inn) + $tw / 2 + 0.5}]      ;# the OTA column
-set xa [expr {$xt(vssL) - $tw / 2}]           ;# left and right ends of the bundle
-set xb [expr {$xt(vssR) + $tw / 2}]
+set X0 [expr {$xt(inn) + $track_w / 2 + 0.5}]      ;# the OTA column
+set xa [expr {$xt(vssL) - $track_w / 2}]           ;# left and right ends of the bundle
+set xb [expr {$xt(vssR) + $track_w / 2}]
 # Right channel, left to right; vss and vdd over the big OTAs, right of the small ones.
 set k 0
 foreach n {cmg nb cmc vcm} {
-    set xt($n) [expr {$X0 + $W + 0.8 + $k * $tp}]
+    set xt($n) [expr {$X0 + $W + 0.8 + $k * $track_pitch}]
     incr k
 }
 set xt(vss) [expr {$X0 + $Ws + 1.2}]
 set xt(vdd) [expr {$X0 + $Ws + 2.6}]
-set XF [expr {$xt(vcm) + $tw / 2 + 1.5}]      ;# the CMFBs: 1.5 um clear of their plates
+set XF [expr {$xt(vcm) + $track_w / 2 + 1.5}]      ;# the CMFBs: 1.5 um clear of their plates
 
 # ---- blocks -----------------------------------------------------------------------------
 place emmtone_caparray x_caps 90 0 0
@@ -161,7 +146,7 @@ place emmtone_ota_in x_gm_in 0 $X0 $yota(x_gm_in)
 # face each other (with lpp beside outp they coupled 24.5 fF; so 6.5 fF, as much as outp
 # to lpn). Every tap onto the bundle (OTA pins, capacitor straps, CMFB lines) crosses all
 # seven tracks and drops its via on its own: a tap is as long whichever track it lands on.
-foreach n {vssL lpp lpn vssM outp outn vssR} { vw metal3 $xt($n) $tw 0 $HT }
+foreach n {vssL lpp lpn vssM outp outn vssR} { vwire metal3 $xt($n) $track_w 0 $HT }
 
 # Capacitor straps: of each net, the strap just right of the array's centre line (columns
 # 8..11 of 16), all four met4 stubs alike. c1 is C1 on bp, c2 is C2 on lp.
@@ -194,9 +179,9 @@ foreach {inst nets} $otanets {
 # gm_in's inputs: straight up to the top edge, beside the bundle.
 foreach n {inp inn} {
     lassign [pin_at x_gm_in [dict get $otapins(x_gm_in) $n]] x1 y1 x2 y2
-    rect metal2 [expr {$xt($n) - $tw / 2}] $y1 $x1 $y2
+    rect metal2 [expr {$xt($n) - $track_w / 2}] $y1 $x1 $y2
     via2 $xt($n) [mid $y1 $y2]
-    vw metal3 $xt($n) $tw $y1 $HT
+    vwire metal3 $xt($n) $track_w $y1 $HT
 }
 
 # CMFB tabs: x_cmfb_bp's outp/outn face the top edge, x_cmfb_lp's (its outp/outn pins on
@@ -216,7 +201,7 @@ foreach {inst edge far taps} [list \
         set xend [expr {max($xend, $x2 + 0.3)}]
     }
     foreach {pin node y} $taps {
-        hw metal4 $y 0.5 $xa $xend
+        hwire metal4 $y 0.5 $xa $xend
         via3 $xt($node) $y
     }
 }
@@ -227,7 +212,7 @@ foreach {inst edge far taps} [list \
 foreach {inst pins} [array get otapins] {
     foreach {pin track} {nb nb cmc cmg} {
         lassign [pin_at $inst [dict get $pins $pin]] x1 y1 x2 y2
-        rect metal2 $x2 $y1 [expr {$xt($track) + $tw / 2}] $y2
+        rect metal2 $x2 $y1 [expr {$xt($track) + $track_w / 2}] $y2
         via2 $xt($track) [mid $y1 $y2]
         set ypin($inst,$pin) [mid $y1 $y2]
     }
@@ -237,19 +222,19 @@ foreach {inst pins} [array get otapins] {
         via2 $xt($s) [mid $y1 $y2]
     }
 }
-vw metal3 $xt(cmg) $tw 0 [expr {$ypin(x_gm2,cmc) + 0.3}]
-vw metal3 $xt(cmg) $tw [expr {$ypin(x_gm1,cmc) - 0.3}] $HT
+vwire metal3 $xt(cmg) $track_w 0 [expr {$ypin(x_gm2,cmc) + 0.3}]
+vwire metal3 $xt(cmg) $track_w [expr {$ypin(x_gm1,cmc) - 0.3}] $HT
 # CMFB pins: nb, cmc (cmc_lp down to the bottom edge, cmc_bp up to the top), vcm (met3,
 # straight onto its track), supplies (metal1 straps out to the vdd and vss tracks).
 foreach inst {x_cmfb_lp x_cmfb_bp} {
     foreach {pin track} {nb nb cmc cmc} {
         lassign [pin_at $inst [lrange [dict get $emmtone_cmfb::pins $pin] 1 end]] x1 y1 x2 y2
-        rect metal2 [expr {$xt($track) - $tw / 2}] $y1 $x1 $y2
+        rect metal2 [expr {$xt($track) - $track_w / 2}] $y1 $x1 $y2
         via2 $xt($track) [mid $y1 $y2]
         set ypin($inst,$pin) [mid $y1 $y2]
     }
     lassign [pin_at $inst [lrange [dict get $emmtone_cmfb::pins vcm] 1 end]] x1 y1 x2 y2
-    rect metal3 [expr {$xt(vcm) - $tw / 2}] $y1 $x1 $y2
+    rect metal3 [expr {$xt(vcm) - $track_w / 2}] $y1 $x1 $y2
     set ypin($inst,vcm) $y1
     foreach s {vdd vss} {
         lassign [pin_at $inst [lrange [dict get $emmtone_cmfb::pins $s] 1 end]] x1 y1 x2 y2
@@ -258,11 +243,11 @@ foreach inst {x_cmfb_lp x_cmfb_bp} {
         via2 $xt($s) [mid $y1 $y2]
     }
 }
-vw metal3 $xt(nb) $tw [expr {$ypin(x_cmfb_lp,nb) - 0.3}] $HT
-vw metal3 $xt(cmc) $tw 0 [expr {$ypin(x_cmfb_lp,cmc) + 0.3}]
-vw metal3 $xt(cmc) $tw [expr {$ypin(x_cmfb_bp,cmc) - 0.3}] $HT
-vw metal3 $xt(vcm) $tw [expr {min($ypin(x_cmfb_lp,vcm), $ypin(x_cmfb_bp,vcm))}] $HT
-foreach s {vss vdd} { vw metal3 $xt($s) 1.0 0 $HT }
+vwire metal3 $xt(nb) $track_w [expr {$ypin(x_cmfb_lp,nb) - 0.3}] $HT
+vwire metal3 $xt(cmc) $track_w 0 [expr {$ypin(x_cmfb_lp,cmc) + 0.3}]
+vwire metal3 $xt(cmc) $track_w [expr {$ypin(x_cmfb_bp,cmc) - 0.3}] $HT
+vwire metal3 $xt(vcm) $track_w [expr {min($ypin(x_cmfb_lp,vcm), $ypin(x_cmfb_bp,vcm))}] $HT
+foreach s {vss vdd} { vwire metal3 $xt($s) 1.0 0 $HT }
 
 # Caparray pins on the top edge: trims straight up; vss in met3 to the bundle's shield, vdd
 # in met4 over the left channel and the OTA column to the vdd track.
@@ -275,14 +260,14 @@ foreach n {vss vdd trim0 trim1 trim2 trim3 trim4} {
 }
 set ytop(vss) [expr {$y1 + 1.1}]
 set ytop(vdd) [expr {$y1 + 2.2}]
-foreach n {vss vdd trim0 trim1 trim2 trim3 trim4} { vw metal2 $xp($n) 0.4 $y1 $ytop($n) }
+foreach n {vss vdd trim0 trim1 trim2 trim3 trim4} { vwire metal2 $xp($n) 0.4 $y1 $ytop($n) }
 via2 $xp(vss) [expr {$ytop(vss) - 0.3}]
-hw metal3 [expr {$ytop(vss) - 0.3}] 0.6 [expr {$xp(vss) - 0.2}] $xt(vssL)
+hwire metal3 [expr {$ytop(vss) - 0.3}] 0.6 [expr {$xp(vss) - 0.2}] $xt(vssL)
 via2 $xp(vdd) [expr {$ytop(vdd) - 0.3}]
 via3 $xp(vdd) [expr {$ytop(vdd) - 0.3}]
 # the met3 between the stacked vias: 0.36 um^2, over met3.6's minimum area of 0.24
 rect metal3 [expr {$xp(vdd) - 0.3}] [expr {$ytop(vdd) - 0.6}] [expr {$xp(vdd) + 0.3}] $ytop(vdd)
-hw metal4 [expr {$ytop(vdd) - 0.3}] 0.6 [expr {$xp(vdd) - 0.2}] [expr {$xt(vdd) + 0.3}]
+hwire metal4 [expr {$ytop(vdd) - 0.3}] 0.6 [expr {$xp(vdd) - 0.2}] [expr {$xt(vdd) + 0.3}]
 via3 $xt(vdd) [expr {$ytop(vdd) - 0.3}]
 
 # ---- ports: labels on the last 0.5 um of each wire at the edge, in the schematic's order --
@@ -297,12 +282,12 @@ set ports {
 set i 1
 foreach {name layer track side} $ports {
     if {[info exists xt($track)]} {
-        set x $xt($track); set w [expr {$track in {vss vdd} ? 1.0 : $tw}]
+        set x $xt($track); set w [expr {$track in {vss vdd} ? 1.0 : $track_w}]
     } else {
         set x $xp($track); set w 0.4
     }
     set y [expr {$side eq "top" ? $HT - 0.5 : 0}]
-    box values [g [expr {$x - $w / 2}]] [g $y] [g [expr {$x + $w / 2}]] [g [expr {$y + 0.5}]]
+    box values [snap [expr {$x - $w / 2}]] [snap $y] [snap [expr {$x + $w / 2}]] [snap [expr {$y + 0.5}]]
     label $name FreeSans 0.3 0 0 0 c $layer
     port make $i
     incr i
@@ -311,5 +296,7 @@ foreach {name layer track side} $ports {
 select top cell
 puts "emmtone_core: [box values] um"
 save emmtone_core
+# The GDS before any `drc check`: after a drc(full) check Magic 8.3.629 writes it without
+# the RPM layer (86/20), and the poly resistors extract as res_generic_po.
 gds write emmtone_core.gds
 quit -noprompt

@@ -242,6 +242,17 @@ series (the switch's drain junction). The branch R*C is 0.061..0.064 ns at tt an
 
 ## Layout (emmtone_core and its blocks, layout/)
 
+Core floorplan (layout/emmtone_core.tcl; x to the right, y up, um, the caparray's corner
+at the origin): emmtone_caparray turned a quarter clockwise at the left, its c1p..c2n
+straps facing right and its trim, vdd and vss pins the top edge; the left channel with
+the node bundle vss lpp lpn vss outp outn vss in met3 at full height, then inp and inn up
+from gm_in; the OTA column gm2, gm1, gm_q, gm_in (top); the right channel cmg, nb, cmc,
+vcm in met3, with vss and vdd over the big OTAs; the two CMFBs stacked on their vss
+edges, bias pins facing the channel, x_cmfb_lp below (turned 180) and x_cmfb_bp above
+(mirrored), so each one's outp/outn tabs face a met4 channel along the bottom (lp) or top
+(bp) edge. Ports: outp outn inp inn trim0..4 vdd vss nb vcm cmg_bp cmc_bp on the top
+edge, lpp lpn cmg_lp cmc_lp on the bottom edge.
+
 Each failure met while drawing, with its cause and fix; the checks are sign-off's DRC
 (the kit's KLayout deck, Magic's full rules) and LVS, `signoff run ... --only drc,lvs`.
 
