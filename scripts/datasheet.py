@@ -571,6 +571,21 @@ def label_points(row, points):
     return out
 
 
+def least_window_margin(points, lo, hi):
+    """The figure nearest either edge of lo..hi: (corner, label, value, margin), the margin
+    negative outside the window. points as label_points gives them."""
+    if not points:
+        raise DatasheetError("no figures to judge against %g..%g" % (lo, hi))
+    best = None
+    for c, lab, v in points:
+        if not math.isfinite(v):
+            raise DatasheetError("%s %s: figure %r" % (c, lab, v))
+        m = min(v - lo, hi - v)
+        if best is None or m < best[3]:
+            best = (c, lab, v, m)
+    return best
+
+
 def row_summary(row, points):
     """min, typ and max of a row: min and max over every figure (each with its
     corner), typ the tt figures (several joined by ' / ', a sampled row's mean),
@@ -816,6 +831,13 @@ def write_page(d):
     add("Codes the search chose in the report's tune runs: " +
         ", ".join("%s %d" % (c, k) for c, k in d["codes"]) + ".")
     add("")
+    add("Static mode is tightest at %s %s: fc %.2f MHz at code %d, %.2f MHz inside the row's "
+        "%g..%g MHz, the least margin of the report's tune runs. The code holds over supply and "
+        "temperature, so the drift and the half step that the 27 C search may land off its "
+        "target add there; the step at that code is in the table above. The calibration's "
+        "fine bits are the fix planned (design review H3); static mode is not changed."
+        % d["fc_tight"])
+    add("")
     add("Code against centre frequency, Q and peak gain at tt, 27 C, 1.8 V (run `%s`, its tt part); "
         "**bold**: the code chosen at tt." % d["cmd"]["trim"])
     add("")
@@ -982,6 +1004,12 @@ def main(argv=None):
     idd_s = [f["idd_ua"] for _, f in idd_mm]
     cm_s = [f["psr_cm_db"] for _, f in psrr_mm]
     dm_s = [f["psr_dm_db"] for _, f in psrr_mm]
+
+    # where static mode's fc is nearest the window's edge
+    fc_spec = [sp for sp in specs if sp["name"] == "fc"][0]
+    c, lab, v, m = least_window_margin(label_points("fc", report.points("fc")),
+                                       fc_spec["min"], fc_spec["max"])
+    fc_tight = (c, lab, v, dict(codes)[c], m, fc_spec["min"], fc_spec["max"])
 
     # the output common mode as the row out_cm measured it
     cm_pts = label_points("out_cm", report.points("out_cm"))
@@ -1169,7 +1197,7 @@ def main(argv=None):
     least = min(pole_pts, key=lambda x: x[2])
     d = {"drift_words": drift_words, "least_pole": (least[2], "%s %s" % (least[0], least[1])),
          "cmd": cmd, "report_time": rep_time, "verdict": report.verdict(), "time": t, "lvs": lvs,
-         "codes": codes, "trim": trim, "code_tt": code_tt, "code_steps": step_rows,
+         "codes": codes, "fc_tight": fc_tight, "trim": trim, "code_tt": code_tt, "code_steps": step_rows,
          "tt_steps": tt_steps, "out_cm_words": out_cm_words,
          "corner_words": [(c["name"], corner_words(c)) for c in corners],
          "char_rows": char_rows, "rh_names": rh_names, "rh_header": rh_header, "rh_rows": rh_rows,

@@ -262,3 +262,22 @@ def test_load_samples_refuses_a_corner_run_and_a_missing_figure(tmp_path):
     _sample_run(other, "tt_sample_1", "idd_ua = 320.0\n")
     with pytest.raises(ds.DatasheetError):
         ds.load_samples(str(other), "idd_mm", "startup", ("idd_ua",))
+
+
+def test_least_window_margin_either_edge_both_orders():
+    pts = [("tt", "1.62 V", 10.02), ("xf_hi_cold_hv", "1.98 V", 10.37), ("ss_hot", "1.62 V", 9.65)]
+    for order in (pts, pts[::-1]):
+        c, lab, v, m = ds.least_window_margin(order, 9.5, 10.5)
+        assert (c, lab, v) == ("xf_hi_cold_hv", "1.98 V", 10.37)
+        assert m == pytest.approx(0.13)
+    low = [("a", "", 9.61), ("b", "", 10.35)]
+    for order in (low, low[::-1]):
+        assert ds.least_window_margin(order, 9.5, 10.5)[:3] == ("a", "", 9.61)
+    assert ds.least_window_margin([("a", "", 10.6)], 9.5, 10.5)[3] == pytest.approx(-0.1)
+
+
+def test_least_window_margin_refuses_nothing_and_nan():
+    with pytest.raises(ds.DatasheetError):
+        ds.least_window_margin([], 9.5, 10.5)
+    with pytest.raises(ds.DatasheetError):
+        ds.least_window_margin([("a", "", float("nan"))], 9.5, 10.5)
