@@ -177,6 +177,51 @@ def startup_us(t, i, v, v_on, i_design, band=0.05):
     return max(0.0, (t_exit - t_on) * 1e6)
 
 
+# ---------------------------------------------------------------- common modes after power-up
+def cm_error_mv(t, cms, finals, t_at, window=0.0):
+    """The larger CM error in mV at t_at (design review H2, H7): for each node,
+    |CM(t_at) - final|, CM the value at t_at or, with a window, its mean over
+    [t_at, t_at + window] (a whole common period of the tones; the mean of a
+    resampled, uniform grid). The finals are the DC operating point's."""
+    if len(cms) != len(finals) or not cms:
+        raise MeasureError("one final value a common mode")
+    worst = 0.0
+    for cm, final in zip(cms, finals):
+        tt, x = _check_series(t, cm)
+        if not math.isfinite(final):
+            raise MeasureError("non-finite final value")
+        t_end = t_at + window
+        if t_at < tt[0] or t_end > tt[-1] * (1 + 1e-9):
+            raise MeasureError("%g..%g s is not inside the data %g..%g s" % (t_at, t_end, tt[0], tt[-1]))
+        if window > 0:
+            tu = t_at + window * (np.arange(2000) + 0.5) / 2000
+            v = float(np.mean(np.interp(tu, tt, x)))
+        else:
+            v = float(np.interp(t_at, tt, x))
+        worst = max(worst, abs(v - final))
+    return 1e3 * worst
+
+
+def read_op(path, ncols):
+    """The values of an ngspice wrdata of an operating point (one row, ncols vectors)."""
+    if not os.path.isfile(path):
+        raise MeasureError("missing data file %s" % path)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as err:
+        raise MeasureError("garbled data file %s: %s" % (path, err)) from err
+    if data.shape != (1, 2 * ncols) or not np.all(np.isfinite(data)):
+        raise MeasureError("data file %s has shape %s, expected (1, %d)" % (path, data.shape, 2 * ncols))
+    return [float(v) for v in data[0, 1::2]]
+
+
+def t_supply(t_ramp, vdd, v_on=1.62):
+    """When a linear ramp to vdd in t_ramp passes v_on."""
+    if not (math.isfinite(vdd) and vdd >= v_on):
+        raise MeasureError("the supply %g V does not reach %g V" % (vdd, v_on))
+    return t_ramp * v_on / vdd
+
+
 # ---------------------------------------------------------------- integrator fit
 def _real_lstsq(columns, rhs):
     """Least squares of complex equations in real unknowns."""
@@ -343,12 +388,15 @@ def main(argv):
         a = read_wrdata(os.path.join(d, "ota_im3.txt"), 1)
         print("ota_im3_dbc = %.4f" % im3_dbc(a[:, 0], a[:, 1], 9.8e6, 10.2e6, 1e-6, 6e-6))
     elif what == "function":
-        # columns: time, v(sp)-v(sn) (the source), v(outp)-v(outn), bp common mode
-        a = read_wrdata(os.path.join(d, "function.txt"), 3)
+        # columns: time, v(sp)-v(sn) (the source), v(outp)-v(outn), bp and lp common modes
+        a = read_wrdata(os.path.join(d, "function.txt"), 4)
         print("select_db = %.4f" % select_db(a[:, 0], a[:, 1], a[:, 3], 10e6, 25e6, 4e-6, 6e-6))
-        late = a[:, 0] >= 3e-6
-        print("cm_v = %.4f" % float(np.mean(a[late, 5])))
-        print("cm_settle_pct = %.4g" % ringing_pct(a[:, 0], a[:, 5], 0.0, 3e-6))
+        # 2 us after the 1 us ramp passes 1.62 V, mean over 0.2 us (10 and 25 MHz: one
+        # common period), against the op at the searched code and the corner
+        bp_op, lp_op, vdd = read_op(os.path.join(d, "function_cm_op.txt"), 3)
+        t_at = t_supply(1e-6, vdd) + 2e-6
+        print("cm_err_mv = %.3f" % cm_error_mv(a[:, 0], [a[:, 5], a[:, 7]], [bp_op, lp_op],
+                                               t_at, 0.2e-6))
     elif what == "step":
         a = read_wrdata(os.path.join(d, "step.txt"), 1)
         print("ring_pct = %.4g" % ringing_pct(a[:, 0], a[:, 1], 0.5e-6, 3e-6))
@@ -357,6 +405,11 @@ def main(argv):
         for name in ("startup_ramp.txt", "startup_step.txt"):
             a = read_wrdata(os.path.join(d, name), 2)
             print("t_us = %.4f" % startup_us(a[:, 0], a[:, 1], a[:, 3], 1.62, 10e-6))
+        # both common modes 2 us after the 100 us ramp passes 1.62 V, against the op
+        bp_op, lp_op, vdd = read_op(os.path.join(d, "startup_cm_op.txt"), 3)
+        a = read_wrdata(os.path.join(d, "startup_cm_ramp.txt"), 2)
+        t_at = t_supply(100e-6, vdd) + 2e-6
+        print("cm_err_mv = %.3f" % cm_error_mv(a[:, 0], [a[:, 1], a[:, 3]], [bp_op, lp_op], t_at))
     elif what == "pole":
         for tag in ("gm1", "gm2"):
             fit = fit_in_place(d, tag)

@@ -2,6 +2,8 @@ startup: bias start-up on a supply ramp and on a supply step, and idle supply cu
 * A bench-side copy of one tail (nfet_01v8 8/2 on nb, drain at 0.5 V) reads the
 * reference current (design 10 uA). t0 is when vdd passes 1.62 V: 100 us x 1.62/vdd
 * on the ramp. A reference below half its design reads the rest of the run (F3).
+* cm_err_mv (design review H2, H7): bp's and lp's common modes 2 us after t0 on the
+* ramp, against the op at the corner's supply; the post computes it.
 .include $ROOT/spice/emmtone_core.spice
 vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
 vsp src_p 0 1.0
@@ -18,10 +20,17 @@ vprobe vprobe 0 0.5
 .control
 op
 set vc = "$&v(vdd)"
+let cmbp_op = (v(outp) + v(outn))/2
+let cmlp_op = (v(lpp) + v(lpn))/2
+let vdd_op = v(vdd)
+wrdata startup_cm_op.txt cmbp_op cmlp_op vdd_op
 tran 20n 110u 0 50n
 let iref = i(viref)
 let vsup = v(vdd)
 wrdata startup_ramp.txt iref vsup
+let cmbp = (v(outp) + v(outn))/2
+let cmlp = (v(lpp) + v(lpn))/2
+wrdata startup_cm_ramp.txt cmbp cmlp
 meas tran idd avg i(vdd) from=108u to=110u
 let idd_ua = -idd*1e6
 echo "idd_ua = $&idd_ua"

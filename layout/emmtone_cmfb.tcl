@@ -40,8 +40,10 @@ namespace eval emmtone_cmfb {
                                ;# wide, 83.6 um tall: a square field that c_s covers
     variable r_ofs 2.73        ;# Magic extracts nx*l - 2.73 um for a 12-strip snake (measured)
     variable r_dummy 2         ;# dummy strips at each end of the field (a 2-strip snake, vss)
-    variable cs_w 80.0         ;# c_s, sns to vcm
-    variable cb_w 17.0         ;# c_bp, c_bn, sns to outp/outn
+    variable cs_w 28.0         ;# c_s, sns to vcm
+    variable cb_w 6.0          ;# c_bp, c_bn, sns to outp/outn
+    variable cs_slot 80.0      ;# the square over the field that c_s may fill (top aligned)
+    variable cb_slot 17.0      ;# the corner squares that c_bp, c_bn may fill (bottom aligned)
     variable cy_w 11.0         ;# c_y, y to vdd
     variable k_w 1.0           ;# m_kp1/2, m_kn1/2 (lvt)
     variable k_l 0.5
@@ -159,7 +161,7 @@ proc emmtone_cmfb_draw {cellname} {
 
 proc emmtone_cmfb::draw_cell {cellname} {
     variable r_len; variable r_nx; variable r_ofs; variable r_dummy
-    variable cs_w; variable cb_w; variable cy_w
+    variable cs_w; variable cb_w; variable cy_w; variable cs_slot; variable cb_slot
     variable k_w; variable k_l; variable sr_w; variable sr_l; variable t_w; variable t_l
     variable fb_w; variable fb_l; variable fb_nf; variable f_w; variable f_l
     variable dc_w; variable dc_l; variable dc_nf
@@ -457,7 +459,8 @@ proc emmtone_cmfb::draw_cell {cellname} {
     }
     # cmc and nb leave for the right edge above c_bn, not under it: under its bottom plate
     # they coupled 1.5 and 1.9 fF into outn and none into outp.
-    set xcu [expr {$W - $cbx - $cbh - 4.3}]              ;# 4.3 um left of c_bn's plate
+    set cbhs [expr {$cb_slot / 2 + 0.93}]
+    set xcu [expr {$W - 0.30 - 2 * $cbhs - 4.3}]          ;# 4.3 um left of c_bn's slot
     set xnu [expr {$xcu + 1.0}]
     hw metal2 $y_cmc2 [expr {$dcs0 + 0.5 * $dfp - 0.16}] [expr {$xcu + 0.16}]
     hw metal2 $y_nb2 [expr {$cx(t) - 0.16}] [expr {$xnu + 0.16}]
@@ -466,7 +469,7 @@ proc emmtone_cmfb::draw_cell {cellname} {
     # the tracks, not over a transistor), the PMOS ring, and c_bp/c_bn (3.8 um over c_s's
     # plate, with the nb and cmc rows and 4 um of outp/outn tab above them).
     set H [expr {max($y_y2 - 0.2 + $cy_w + 0.4 + 0.43, $pr1 + 1.2, \
-                     1.5 + $cs_w + 0.4 + 3.8 + $cb_w + 0.4 + 4.0)}]
+                     1.5 + $cs_slot + 0.4 + 3.8 + $cb_slot + 0.4 + 4.0)}]
     rect metal1 0 [expr {$H - 0.90}] $W $H
     # the PMOS ring's top side to the vdd strap
     rect metal1 [expr {$dcx - 1.0}] [expr {$pr1 - 0.2}] [expr {$dcx + 1.0}] [expr {$H - 0.5}]
@@ -505,12 +508,12 @@ proc emmtone_cmfb::draw_cell {cellname} {
     # and couples no output into sns. Magic gives resistor bodies no wiring capacitance,
     # so the extracted netlist does not hold it.
     set d_cs [device sky130_fd_pr__cap_mim_m3_1 [list w $cs_w l $cs_w wmax $cs_w lmax $cs_w]]
-    set csy [expr {1.5 + $cs_w / 2 + 0.2}]
+    set csy [expr {1.5 + $cs_slot + 0.2 - $cs_w / 2}]   ;# top at the slot's top
     place $d_cs c_s $xc $csy
     set cstop [expr {$csy + $cs_w / 2}]                  ;# top of its capm
     # c_bp, c_bn: alike, mirror images about the cell's axis, at the top corners
     set d_cb [device sky130_fd_pr__cap_mim_m3_1 [list w $cb_w l $cb_w]]
-    set cby [expr {1.5 + $cs_w + 0.4 + 3.8 + $cb_w / 2 + 0.2}] ;# plate 3.8 um over c_s's
+    set cby [expr {1.5 + $cs_slot + 0.4 + 3.8 + $cb_w / 2 + 0.2}] ;# 3.8 um over c_s's slot
     place $d_cb c_bp $cbx $cby
     place $d_cb c_bn [expr {$W - $cbx}] $cby h
     set cbbot [expr {$cby - $cb_w / 2}]                  ;# bottom of their capm
@@ -523,11 +526,17 @@ proc emmtone_cmfb::draw_cell {cellname} {
     label_pin outn metal3 [expr {$W - $cbx - 2.0}] [expr {$cby + $cb_w / 2}] [expr {$W - $cbx + 2.0}] $H 4
     # sns top plates: c_bp and c_bn strapped to c_s in metal4 over the channel, and c_s to
     # a metal3 island in the channel that drops to the sns line.
-    foreach x0 [list [expr {$cbx - 4.0}] [expr {$W - $cbx - 4.0}]] {
-        rect metal4 $x0 [expr {$cstop - 1.0}] [expr {$x0 + 8.0}] [expr {$cbbot + 1.0}]
+    # Each strap stays inside its cap's plate in x (clear of the bottom plate's via3 strip);
+    # a bar above c_s (clear of c_s's own via3 strip) joins both straps, the island column
+    # and a drop onto c_s's top plate.
+    set sw [expr {min(8.0, $cb_w - 1.0)}]
+    foreach x0 [list [expr {$cbx - $sw / 2}] [expr {$W - $cbx - $sw / 2}]] {
+        rect metal4 $x0 [expr {$cstop + 0.8}] [expr {$x0 + $sw}] [expr {$cbbot + 1.0}]
     }
+    rect metal4 [expr {$cbx - $sw / 2}] [expr {$cstop + 0.8}] [expr {$W - $cbx + $sw / 2}] [expr {$cstop + 1.8}]
+    rect metal4 [expr {$xc - 2.0}] [expr {$cstop - 1.0}] [expr {$xc + 2.0}] [expr {$cstop + 1.8}]
     set ysi [expr {$cstop + 0.2 + 1.3 + 0.5}]
-    rect metal4 [expr {$xsns - 0.5}] [expr {$cstop - 1.0}] [expr {$xsns + 0.5}] [expr {$ysi + 0.5}]
+    rect metal4 [expr {$xsns - 0.5}] [expr {$cstop + 0.8}] [expr {$xsns + 0.5}] [expr {$ysi + 0.5}]
     rect metal3 [expr {$xsns - 0.5}] [expr {$ysi - 0.5}] [expr {$xsns + 0.5}] [expr {$ysi + 0.5}]
     v3 $xsns $ysi
     v2 $xsns $ysi

@@ -54,12 +54,12 @@ for i in range(4):
     res(-300+200*i, -400, f"r_n{i+1}", 1000, a, b)
 text(-320, -800, """r_p1..4, r_n1..4: res_high_po_0p35, 4 x L = 1000 um a side = 3.98 MOhm (0.996 MOhm a segment),
 10 x the ~400 kOhm node resistance. Kit end caps 17 fF a segment end, 138 fF a side in all.""")
-mim(600, -700, "c_bp", 17, "sns", "outp")
-mim(600, -400, "c_bn", 17, "sns", "outn")
+mim(600, -700, "c_bp", 6, "sns", "outp")
+mim(600, -400, "c_bn", 6, "sns", "outn")
 text(640, -760, """c_bp, c_bn: MIM 17 x 17 = 0.59 pF across each chain, 4.3 x its whole
 distributed cap (8.5 x one end of a single 4 MOhm device): the sense network
 has no pole of its own near the loop crossover (F2). Bottom plate on the output.""")
-mim(600, -100, "c_s", 80, "sns", "vcm")
+mim(600, -100, "c_s", 28, "sns", "vcm")
 text(640, -160, """c_s: MIM 80 x 80 = 12.8 pF, sns to vcm: lag network with the 2 MOhm source of the chains.
 To vcm, not vss: everything starts at 0 V, so the charge on sns gives sns - vcm = k (CM - vcm)
 from power-up on, with no 27 us wait for the chains; what they carry while the supply ramps
