@@ -11,9 +11,9 @@
 #   vss   metal1  bottom strap   x 0..84.46      y 0..0.90   (and side straps x 0..0.75 and
 #                                                             83.71..84.46, y 0..87.85)
 #   vdd   metal1  top strap      x 0..84.46      y 106.20..107.10
-#   outp  metal3  top edge       x 7.73..11.73   y 102.90..107.10   (bottom plate of c_bp)
-#   outn  metal3  top edge       x 72.73..76.73  y 102.90..107.10   (bottom plate of c_bn)
-#   vcm   metal3  right edge     x 83.16..84.46  y 40.70..42.70     (bottom plate of c_s)
+#   outp  metal3  top edge       x 2.23..6.23    y 91.90..107.10    (bottom plate of c_bp)
+#   outn  metal3  top edge       x 78.23..82.23  y 91.90..107.10    (bottom plate of c_bn)
+#   vcm   metal3  right edge     x 57.16..84.46  y 66.70..68.70     (bottom plate of c_s)
 #   nb    metal2  right edge     x 83.46..84.46  y 105.37..105.63
 #   cmc   metal2  right edge     x 83.46..84.46  y 104.77..105.03
 # After the draw, emmtone_cmfb::size holds {width height} and emmtone_cmfb::pins a dict
@@ -27,21 +27,22 @@
 #
 # Floorplan, bottom to top:
 #   - the sense resistor field (100 strips of 0.35 um poly at 0.83 um pitch) in a p+ guard
-#     ring, with c_s (80 x 80) drawn over it;
+#     ring, with c_s (28 x 28) over the top of its middle (an 80 x 80 slot kept for it);
 #   - a wiring channel above the resistor heads (chain links in metal2);
-#   - c_bp at the top-left corner and c_bn at the top-right corner, mirror images about the
-#     cell's vertical axis, with the transistors between them: an NMOS row in a p+ guard
-#     ring, then the PMOS m_dc in an n-well with an n+ tap ring, and c_y beside it.
+#   - c_bp (6 x 6) at the top-left corner and c_bn at the top-right corner, mirror images
+#     about the cell's vertical axis, each at the bottom of a 17 x 17 slot, with the
+#     transistors between them: an NMOS row in a p+ guard ring, then the PMOS m_dc in an
+#     n-well with an n+ tap ring, and c_y beside it.
 
 namespace eval emmtone_cmfb {
     # --- sizes (the schematic's; change here, everything below is computed from them) ---
     variable r_len 1000.0      ;# L of each r_p*/r_n* segment (um)
     variable r_nx 12           ;# strips a segment snake; 8 x 12 strips + dummies = 82.5 um
-                               ;# wide, 83.6 um tall: a square field that c_s covers
+                               ;# wide, 83.6 um tall: a square field under c_s's slot
     variable r_ofs 2.73        ;# Magic extracts nx*l - 2.73 um for a 12-strip snake (measured)
     variable r_dummy 2         ;# dummy strips at each end of the field (a 2-strip snake, vss)
-    variable cs_w 28.0         ;# c_s, sns to vcm
-    variable cb_w 6.0          ;# c_bp, c_bn, sns to outp/outn
+    variable cs_w 28.0         ;# c_s, sns to vcm (80 until the CM start fix)
+    variable cb_w 6.0          ;# c_bp, c_bn, sns to outp/outn (17 until the CM start fix)
     variable cs_slot 80.0      ;# the square over the field that c_s may fill (top aligned)
     variable cb_slot 17.0      ;# the corner squares that c_bp, c_bn may fill (bottom aligned)
     variable cy_w 11.0         ;# c_y, y to vdd
@@ -500,13 +501,12 @@ proc emmtone_cmfb::draw_cell {cellname} {
     v1 $dcx $dcy
 
     # ================= MIMs =================
-    # c_s over the field: its metal3 bottom plate (vcm) faces the resistor strips. That adds
-    # a poly-to-metal3 capacitance spread evenly along both chains, to vcm, a quiet 1.0 V
-    # reference: Magic's coefficients give 7.4 aF per um of strip (a 0.35 um strip among
-    # neighbours at 0.83 um pitch, measured on a test field), 7.4 fF a 1000 um segment,
-    # 29 fF a side, against the kit's 138 fF of end caps a side. It loads both sides alike
-    # and couples no output into sns. Magic gives resistor bodies no wiring capacitance,
-    # so the extracted netlist does not hold it.
+    # c_s over the field, centred on its axis at the top of its slot: its metal3 bottom
+    # plate (vcm) faces the strips of r_p2 and r_n2 whole and of r_n3 and r_p3 in part, mirror
+    # images of each other, so it loads both sides alike: 7.4 aF per um of strip (Magic's
+    # coefficients, a 0.35 um strip among neighbours at 0.83 um pitch, measured on a test
+    # field), about 8 fF a side against the kit's 138 fF of end caps. Magic gives resistor
+    # bodies no wiring capacitance, so the extracted netlist does not hold it.
     set d_cs [device sky130_fd_pr__cap_mim_m3_1 [list w $cs_w l $cs_w wmax $cs_w lmax $cs_w]]
     set csy [expr {1.5 + $cs_slot + 0.2 - $cs_w / 2}]   ;# top at the slot's top
     place $d_cs c_s $xc $csy

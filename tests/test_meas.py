@@ -151,6 +151,77 @@ def test_a_supply_that_never_arrives_fails():
         m.startup_us(t, i, 0.5 * v, 1.62, 10e-6)
 
 
+# ---------------------------------------------------------------- common modes after power-up
+def cm_case(e_bp, e_lp, tau=0.5e-6, tones=0.0):
+    """bp and lp common modes settling from e_bp, e_lp (V) onto 1.0 and 0.98 V."""
+    t = uneven_time(6e-6, 30000)
+    ripple = tones * (np.sin(2 * math.pi * 10e6 * t) + np.sin(2 * math.pi * 25e6 * t + 0.3))
+    bp = 1.0 + e_bp * np.exp(-t / tau) + ripple
+    lp = 0.98 + e_lp * np.exp(-t / tau) + ripple
+    return t, bp, lp
+
+
+@pytest.mark.parametrize("e_bp,e_lp", [(-0.2, 0.1), (0.1, -0.2)])
+def test_cm_error_is_the_larger_magnitude_in_either_order(e_bp, e_lp):
+    t, bp, lp = cm_case(e_bp, e_lp)
+    want = 0.2 * math.exp(-2.9e-6 / 0.5e-6) * 1e3
+    assert m.cm_error_mv(t, [bp, lp], [1.0, 0.98], 2.9e-6) == pytest.approx(want, rel=2e-3)
+
+
+def test_cm_error_mean_over_a_common_period_removes_the_tones():
+    t, bp, lp = cm_case(0.0, 0.0, tones=0.05)
+    assert m.cm_error_mv(t, [bp, lp], [1.0, 0.98], 2.9e-6, 0.2e-6) < 0.05
+    assert m.cm_error_mv(t, [bp, lp], [1.0, 0.98], 2.9e-6) > 1.0
+
+
+def test_cm_error_against_a_wrong_final_reads_its_offset():
+    t, bp, lp = cm_case(0.0, 0.0)
+    assert m.cm_error_mv(t, [bp, lp], [1.03, 0.98], 4e-6) == pytest.approx(30.0, abs=1e-6)
+
+
+def test_cm_error_refuses_windows_outside_the_data_and_missing_finals():
+    t, bp, lp = cm_case(0.1, 0.1)
+    with pytest.raises(m.MeasureError):
+        m.cm_error_mv(t, [bp, lp], [1.0, 0.98], 5.9e-6, 0.2e-6)
+    with pytest.raises(m.MeasureError):
+        m.cm_error_mv(t, [bp, lp], [1.0], 2e-6)
+    with pytest.raises(m.MeasureError):
+        m.cm_error_mv(t, [bp, lp], [1.0, float("nan")], 2e-6)
+
+
+def test_supply_threshold_time_of_the_ramps():
+    assert m.t_supply(100e-6, 1.8) == pytest.approx(90e-6)
+    assert m.t_supply(1e-6, 1.62) == pytest.approx(1e-6)
+    with pytest.raises(m.MeasureError):
+        m.t_supply(1e-6, 1.5)
+
+
+def test_read_op_one_row_only(tmp_path):
+    g = tmp_path / "op.txt"
+    g.write_text(" 1.8 0.97 1.8 0.96 1.8 1.8\n")
+    assert m.read_op(str(g), 3) == pytest.approx([0.97, 0.96, 1.8])
+    with pytest.raises(m.MeasureError):
+        m.read_op(str(g), 2)
+    g.write_text(" 1.8 0.97 1.8 0.96 1.8 1.8\n 1.8 0.97 1.8 0.96 1.8 1.8\n")
+    with pytest.raises(m.MeasureError):
+        m.read_op(str(g), 3)
+    with pytest.raises(m.MeasureError):
+        m.read_op(str(tmp_path / "none.txt"), 3)
+
+
+def test_startup_command_fails_without_its_common_mode_files(tmp_path):
+    # the reference current's files alone: t_us is printed, but the run must fail
+    t, i, v = startup_case(1.0e-6)
+    rows = np.column_stack([t, i, t, v])
+    np.savetxt(tmp_path / "startup_ramp.txt", rows)
+    np.savetxt(tmp_path / "startup_step.txt", rows)
+    script = os.path.join(HERE, "..", "benches", "emmtone_meas.py")
+    r = subprocess.run([sys.executable, script, "startup"], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                       capture_output=True, text=True)
+    assert r.returncode == 1
+    assert "cm_err_mv" not in r.stdout
+
+
 # ---------------------------------------------------------------- integrator fit
 def integrator(f, a, z, wd, p):
     s = 2j * math.pi * f

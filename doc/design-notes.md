@@ -141,12 +141,60 @@ pending as out of reach.
 
 ## emmtone_cmfb
 
+Sizes and their reasons (the sheet, scripts/gen_cmfb_sch.py, carries short labels; the
+figures are today's sizes unless a note says otherwise). One CMFB a node pair: x_cmfb_bp
+on bp (the loads of gm_in, gm_q, gm1), x_cmfb_lp on lp (gm2's loads). sns = (outp +
+outn)/2 is compared with vcm (1.0 V, gate only) and the error drives cmc, the gates of the
+PMOS loads of every OTA on the node: CM up -> cmc up -> less load current. Supply
+1.62..1.98 V; 14.4 uA at tt (4.5 uA pair + 9.8 uA follower), <= 14.8 uA at every corner.
+
+- r_p1..4, r_n1..4: res_high_po_0p35, 4 x L = 1000 um a side = 3.98 MOhm (0.996 MOhm a
+  segment), 10 x the ~400 kOhm node resistance (the plan's figure; this loading is part of
+  Q). The kit's end caps: 17 fF a segment end, 138 fF a side in all.
+- c_bp, c_bn: MIM 6 x 6 um (72 fF of area capacitance), sns to outp/outn, bottom plate on
+  the output. They set the sense network's zero, R Cb = 0.29 us (555 kHz), and with it the
+  tail of the common mode after power-up (note 4). At 17 x 17 (0.58 pF, 4.3 x the chain's
+  distributed capacitance, as the plan asks: the sense network flat from about 70 kHz) the
+  tail was 2.3 us. At 6 x 6 Cb is half the chain's end capacitance, so the chains add their
+  own phase near the crossover; the loop keeps PM 68.2..77.0 deg (cmfb bench, 8 corners,
+  extracted core, kit end caps included), against 70.7..74.6 deg at 17 x 17.
+- c_s: MIM 28 x 28 um (1.57 pF), sns to vcm: the lag network with the 2 MOhm source of the
+  two chains in parallel, pole R/2 (Cs + 2 Cb) = 3.4 us (47 kHz). Above the zero sns sees
+  k = 2 Cb / (2 Cb + Cs) = 0.084 of the output CM; k sets the loop's crossover, 1.16..3.87
+  MHz (cmfb bench, code 0, 8 corners, extracted core), under the inner loop (y, cmc), at
+  full DC gain and without degeneration (offset). c_s and c_bp/c_bn were cut together from
+  80 x 80 and 17 x 17 (same k, same crossover) to cut both time constants 8.2 x (note 4).
+  To vcm, not vss: everything starts at 0 V, so the charge on sns gives sns - vcm =
+  k (CM - vcm) from power-up on (note 2). A smaller k (6.3 pF with 0.58 pF bypasses)
+  lifted the crossover into the follower's and the node's poles (note 1).
+- m_kp1/2, m_kn1/2: lvt 1/0.5 diodes, anti-parallel across each chain, off in use (Vth
+  0.6..0.75 V with Vsb ~1 V; they moved the CM error by 11 uV at ff_hot, schematic, 80 x 80
+  sizes). At power-up, when an output runs more than a Vth from sns, they move sns at once
+  instead of through 2 MOhm; while bp is held low during the supply ramp they also pull
+  sns_bp down (note 4).
+- m_s, m_r: lvt 4/1, 2.1..2.6 uA each, weak inversion (gm/Id ~20): high gm for a small CM
+  offset; Vgs ~0.6 V keeps tl >= 0.36 V at ss_cold. m_s drains to vdd (its higher Vds
+  takes ~0.3 uA more, absorbed in m_dc's L). Drawn ABBA, two halves each.
+- m_t: 4/2, mirror of the nb diode (8/2 at 10 uA): 5 uA tail; Vds >= 0.36 V.
+- m_dc: 8/3.6 pfet, replica of the 80/2 loads at their Vgs, gate on cmc: carries m_r's
+  2.5 uA, so y settles where the loads carry what the node needs; L centres the CM at tt
+  (0.981 V when sized, schematic; 1.014 V with L = 4.85; today 0.967 V on bp, startup
+  op, tt, extracted core). Two fingers.
+- m_f: 4/0.5 follower y -> cmc (y = cmc + ~0.75 V): drives the ~1.3 pF of load gates at
+  1/(gm + gmb) ~5 kOhm (pole ~23 MHz) and lifts the pair's drain above its source (cmc
+  sits at vdd - 1.1..1.4 V, too low for the pair's drain).
+- m_fb: 8/2, mirror of the 8/2 nb diode, 10 uA for m_f; Vdsat ~0.2 V, so cmc may fall to
+  ~0.25 V where the loads need the most |Vgs| (design review C1).
+- c_y: MIM 11 x 11 um (0.25 pF), y to vdd: damps the inner loop (y -> m_f -> cmc -> m_dc
+  -> y), PM >= 63 deg; to vdd so that cmc follows vdd.
+
 1. **Phase margin 41 deg on bp at ff_hot, code 0** (cmfb bench, schematic) with a
    6.3 pF sense-node capacitor (56 x 56 um). Cause: the node's capacitance is
    smallest at code 0 and ff, which lifts the loop's crossover into the follower's
    and the output node's poles. Fix: c_s 80 x 80 um (12.8 pF): the sense node then
    sees k = 2 Cb / (2 Cb + Cs) = 0.084 of the output CM above 70 kHz; PM 60.1..70.4
-   deg over both loops and all corners (cmfb bench, schematic).
+   deg over both loops and all corners (cmfb bench, schematic). (Today 28 x 28 with
+   6 x 6 bypasses, the same k: note 4.)
 2. **Common mode latched high after power-up at ss** (function bench, ss_cold and
    ss_hot: select_db 1.87 and 2.53 dB; bp and lp held at 1.53 V, cmc at 0.20 V;
    sense node at 0.87 V). Cause: c_s ran from the sense node to vss, so after
@@ -158,17 +206,66 @@ pending as out of reach.
    from the outset, and the loop no longer waits on the chains (a shorter tail
    remains: note 3). function: 19.39..20.09 dB
    at all corners; cmfb PM unchanged within 2 deg.
-3. **A slow common-mode tail after power-up (open).** function, tt: bp CM 1.13 V at
-   1.5 us, 1.07 V at 3 us, 1.024 V at 5.5 us, monotonic, time constant about 2.2 us
-   (cm_v 1.044 V, cm_settle_pct 2.6 over 3..6 us); cm_v 1.014..1.079 V over the
+3. **A slow common-mode tail after power-up** (closed by note 4). function, tt: bp CM
+   1.13 V at 1.5 us, 1.07 V at 3 us, 1.024 V at 5.5 us, monotonic, time constant about
+   2.2 us (cm_v 1.044 V, cm_settle_pct 2.6 over 3..6 us); cm_v 1.014..1.079 V over the
    corners, worst ss_hot (function bench, signoff run, schematic). No ringing.
    Cause: while the supply ramps, the sense chains carry current from the outputs
    into the sense node before the loop acts; that charge sits on the bypass
    capacitors (2 Cb = 1.2 pF) and leaves through R/2 = 2 MOhm, the time constant
    that F2's own R and Cb set. Removing the power-up clamps changed nothing (tt:
-   cm_v 1.042 V), so they are not the cause. The selection row is met from 4 us on;
-   a faster recovery (a start-up reset of the sense node, or a smaller R Cb with the
-   loop compensated at y) is for the next pass.
+   cm_v 1.042 V), so they are not the cause. The selection row is met from 4 us on.
+4. **Both common modes after power-up (design review H2, H7): bp settled 7.2 us after
+   vdd reached 1.62 V on the 100 us ramp at ss_cold, and crept for microseconds on the
+   1 us ramp.** Measured now by cm_err_mv (startup and function benches: the larger of
+   bp's and lp's |CM - CM_op| 2 us after vdd passes 1.62 V; rows cm_start_ramp and
+   cm_start_fast, <= 20 mV).
+   Read from the nodes (startup deck, ss_cold, extracted core, 17 x 17 and 80 x 80
+   MIMs put back into the extracted netlist; plain ngspice, probe of outp, outn, lpp,
+   lpn, both sense nodes, vcm, nb, cmc_bp, cmc_lp): the bias starts at 57.7 us (vdd
+   0.93 V). bp stays at 0 V until 78.2 us (vdd 1.27 V) although cmc_bp = 0 (its loads
+   fully on): gm2's inputs are on bp, so gm2 is off, lp runs to vdd, and gm1 (inputs on
+   lp, full current) with gm_in (inputs at the source's 1.0 V) holds bp low, a
+   common-mode latch between the two nodes through the OTAs' input pairs that the loads
+   break only at vdd 1.27 V. Meanwhile c_s lifts sns_bp with vcm (0.56 V at 65 us) and
+   the clamps m_kp2/m_kn2 discharge it into the low outputs (0.43 V at 77 us). When bp
+   jumps to 1.26 V (79 us), sns_bp is 0.57 V, 0.69 V under it: the error amplifier reads
+   a CM far too low, and sns_bp comes back only through the chains, R/2 (Cs + 2 Cb) =
+   28 us (0.62 V at 80 us, 0.82 at 90, 0.97 at 100). Until then bp rides 0.04..0.16 V
+   under vdd (1.26..1.46 V), and it is within 20 mV of its final value at 107.2 us,
+   7.2 us after t0, as H7 read. lp's sense node follows lp through its own clamps and
+   c_s (0.97 V from 82 us): its loop starts regulated. So the 100 us ramp's fault is the
+   sense node's start plus the chains' open-loop recovery, and the 1 us ramp's tail
+   (note 3) is the same charge leaving with R Cb = 2.3 us once the loop holds. The latch
+   is part of the start (it lets the clamps pull sns_bp down) but ends 22 us before
+   vdd reaches 1.62 V at ss_cold.
+   Fix: c_s 80 x 80 -> 28 x 28 um and c_bp, c_bn 17 x 17 -> 6 x 6 um, the same k = 0.084
+   (so the same crossover), both time constants 8.2 x shorter: R/2 (Cs + 2 Cb) 28 ->
+   3.4 us, R Cb 2.3 -> 0.29 us. The latch and the clamps are kept: with the shorter
+   recovery the latch costs nothing on the 100 us ramp, and removing it would mean
+   changing the OTAs' input ranges or adding a start-up aid outside this block. Same
+   probe at today's sizes: sns_bp falls further while bp is held (0.06 V at 75 us, a
+   smaller c_s), but at bp's release it is back at 0.66 V within 1 us, 0.93 V at 82 us,
+   and bp is within 20 mV of its final 0.970 V from 83.4 us, 16.6 us before t0.
+   Figures (extracted core, signoff sim, one corner a run): cm_err_mv, startup (100 us
+   ramp) / function (1 us ramp): tt 1.38 / 4.54, ss_hot 0.00 / 6.43, ss_cold 0.00 /
+   12.39, ff_hot 4.12 / 0.49, ff_cold 3.34 / 0.76, xs_lo_hot_lv 0.00 / 0.15,
+   xf_hi_cold_hv 3.14 / 12.16, xf_hi_hot_lv 0.01 / 7.09 mV (limit 20). On the 100 us
+   ramp both common modes are within 20 mV 10..27 us before t0; what is left at 1.8 and
+   1.98 V is the ramp still rising after t0 (the CM follows vdd by a few mV). On the 1 us
+   ramp the worst is lp at ss_cold and xf_hi_cold_hv: the common modes overshoot to
+   1.47 V at 1.4 us while the loop slews cmc, undershoot by 31 mV at 2.6 us and are
+   12 mV low at 3.0..3.2 us, recovering with about 0.4 us (function, ss_cold). select_db
+   19.68..20.74 dB. cmfb PM 68.2..77.0 deg, UGF 1.16..3.87 MHz (both loops, 8 corners).
+   The cost: 0.5 pF a side less untrimmed capacitance on each node, so the trim search
+   picks codes 4 higher than before (tt 13 -> 17, ss 6 -> 10, ff 22 -> 26, xs_lo_hot_lv
+   26 -> 30, xf 5 -> 9 of 0..31; tune and function benches): the range is no longer
+   centred, and xs_lo_hot_lv's mismatch samples reach code 30 (28..30, tune bench). The
+   rows hold (tune, 1.62 / 1.98 V, before -> after: Q tt 4.94 / 5.04 -> 4.91 / 5.02,
+   ss_cold 5.07 / 5.14 -> 5.03 / 5.11, xs_lo_hot_lv 4.53 / 4.83 -> 4.51 / 4.82,
+   xf_hi_cold_hv 5.13 / 5.18 -> 5.09 / 5.15, SSHOTQ; fc 9.80..10.28 MHz, gain
+   -0.77..+0.34 dB at those four; IM3 IM3FIG; gm_q not re-centred); re-centring the capbank's C0 (+0.5 pF a side) is the
+   capacitor bank's change, left open (signoff/pending).
 
 ## Filter core
 
