@@ -31,9 +31,19 @@ def mim(x, y, name, W, Lc, top, bot, note):
     L.append(f'C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 W={W} L={Lc} MF=1 spiceprefix=X}}')
     lab(x, y-30, top); lab(x, y+30, bot)
     text(x-40, y+50, f'{name}: {note}')
+def pnp(x, y, name, e, note):
+    L.append(f'C {{sky130_fd_pr/pnp_05v5.sym}} {x} {y} 0 0 {{name={name} model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}}')
+    lab(x+20, y-30, e); lab(x-20, y, 'vss'); lab(x+20, y+30, 'vss')
+    text(x-40, y+50, f'{name}: {note}')
 def wire_cap(x, y, name, val, net):
     L.append(f'C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={val} footprint=1206 device="estimated wire load"}}')
     lab(x, y-30, net); lab(x, y+30, 'vss')
+
+# the reference's sizes
+BW, BL, BNF, IB = 16, 16, 2, 2
+R0L, R1L, R2L, CGB, CVCM = 53, 536, 444.0, 14, 12
+R0K, R1K, R2K = 54, 534, 443
+S4L = 2
 
 # ports, in the order vdd vss nb vcm
 L.append('C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}')
@@ -46,36 +56,57 @@ text(-400, -730, 'pfet_01v8_lvt mirror at L=8: headroom at 1.62 V (|Vgs| 0.77 V 
 # PMOS mirror row
 X0, Y0, DX = 0, -300, 300
 p = 'pfet_01v8_lvt'
-mos(p, X0+0*DX, Y0, 'm_p1', 32, 8, 4, 'g1', 'gp', 'vdd', 'vdd', 'W/L 32/8 nf=4, 10 uA into m_n1')
+mos(p, X0+0*DX, Y0, 'm_p1', 32, 8, 4, 'g1', 'gp', 'vdd', 'vdd', 'W/L 32/8 nf=4, 10 uA into m_n1; 256 um^2: the mirror adds little to the current spread (H6), and gp stays light for start-up')
 mos(p, X0+1*DX, Y0, 'm_p2', 32, 8, 4, 'gp', 'gp', 'vdd', 'vdd', 'W/L 32/8 nf=4, 10 uA diode of the mirror')
 mos(p, X0+2*DX, Y0, 'm_p3', 32, 8, 4, 'nb', 'gp', 'vdd', 'vdd', 'W/L 32/8 nf=4, Iref 10 uA into m_nb')
-mos(p, X0+3*DX, Y0, 'm_p4', 16, 8, 2, 'vcm', 'gp', 'vdd', 'vdd', 'W/L 16/8 nf=2, 5 uA into the vcm shunt')
-mos(p, X0+4*DX, Y0, 'm_p5', 8, 8, 1, 'ncas', 'gp', 'vdd', 'vdd', 'W/L 8/8, 2.5 uA into m_cd')
+mos(p, X0+3*DX, Y0, 'm_p5', 4, 8, 1, 'ncas', 'gp', 'vdd', 'vdd', 'W/L 4/8, 1.25 uA into m_cd')
 
-# beta multiplier core
+# beta multiplier core: 8/8 devices, the 1/1 first cut scaled in W and L alike (same
+# W/L, same inversion level at 10 uA), 64 um^2 each against Vth mismatch (H6)
 Y1 = 100
 n = 'nfet_01v8_lvt'
-mos(n, X0, Y1, 'm_n1', 1, 1, 1, 'g1', 'g1', 'vss', 'vss', 'W/L 1/1 at 10 uA (10 uA/um as the OTA pair), gm ~ 1/Rb')
+mos(n, X0, Y1, 'm_n1', 8, 8, 1, 'g1', 'g1', 'vss', 'vss', 'W/L 8/8 at 10 uA (W/L 1, 64 um^2: sigma Vth ~0.7 mV), gm ~ 1/Rb')
 for i, c in enumerate('abcdef'):
-    mos(n, X0+(i+1)*DX, Y1+300, f'm_n2{c}', 1, 1, 1, 'd2', 'g1', 'rs', 'vss',
-        'K=6 unit, W/L 1/1 drawn apart: same narrow-width Vth as m_n1' if c == 'a' else 'K=6 unit')
+    mos(n, X0+(i+1)*DX, Y1+300, f'm_n2{c}', 8, 8, 1, 'd2', 'g1', 'rs', 'vss',
+        'K=6 unit, W/L 8/8, each its own instance (own mismatch draw)' if c == 'a' else 'K=6 unit')
 mos(n, X0+1*DX, Y1, 'm_c2', 20, 0.5, 1, 'gp', 'ncas', 'd2', 'vss', 'W/L 20/0.5 cascode: holds d2 ~0.4 V, line regulation')
-mos('nfet_01v8', X0+2*DX, Y1, 'm_cd', 0.5, 4, 1, 'ncas', 'ncas', 'vss', 'vss', 'W/L 0.5/4 at 2.5 uA, ncas ~0.97 V: cascode gate')
-res(X0+7*DX, Y1+300, 'r_b', 'res_high_po_0p35', 14.25, 'rs', 'vss', 'Rb ~15 kOhm: sets gm; 10 uA at tt')
+mos('nfet_01v8', X0+2*DX, Y1, 'm_cd', 0.5, 8, 1, 'ncas', 'ncas', 'vss', 'vss', 'W/L 0.5/8 at 1.25 uA, ncas ~0.97 V: cascode gate')
+res(X0+7*DX, Y1+300, 'r_b', 'res_high_po_2p85', 130.7, 'rs', 'vss', 'Rb ~15 kOhm, 2.85 um wide (sigma 0.2 %, H6): sets gm; 10 uA at tt')
 
 # reference diode
 mos('nfet_01v8', X0+3*DX, Y1, 'm_nb', 8, 2, 2, 'nb', 'nb', 'vss', 'vss', 'W/L 8/2 diode at Iref 10 uA: the consumers mirror it at a Vdsat of ~0.2 V (design review C1)')
 
-# vcm shunt reference: vcm = (Vgs(m_v) + I*r_2) * (1 + r_a/r_c)
+# vcm: current-mode (Banba) bandgap, vcm = R2 (Vbe/R1 + dVbe/R0), H8
 Y2 = 700
-mos('nfet_01v8', X0+4*DX, Y1, 'm_v', 4, 1, 1, 'vcm', 'vg', 'vd', 'vss', 'W/L 4/1 near weak inversion: its CTAT Vgs cancels the PTAT I*r_2')
-res(X0+0*DX, Y2, 'r_a', 'res_high_po_0p35', 180, 'vcm', 'vg', 'r_a/r_c sets vcm/vg = 1.35')
-res(X0+1*DX, Y2, 'r_c', 'res_high_po_0p35', 400, 'vg', 'vss', '~0.6 MOhm divider, 1.7 uA')
-res(X0+2*DX, Y2, 'r_2', 'res_high_po_0p35', 10, 'vd', 'vss', 'I*r_2 ~0.1 V, PTAT with the bias current')
-mim(X0+3*DX, Y2, 'c_vcm', 30, 30, 'vcm', 'vss', '~1.8 pF bypass, keeps vcm quiet')
+text(X0-40, Y2-120, 'vcm: current-mode bandgap (Banba). The error amp holds va = vb; each branch carries Vbe/R1 + ln(8) Vt/R0; m_b3 copies it into R2: vcm = (R2/R1)(Vbe + (R1/R0) ln(8) Vt) = 1.0 V, resistor ratios only')
+pp = 'pfet_01v8_lvt'
+mos(pp, X0+0*DX, Y2, 'm_b1', BW, BL, BNF, 'va', 'gb', 'vdd', 'vdd', f'W/L {BW}/{BL} nf={BNF}, ~{IB} uA into va (Q1, r_1a)')
+mos(pp, X0+1*DX, Y2, 'm_b2', BW, BL, BNF, 'vb', 'gb', 'vdd', 'vdd', f'W/L {BW}/{BL} nf={BNF}, ~{IB} uA into vb (r_0 + 8 Q, r_1b)')
+mos(pp, X0+2*DX, Y2, 'm_b3', BW, BL, BNF, 'vcm', 'gb', 'vdd', 'vdd', f'W/L {BW}/{BL} nf={BNF}, the same current into r_2')
+pnp(X0+0*DX, Y2+300, 'q_1', 'va', 'Q1: one vertical PNP 3.4 x 3.4, diode to vss')
+for i, c in enumerate('abcdefgh'):
+    pnp(X0+(i+1)*DX, Y2+300, f'q_2{c}', 'vq', 'Q2: 8 units, each its own instance, around Q1 (common centroid)' if c == 'a' else 'Q2 unit')
+res(X0+0*DX, Y2+600, 'r_0', 'res_high_po_0p35', R0L, 'vb', 'vq', f'R0 ~{R0K} kOhm: ln(8) Vt across it, PTAT')
+res(X0+1*DX, Y2+600, 'r_1a', 'res_high_po_0p35', R1L, 'va', 'vss', f'R1 ~{R1K} kOhm: Vbe/R1, CTAT; R1/R0 cancels the slopes')
+res(X0+2*DX, Y2+600, 'r_1b', 'res_high_po_0p35', R1L, 'vb', 'vss', 'R1, matched to r_1a')
+res(X0+3*DX, Y2+600, 'r_2', 'res_high_po_0p35', R2L, 'vcm', 'vss', f'R2 ~{R2K} kOhm: vcm = I R2 = 1.0 V')
+mim(X0+4*DX, Y2+600, 'c_vcm', CVCM, CVCM, 'vcm', 'vss', f'~{2*CVCM*CVCM/1000:.2f} pF bypass: with the CMFB gates ~0.6 pF, R2 C ~0.3 us for the start-up')
+# error amp: NMOS lvt pair (inputs at Vbe, 0.55..0.85 V), PMOS mirror load at the
+# density of m_b1..3 so that gb sits where they need it (no systematic offset), output gb
+mos('nfet_01v8_lvt', X0+3*DX, Y2+600+300, 'm_ea', 40, 4, 4, 'gb', 'va', 'bt', 'vss', 'W/L 40/4 nf=4 lvt input on va, weak inversion: 160 um^2, offset x R2/R0 ~8 reaches vcm')
+mos('nfet_01v8_lvt', X0+4*DX, Y2+600+300, 'm_eb', 40, 4, 4, 'ed', 'vb', 'bt', 'vss', 'W/L 40/4 nf=4 input on vb (diode side: vb up, gb up)')
+mos('pfet_01v8_lvt', X0+3*DX, Y2, 'm_la', 10, 16, 1, 'gb', 'ed', 'vdd', 'vdd', 'W/L 10/16 mirror load, output side, |Vgs| as m_b1..3')
+mos('pfet_01v8_lvt', X0+4*DX, Y2, 'm_lb', 10, 16, 1, 'ed', 'ed', 'vdd', 'vdd', 'W/L 10/16 mirror load, diode side')
+mos('nfet_01v8', X0+5*DX, Y2+600+300, 'm_et', 2, 4, 1, 'bt', 'nb', 'vss', 'vss', 'W/L 2/4, nb mirror (8/2 at 10 uA): 1.25 uA tail')
+mim(X0+5*DX, Y2, 'c_gb', CGB, CGB, 'gb', 'vdd', 'gb to vdd: the dominant pole of the reference loop')
+# its start-up: su2 is high while vcm is low, m_s4 pulls gb down until vcm passes ~0.6 V
+mos('pfet_01v8', X0+0*DX, Y2+900, 'm_sp2', 0.42, 8, 1, 'su2', 'nb', 'vdd', 'vdd', 'W/L 0.42/8 weak pull-up of su2')
+mos('nfet_01v8', X0+1*DX, Y2+900, 'm_s3', 1, 1, 1, 'su2', 'vcm', 'vss', 'vss', 'W/L 1/1 senses vcm (= I R2): su2 low once vcm is up')
+mos('nfet_01v8', X0+2*DX, Y2+900, 'm_s4', 0.42, S4L, 1, 'gb', 'su2', 'vss', 'vss', f'W/L 0.42/{S4L} start-up of the reference: pulls gb down while su2 is high')
+mos('nfet_01v8', X0+6*DX, Y2+900, 'm_cl', 0.42, 1, 1, 'vdd', 'vcm', 'gb', 'vss', 'W/L 0.42/1 clamp: pulls gb up once vcm > gb + Vth (an overshoot after a step); off by >0.3 V at the operating point')
 
 # start-up
-Y3 = 1100
+Y3 = 1100 + 1300
 mos('pfet_01v8', X0+0*DX, Y3, 'm_sp', 0.42, 8, 1, 'su', 'nb', 'vdd', 'vdd', 'W/L 0.42/8 weak pull-up, ~50 nA when running')
 mos('nfet_01v8', X0+1*DX, Y3, 'm_s1', 1, 1, 1, 'su', 'nb', 'vss', 'vss', 'W/L 1/1 senses nb: su low once Iref flows')
 mos('nfet_01v8', X0+2*DX, Y3, 'm_s2', 0.42, 1, 1, 'gp', 'su', 'vss', 'vss', 'W/L 0.42/1 start-up device: pulls gp down while su is high')

@@ -139,6 +139,49 @@ pending as out of reach.
    hot side, and the trim search aims 0.8 % high (10.08 MHz) to centre it. gm_q went from
    7 units to 6 to take back the Q that the larger gm added.
 
+4. **Reference current under mismatch (design review H6).** The 1/1 lvt beta multiplier and
+   its 0.35 um r_b gave the reference about 10 % sigma (im3 bench, xf_hi_cold_hv, 8 samples,
+   extracted core). m_n1 and the six K units are now 8/8 (W/L 1 as before: the same
+   inversion level at 10 uA, 64 um^2 each, each its own instance), r_b is
+   res_high_po_2p85 at the same 15 kOhm (L 130.7), and the reference stays at 10.0 uA at tt,
+   so the trim codes stay put. Bias alone, 30 fixed seeds at xf_hi_cold_hv (scratch deck,
+   schematic): sigma/mean 2.1 %, 5.79..6.29 uA.
+   Failed first cut: the PMOS mirror was also made 64/16 nf=8 (1024 um^2 each). The three
+   gates on gp (about 15 pF) slowed the start-up on the supply step: the current overshot to
+   37 uA and took 1.15..2.47 us to come within 5 % (startup bench, all eight corners,
+   extracted core; 5 corners over the 2 us limit). The mirror adds little to the spread
+   (32/8 against 64/16: 2.13 against 2.06 %, same 30 seeds), so it is back at 32/8 nf=4:
+   the step start-up is 0.45..0.83 us again (startup bench, all corners).
+5. **The common-mode reference (design review H8).** The shunt reference (Vgs(m_v) + I r_2)
+   times a divider followed the resistor corner through the constant-gm current: vcm
+   0.919..1.119 V. It is now a current-mode (Banba) bandgap on the kit's vertical PNP
+   (pnp_05v5_W3p40L3p40, Q1 and 8 units): the error amp holds va = vb, each branch carries
+   Vbe/R1 + ln(8) Vt/R0, m_b3 copies it into R2, vcm = (R2/R1)(Vbe + (R1/R0) ln(8) Vt),
+   resistor ratios only. vcm 0.9970..1.0022 V over the eight corners at 1.62, 1.8 and 1.98 V
+   (scratch deck, bias alone, schematic); 0.9975..1.0027 V in the tune bench after the trim
+   search (vcm_v, all corners, 1.62 and 1.98 V, extracted core). The bp common mode there is
+   0.963..0.972 V (out_cm_v): the CMFB holds the output about 30..37 mV below vcm, more
+   than the 20 mV assumed; that offset is the CMFB's.
+   The PNP in the kit's combined models (libs.tech/combined, which signoff loads) carries the
+   typical dkispp5x at every process corner; libs.tech/ngspice moves Is by -21/+21 % at
+   ss/ff, about 5 mV of Vbe and 4 mV of vcm. Under mismatch vcm has about 11 mV sigma (30
+   seeds, xf_hi_cold_hv, bias alone), shared by the error pair, m_b1..3 and the resistors
+   (each made 4 times larger took it to 9.5, 10.3 and 10.5 mV).
+   Failed start-up attempt: sensing va (m_s3 lvt on va, a light node) in place of vcm left a
+   second operating point at cold, where both PNPs barely conduct and va = vb = I R1: vcm
+   0.42..0.50 V at ff_cold 1.98 V and xf_hi_cold_hv 1.62 and 1.98 V (scratch deck, .op).
+   m_s3 senses vcm again (threshold ~0.6 V, above that state at every corner).
+6. **Open: vcm on a supply step.** On the 10 ns step the reference starts, but m_s4 and then
+   the error amp pull gb past its operating point (va and vb lag, R1 534 kOhm with the amp's
+   gates), vcm clips near vdd, and the amp slews gb back at its tail over the gb
+   capacitance (~0.15 V/us): vcm is within 10 mV 3.7..7.9 us after the step (scratch deck,
+   ss_cold, xf_hi_cold_hv, xs_lo_hot_lv, extracted core; c_vcm cut from 1.8 to 0.29 pF so
+   that R2 C is ~0.3 us, m_b1..3 from 32/16 nf=4 to 16/16 nf=2, m_s4 0.42/2). A limiter
+   on m_s4 (0.42/1 in series with 4/4 on nb) did not help (4.8..5.5 us) and moved the
+   reference's own step start-up to 1.64 us at ss_cold. The 100 us ramp is clean. What is
+   left: a faster reference loop (lower R1, R0, R2 at more current, which the 40 uA budget
+   does not hold today: the bias takes 39.9 uA at tt, 1.8 V).
+
 ## emmtone_cmfb
 
 1. **Phase margin 41 deg on bp at ff_hot, code 0** (cmfb bench, schematic) with a
