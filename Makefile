@@ -69,14 +69,14 @@ review: netlists
 	signoff sim signoff/emmtone.toml margins --schematic --corner ss_cold,xs_lo_hot_lv
 	signoff sim signoff/emmtone.toml capbank_rc --corner tt,ss_hot,ff_cold
 
-# Every row's bench once at each crossing beyond the locked corners (doc/crossings.md).
+# Every row's testbench once at each crossing beyond the locked corners (doc/crossings.md).
 CROSSING_BENCHES := tune startup step im3 function cmfb pole tune_load noise
 crossings: netlists layout
 	@for b in $(CROSSING_BENCHES); do signoff sim signoff/crossings/crossings.toml $$b --samples 0 || exit 1; done
 	$(PYTHON) scripts/crossings_table.py
 
 # Records too long for CI, made with the real-number model from the parameters that the
-# model bench fits at tt (extracted core); the im3 bench gives the transistors' figure.
+# model testbench fits at tt (extracted core); the im3 testbench gives the transistors' figure.
 RECORDS_RUN := build/model-records
 model-records: netlists layout
 	signoff sim signoff/emmtone.toml model im3 --corner tt --out $(RECORDS_RUN)
@@ -88,7 +88,7 @@ model-records: netlists layout
 # The datasheet (doc/datasheet.md, doc/datasheet/*.png), written by scripts/datasheet.py.
 # Its table, margins and corner plot come from a whole `signoff run` of emmtone.toml: REPORT
 # names the --out folder of one, whose input hashes must match the sources; without REPORT
-# the run is made here first (about half an hour at -j 3). The curves' benches (no row)
+# the run is made here first (about half an hour at -j 3). The curves' testbenches (no row)
 # run here every time, each into its own folder under DS_OUT.
 DS_OUT ?= build/datasheet
 DS_J ?= 3

@@ -1,5 +1,5 @@
 core_pole: each integrator's lag pole in the drawn core alone, at code 14
-* The bias comes from the bench, as the bias block makes it: 10 uA into an 8/2 diode
+* The bias comes from the testbench, as the bias block makes it: 10 uA into an 8/2 diode
 * (nb) and vcm at 1.0 V. Same frame, post script and figures as pole.
 vdd vdd 0 {vdd}
 .include $ROOT/spice/emmtone_core.spice

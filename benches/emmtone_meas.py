@@ -1,4 +1,4 @@
-"""emmtone_meas: the measurements that the benches' decks leave to Python.
+"""emmtone_meas: the measurements that the testbenches' decks leave to Python.
 
 The command line reads what a deck wrote with wrdata into $SIGNOFF_DIR and prints
 "name = number" lines; a missing, short or garbled input raises MeasureError and
@@ -17,7 +17,7 @@ class MeasureError(Exception):
     """An input that cannot give a figure."""
 
 
-# ---------------------------------------------------------------- reading
+# ---------------------------------------------------------------- READING
 def read_wrdata(path, ncols):
     """Read an ngspice wrdata file with ncols vectors: returns an array
     (rows, 2*ncols) of alternating scale/value columns."""
@@ -47,7 +47,7 @@ def _check_series(t, x):
     return t, x
 
 
-# ---------------------------------------------------------------- spectra
+# ---------------------------------------------------------------- SPECTRA
 def tone_amplitude(t, x, freq, t0, t1, points_per_period=64):
     """Peak amplitude of the component of x at freq over [t0, t1].
 
@@ -120,7 +120,7 @@ def bandpass_figures(f, mag):
     return fc, fc / (f2 - f1), 20 * math.log10(m[k])
 
 
-# ---------------------------------------------------------------- step
+# ---------------------------------------------------------------- STEP
 def ringing_pct(t, x, t_step, t_window, settle_span=None):
     """Ringing left after a step, in % of its first peak (design review F6).
 
@@ -142,7 +142,7 @@ def ringing_pct(t, x, t_step, t_window, settle_span=None):
     return 100.0 * half_pp / first
 
 
-# ---------------------------------------------------------------- start-up
+# ---------------------------------------------------------------- START-UP
 def startup_us(t, i, v, v_on, i_design, band=0.05):
     """Start-up time in us (design review F3): t = max(0, last exit of i from
     the +-band of its final value - the time v first reaches v_on).
@@ -177,7 +177,7 @@ def startup_us(t, i, v, v_on, i_design, band=0.05):
     return max(0.0, (t_exit - t_on) * 1e6)
 
 
-# ---------------------------------------------------------------- common modes after power-up
+# ---------------------------------------------------------------- COMMON MODES AFTER POWER-UP
 def cm_error_mv(t, cms, finals, t_at, window=0.0):
     """The larger CM error in mV at t_at (design review H2, H7): for each node,
     |CM(t_at) - final|, CM the value at t_at or, with a window, its mean over
@@ -222,7 +222,7 @@ def t_supply(t_ramp, vdd, v_on=1.62):
     return t_ramp * v_on / vdd
 
 
-# ---------------------------------------------------------------- integrator fit
+# ---------------------------------------------------------------- INTEGRATOR FIT
 def _real_lstsq(columns, rhs):
     """Least squares of complex equations in real unknowns."""
     m = np.column_stack(columns)
@@ -366,7 +366,7 @@ def loop_params(d):
             "p1": f1["p"], "p2": f2["p"], "z1": f1["z"], "z2": f2["z"]}
 
 
-# ---------------------------------------------------------------- command line
+# ---------------------------------------------------------------- COMMAND LINE
 FIT_TOP_HZ = 1e9     # the fit spans 10 kHz..1 GHz: ten times the 99 MHz bound
 def _dir():
     d = os.environ.get("SIGNOFF_DIR", ".")

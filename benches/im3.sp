@@ -8,8 +8,8 @@ vsn tone_n 0 dc 1.0 ac -0.5 sin(1.0 -12.5m 9.8e6)
 vsn2 src_n tone_n sin(0 -12.5m 10.2e6)
 .include $ROOT/benches/ip_frame.inc
 .include $ROOT/benches/trim_search.inc
-* iref_ua: the reference current read by a bench-side copy of one tail (nfet_01v8 8/2,
-* drain held at 0.5 V by a 0 V probe, as the startup bench's x_iref), its gate driven by
+* iref_ua: the reference current read by a testbench-side copy of one tail (nfet_01v8 8/2,
+* drain held at 0.5 V by a 0 V probe, as the startup testbench's x_iref), its gate driven by
 * a copy of the IP's nb; at the corner's temperature and supply, the sample's mismatch.
 e_nb nb_copy 0 xdut.nb 0 1
 x_iref dref nb_copy 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

@@ -1,4 +1,4 @@
-* ip_frame.inc: the whole IP in its bench surroundings: 1 kOhm a side from the
+* ip_frame.inc: the whole IP in its testbench surroundings: 1 kOhm a side from the
 * source nodes src_p/src_n, the detector's 0.2 pF a side on the output.
 .include $ROOT/spice/emmtone_core.spice
 .include $ROOT/spice/emmtone.spice

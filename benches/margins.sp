@@ -1,5 +1,5 @@
 margins: saturation margins of the core's devices at the corner (review record)
-* |vds| - |vdsat| from the kit model's own vdsat, one side of each matched pair;
+* |vds| - |vdsat| from the PDK model's own vdsat, one side of each matched pair;
 * device names need --schematic (an extraction renumbers them). No row.
 vdd vdd 0 {vdd}
 vsp src_p 0 dc 1.0 ac 0.5
@@ -9,7 +9,7 @@ vsn src_n 0 dc 1.0 ac -0.5
 .control
 op
 set least = 1e9
-* each device as (block, instance, the kit model's inner device); lists count from 1
+* each device as (block, instance, the PDK model's inner device); lists count from 1
 set devs = ( x_gm_in xm_tail_p msky130_fd_pr__nfet_01v8 x_gm_in xm_in_p msky130_fd_pr__nfet_01v8_lvt x_gm_in xm_load_p msky130_fd_pr__pfet_01v8 )
 set devs = ( $devs x_gm_q xm_tail_p msky130_fd_pr__nfet_01v8 x_gm_q xm_in_p msky130_fd_pr__nfet_01v8_lvt x_gm_q xm_load_p msky130_fd_pr__pfet_01v8 )
 set devs = ( $devs x_gm1 xm_tail_p msky130_fd_pr__nfet_01v8 x_gm1 xm_in_p msky130_fd_pr__nfet_01v8_lvt x_gm1 xm_load_p msky130_fd_pr__pfet_01v8 )

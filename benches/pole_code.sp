@@ -1,4 +1,4 @@
-pole_code: the pole bench at a code held by --at code=N (F4 record)
+pole_code: the pole testbench at a code held by --at code=N (F4 record)
 * Shows that the trim switches' lead does not move the fitted pole with the code.
 vdd vdd 0 {vdd}
 vsp src_p 0 dc 1.0 ac 0.5

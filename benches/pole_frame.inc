@@ -1,13 +1,13 @@
-* pole_frame.inc: the pole bench's second core and its five AC runs (pole.sp, pole_code.sp,
-* core_pole.sp, the model bench).
+* pole_frame.inc: the pole testbench's second core and its five AC runs (pole.sp, pole_code.sp,
+* core_pole.sp, the model testbench).
 * Each node's differential source (dc 0) sits behind a resistor switched between
 * 1 mOhm (driven or shorted) and 1 TOhm (free); the common mode stays the CMFBs'.
 * gm1 is wired crossed (the loop's inversion): its figures are negated here. The
 * including deck biases the second core on pnb and pvcm.
 xp vdd 0 pinp pinn pbp pbn trim0 trim1 trim2 trim3 trim4 pnb pvcm plp pln pcb pcb pcl pcl emmtone_core
-* the inputs at 1.0 V through 1 kOhm a side, as in the IP's bench; vpip drives both
+* the inputs at 1.0 V through 1 kOhm a side, as in the IP's testbench; vpip drives both
 * sides in antiphase (bpin follows it), ac 0 here. The flat pwl of vpip, vb and vl is
-* for the model bench's ramps (a transient), which alter it.
+* for the model testbench's ramps (a transient), which alter it.
 vpip pincp 0 dc 1.0 ac 0 pwl(0 1.0 1 1.0)
 bpin pincn 0 v = 2.0 - v(pincp)
 rpinp pincp pinp 1k

@@ -1,5 +1,5 @@
 startup: bias start-up on a supply ramp and on a supply step, and idle supply current
-* A bench-side copy of one tail (nfet_01v8 8/2 on nb, drain at 0.5 V) reads the
+* A testbench-side copy of one tail (nfet_01v8 8/2 on nb, drain at 0.5 V) reads the
 * reference current (design 10 uA). t0 is when vdd passes 1.62 V: 100 us x 1.62/vdd
 * on the ramp. A reference below half its design reads the rest of the run (F3).
 * cm_err_mv (design review H2, H7): bp's and lp's common modes 2 us after t0 on the

@@ -1,4 +1,4 @@
-* trim_pins.inc: the IP's static trim pins in a bench, decoded from the code on vcode
+* trim_pins.inc: the IP's static trim pins in a testbench, decoded from the code on vcode
 * (0..31, trim4 the MSB) at the high level on vtrimhi, by default the corner's supply
 * (the pins are tied to vdd or vss). The trim search, code_hold.inc or the deck alters
 * the two sources.

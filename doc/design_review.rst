@@ -8,7 +8,7 @@ row says otherwise the netlist is emmtone_core extracted from its layout (capaci
 only) with emmtone_bias from its schematic. "signoff run" is
 ``signoff run signoff/emmtone.toml`` (the five locked corners and the crossings
 xs_lo_hot_lv, xf_hi_cold_hv, xf_hi_hot_lv; both supplies where the row says so);
-"make review" runs the records that no row judges; "make crossings" runs every bench
+"make review" runs the records that no row judges; "make crossings" runs every testbench
 once at every crossing (doc/crossings.md). Corner names as in doc/crossings.md.
 
 .. list-table::
@@ -24,7 +24,7 @@ once at every crossing (doc/crossings.md). Corner names as in doc/crossings.md.
      - The loop carries gm1's and gm2's distortion Q-fold: both are split-tail
        source-degenerated pairs (res_high_po Rs, gm Rs/2 about 1) at twice the
        current; the pairs' width (30/1) is the compromise of C3 and C4.
-     - im3 bench, every corner (signoff run): -65.5..-43.4 dBc, worst xf_hi_cold_hv
+     - im3 testbench, every corner (signoff run): -65.5..-43.4 dBc, worst xf_hi_cold_hv
        (row <= -40). ota_im3 (make review, schematic leaves): per-OTA -66.6 dBc at
        ss_cold, -72.5 at tt, -63.6 at xf_hi_cold_hv (plan <= -60). Slew ratio I_max/gm
        0.297 V at ss_cold, 0.389 V at tt, 0.264 V at xf_hi_cold_hv: the plan's 0.3 V at
@@ -36,8 +36,8 @@ once at every crossing (doc/crossings.md). Corner names as in doc/crossings.md.
      - high
      - One CMFB a node; sense resistors 4 MOhm a side (10 x the node), each shunted by a
        MIM bypass of 4.3 x its own capacitance; sense capacitor to vcm.
-     - cmfb bench, both loops, every corner (signoff run): PM 70.7..74.6 deg (row >= 45);
-       every crossing 70.7..74.6 deg (make crossings). CM after power-up (function bench):
+     - cmfb testbench, both loops, every corner (signoff run): PM 70.7..74.6 deg (row >= 45);
+       every crossing 70.7..74.6 deg (make crossings). CM after power-up (function testbench):
        no ringing, but a slow tail on the extracted core: mean over 3..6 us 0.81..1.04 V
        over the corners, at tt 0.86 V at 1.5 us, 0.93 V at 6 us, still rising (0.97..1.00 V
        on the schematic): open (signoff/pending, review-F2-cm-tail).
@@ -46,7 +46,7 @@ once at every crossing (doc/crossings.md). Corner names as in doc/crossings.md.
      - The start-up figure is judged against the reference's design current, from the
        time vdd passes 1.62 V; a dead bias reads the rest of the run; a second run from a
        supply step; idd of the whole IP.
-     - startup bench, every corner (signoff run): 0 us on the ramp, 0.58..0.94 us from
+     - startup testbench, every corner (signoff run): 0 us on the ramp, 0.58..0.94 us from
        the supply step (row <= 2 us), idd 324 uA
        at tt (row <= 600). Fault bias_no_startup (the start-up device deleted, a patch on
        a copy) fails the startup row (signoff run, faults check). tests/test_meas.py.
@@ -55,7 +55,7 @@ once at every crossing (doc/crossings.md). Corner names as in doc/crossings.md.
      - Gain binds Q; every capacitor branch has the same R C, now by construction: every
        unit of C0 and of the bits is one MIM on its own unit switch (C0's gated on vdd).
        The fit carries the lead: A (1 + s/z)/((1 + s/wd)(1 + s/p)), p judged.
-     - pole bench, every corner (signoff run): p 2294..9314 MHz (row >= 200, plan >= 600),
+     - pole testbench, every corner (signoff run): p 2294..9314 MHz (row >= 200, plan >= 600),
        the loop's Routh-Hurwitz margin 24.1..100.9 (routh.py, each integrator's fitted
        A, p and z; p/p_min of ideal integrators >= 23.2). pole_code at codes 0 and 31, tt (make review):
        p 4042..4265 and 4129..4171 MHz, z 5.86..6.63 and 3.25..3.39 GHz. capbank_rc (make
@@ -65,13 +65,13 @@ once at every crossing (doc/crossings.md). Corner names as in doc/crossings.md.
        4.53..5.18, gain -0.74..+0.38 dB (tune, every corner, both supplies). model/routh.py
        and the model carry z: tests/test_routh.py holds a net lead (p = 5 wn, z = 4 wn at
        Q = 5, under the lag-only bound) that comes out stable. The loop's Routh-Hurwitz
-       margin with each integrator's fitted A, p and z (pole bench, through routh.py):
-       24.1 (xf_hi_cold_hv) .. 100.9 (xs_lo_hot_lv), 43.1 at tt (pole bench, signoff run).
+       margin with each integrator's fitted A, p and z (pole testbench, through routh.py):
+       24.1 (xf_hi_cold_hv) .. 100.9 (xs_lo_hot_lv), 43.1 at tt (pole testbench, signoff run).
    * - F5
      - high
      - fc budget: a fifth trim bit (C2); the trim search aims 0.8 % high to centre the
        drift; vcm and the input CM at 1.0 V; wider nb mirrors and loads (C1).
-     - tune bench, every corner, both supplies (signoff run): fc 9.69..10.31 MHz (row
+     - tune testbench, every corner, both supplies (signoff run): fc 9.69..10.31 MHz (row
        9.5..10.5), drift 0.55..2.13 % (stretch <= 3 met; the plan's +-0.8 % share not met,
        signoff/pending, review-F5-temperature). tune_code at codes 0 and 31 (make review):
        fc at 27 C from 13.37 (code 0) to 5.18 MHz (code 31) at ss, 20.51 to 8.38 MHz at ff.
@@ -82,13 +82,13 @@ once at every crossing (doc/crossings.md). Corner names as in doc/crossings.md.
      - Ringing is half the peak-to-peak from 3 us over the first peak, both from the
        settled value, so the finite-gain DC step is not read as ringing.
      - tests/test_meas.py (a decaying sine plus 2 % DC reads under 1 %, an undamped one
-       about 100 %); step bench, every corner: 3.1e-7..3.3e-6 % (row <= 1).
+       about 100 %); step testbench, every corner: 3.1e-7..3.3e-6 % (row <= 1).
    * - R2-1
      - medium
      - The output is the bp node, so the detector is part of C1: the output's load is
        0.2 pF +- 0.02 pF a side in all (port condition), a fixed MIM making up a lighter
        detector.
-     - tune_load bench, every corner (signoff run), code found at 0.2 pF and held at 0.18
+     - tune_load testbench, every corner (signoff run), code found at 0.2 pF and held at 0.18
        and 0.22 pF: 9.67..10.29 MHz (project row fc_load, 9.5..10.5).
    * - C1
      - high
@@ -135,6 +135,6 @@ once at every crossing (doc/crossings.md). Corner names as in doc/crossings.md.
    * - C6
      - low
      - File headers trimmed: the core and top SPICE keep their title and the test ports'
-       meaning; each bench keeps its title and what an engineer would not expect; the
+       meaning; each testbench keeps its title and what an engineer would not expect; the
        measurement module's docstring says only how it reports a failure.
      - Reading the files: spice/, benches/, benches/emmtone_meas.py.

@@ -1,7 +1,7 @@
 # emmtone_caparray: both integrating capacitor banks of the core (x_c1 on the bp node,
 # x_c2 on the lp node, each an emmtone_capbank) in one interleaved array of unit tiles
 # with a ring of dummy tiles. Drawn in Magic (sky130A) by emmtone_caparray_draw; the
-# devices are the kit's generators (cap_mim_m3_1, nfet_01v8). This file writes no file.
+# devices are the PDK's generators (cap_mim_m3_1, nfet_01v8). This file writes no file.
 #
 #   source layout/emmtone_caparray.tcl
 #   emmtone_caparray_draw emmtone_caparray     ;# leaves the new cell as the edit cell
@@ -55,16 +55,16 @@
 # Wiring:
 #   - top plates: within a column the plates are joined by metal4 bridges across the gaps;
 #     the top unit of a column jogs into the channel on its left, and a 0.8 metal4 strap
-#     runs up past the top dummy to four metal3 buses (one a net) that cross all 16
+#     runs up past the top dummy to four metal3 buses (one per net) that cross all 16
 #     straps, between metal3 vss shields. Every strap crosses the same buses and shields
 #     and every column has the same bridges and jog, so the wiring adds the same to each
 #     of the four nets' C0.
-#   - gate lines: metal2, seven a row, to metal3 columns at the left (one a net), and
+#   - gate lines: metal2, seven per row, to metal3 columns at the left (one per net), and
 #     from those columns to the pins on the left edge in metal2.
 #   - dummies: a full unit (MIM and switch) with the top plate tied to the bottom plate
 #     by metal4, the drain to the source rail and the gate to the vss line: every
 #     terminal on vss, so both devices are shorted and sign-off's LVS drops them before
-#     netgen. (netgen alone, with the kit's set-up, does not: it merges the 58 shorted
+#     netgen. (netgen alone, with the PDK's set-up, does not: it merges the 58 shorted
 #     MIMs and the 58 shorted switches into one device each and reports them as extra.)
 
 namespace eval ::emmtone_caparray {
@@ -354,7 +354,7 @@ proc emmtone_caparray_draw {cellname} {
     load $cellname
     box values 0 0 0 0
 
-    # --- tiles ---------------------------------------------------------------------
+    # --- TILES ---------------------------------------------------------------------
     # place (i, j): grid column i, row j, 0 = dummy ring at the left and bottom.
     lassign [dict get $T plate] pl0 pb0 pl1 pb1
     lassign [dict get $T strip] st0 sb0 st1 sb1
@@ -395,7 +395,7 @@ proc emmtone_caparray_draw {cellname} {
         }
     }
 
-    # --- top plates: jog, strap, buses ----------------------------------------------
+    # --- TOP PLATES: JOG, STRAP, BUSES ----------------------------------------------
     # strap in the channel left of the column's plates, centred between the previous
     # column's strip and this column's plate
     set ytopa [expr {$NY * $py}]                      ;# top of the tile array
@@ -447,7 +447,7 @@ proc emmtone_caparray_draw {cellname} {
         ::emmtone_caparray::rect metal3 $xv0 $ys [expr {$xs1 + 0.5}] [expr {$ys + $SHW}]
     }
 
-    # --- gate lines to the left buses, pins --------------------------------------------
+    # --- GATE LINES TO THE LEFT BUSES, PINS --------------------------------------------
     set ylo [::emmtone_caparray::liney [lindex $GATES 0]]
     set yhi [expr {($NY - 1) * $py + [::emmtone_caparray::liney [lindex $GATES end]] + $LW}]
     set bx [dict create]
@@ -485,7 +485,7 @@ proc emmtone_caparray_draw {cellname} {
         dict set lpins $g [::emmtone_caparray::snap $y]
     }
 
-    # --- labels ----------------------------------------------------------------------
+    # --- LABELS ----------------------------------------------------------------------
     dict for {net xx} $pins {
         lassign $xx s0 s1
         box values [::emmtone_caparray::snap $s0] [::emmtone_caparray::snap [expr {$ytop - 0.8}]] \

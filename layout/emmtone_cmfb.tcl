@@ -1,5 +1,5 @@
 # emmtone_cmfb: layout of the resistive-sense common-mode feedback cell, drawn in Magic
-# with the kit's device generators. LVS reference: build/netlist/emmtone_cmfb.spice.
+# with the PDK's device generators. LVS reference: build/netlist/emmtone_cmfb.spice.
 #
 # Use: source this file in a Magic session (sky130A tech), then
 #   emmtone_cmfb_draw emmtone_cmfb
@@ -35,7 +35,7 @@
 #     n-well with an n+ tap ring, and c_y beside it.
 
 namespace eval emmtone_cmfb {
-    # --- sizes (the schematic's; change here, everything below is computed from them) ---
+    # --- SIZES: the schematic's; change them here, everything below is computed from them ---
     variable r_len 1000.0      ;# L of each r_p*/r_n* segment (um)
     variable r_nx 12           ;# strips a segment snake; 8 x 12 strips + dummies = 82.5 um
                                ;# wide, 83.6 um tall: a square field under c_s's slot
@@ -61,7 +61,7 @@ namespace eval emmtone_cmfb {
     variable dc_l 3.6
     variable dc_nf 2
 
-    # --- fixed facts of the generators (sky130A.tcl, Magic 8.3) ---
+    # --- GENERATOR FACTS: fixed by sky130A.tcl in Magic 8.3 ---
     variable r_pitch 0.83      ;# strip pitch of a res_high_po_0p35 snake
     variable r_head 2.16       ;# length of its contact head
 }
@@ -104,7 +104,7 @@ proc emmtone_cmfb::v3 {x y} {
 }
 
 # Tap ring with outer corners (x1, y1), (x2, y2): 0.17 um of tap and li, contacts along the
-# sides, plain tap at the corners (as the kit's generators draw their guard rings).
+# sides, plain tap at the corners (as the PDK's generators draw their guard rings).
 proc emmtone_cmfb::ring {kind x1 y1 x2 y2} {
     if {$kind eq "p"} {set diff psubdiff; set cont psubdiffcont} else {set diff nsubdiff; set cont nsubdiffcont}
     set t 0.17
@@ -179,7 +179,7 @@ proc emmtone_cmfb::draw_cell {cellname} {
     units internal
     snap internal                           ;# coordinates on the 5 nm grid
 
-    # ================= sense resistor field =================
+    # ================= SENSE RESISTOR FIELD =================
     # 8 snakes of r_nx strips, all drawn alike and in the same orientation (heads at the top),
     # plus a 2-strip dummy snake at each end, all at one strip pitch, so that every active
     # strip has a poly neighbour on both sides. Column order, left to right:
@@ -264,7 +264,7 @@ proc emmtone_cmfb::draw_cell {cellname} {
         hw metal2 $y [expr {min($xa, $xb) - 0.16}] [expr {max($xa, $xb) + 0.16}]
     }
 
-    # ================= transistors =================
+    # ================= TRANSISTORS =================
     # vss line (metal2) from the side straps to the NMOS ring, above the channel.
     hw metal2 $yv 0 $W 0.30
     v1 0.375 $yv
@@ -344,7 +344,7 @@ proc emmtone_cmfb::draw_cell {cellname} {
     rect viali [expr {$xsns + 0.55}] $yrb [expr {$xr1 - 0.60}] [expr {$yrb + 0.17}]
     foreach x [list [expr {$xr0 + 0.8}] [expr {$xr1 - 0.8}] $xc] {v1 $x $yv}
 
-    # --- clamps: m_kp1 (outp diode to sns), m_kp2 (sns diode to outp); mirrored m_kn1/2 ---
+    # --- CLAMPS: m_kp1 (outp diode to sns), m_kp2 (sns diode to outp); mirrored m_kn1/2 ---
     # kp1: left strip outp, gate outp, right strip sns; kp2: left strip sns, gate sns,
     # right strip outp. The gates tie to their left strips (right strips on the n side).
     foreach {a b side} {kp1 kp2 1 kn1 kn2 -1} {
@@ -377,7 +377,7 @@ proc emmtone_cmfb::draw_cell {cellname} {
     vw metal1 $xsns [expr {$ys1 - 1.2}] $y_sns
     v1 $xsns $yts
 
-    # --- the pair: tl under every source, vdd and y over the drains ---
+    # --- PAIR: tl under every source, vdd and y over the drains ---
     foreach n {sa ra rb sb} {v1 [sl $cx($n) $sr_l] $y_tl}
     foreach n {sa sb} {v1 [sr $cx($n) $sr_l] $y_vdd}
     foreach n {ra rb} {v1 [sr $cx($n) $sr_l] $y_y}
@@ -389,7 +389,7 @@ proc emmtone_cmfb::draw_cell {cellname} {
         rect metal1 [expr {[sl $cx($n) $sr_l] - 0.115}] [expr {$yrb - 0.05}] \
                     [expr {[sr $cx($n) $sr_l] + 0.115}] [expr {$yc + $srh / 2}]
     }
-    # --- m_t (tl, nb, vss), m_fb (vss cmc vss, nb), m_f (cmc, y, vdd) ---
+    # --- TAIL AND OUTPUT: m_t (tl, nb, vss), m_fb (vss cmc vss, nb), m_f (cmc, y, vdd) ---
     v1 [sl $cx(t) $t_l] $y_tl
     set fp [expr {$fb_l + 0.29}]
     set fbs0 [expr {$cx(fb) - $fb_nf * $fp / 2}]
@@ -505,7 +505,7 @@ proc emmtone_cmfb::draw_cell {cellname} {
     # plate (vcm) faces the strips of r_p2 and r_n2 whole and of r_n3 and r_p3 in part, mirror
     # images of each other, so it loads both sides alike: 7.4 aF per um of strip (Magic's
     # coefficients, a 0.35 um strip among neighbours at 0.83 um pitch, measured on a test
-    # field), about 8 fF a side against the kit's 138 fF of end caps. Magic gives resistor
+    # field), about 8 fF a side against the PDK's 138 fF of end caps. Magic gives resistor
     # bodies no wiring capacitance, so the extracted netlist does not hold it.
     set d_cs [device sky130_fd_pr__cap_mim_m3_1 [list w $cs_w l $cs_w wmax $cs_w lmax $cs_w]]
     set csy [expr {1.5 + $cs_slot + 0.2 - $cs_w / 2}]   ;# top at the slot's top
@@ -547,7 +547,7 @@ proc emmtone_cmfb::draw_cell {cellname} {
     v2 $xvc $y_vcm
     label_pin vcm metal3 [expr {$xc + $cs_w / 2 + 0.93}] [expr {$csy - 1.0}] $W [expr {$csy + 1.0}] 5
 
-    # ================= pins =================
+    # ================= PINS =================
     label_pin vdd metal1 0 [expr {$H - 0.90}] $W $H 1
     label_pin vss metal1 0 0 $W 0.90 2
     set ypc [expr {$H - 2.2}]

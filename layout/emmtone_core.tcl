@@ -90,7 +90,7 @@ proc pin_at {inst r} {
 }
 proc mid {a b} { return [expr {($a + $b) / 2.0}] }
 
-# ---- geometry ---------------------------------------------------------------------------
+# ---- GEOMETRY ---------------------------------------------------------------------------
 set W [dict get $ota width];    set Ws [dict get $ota_q width]
 set H [dict get $ota height];   set Hs [dict get $ota_q height]
 array set otapins [list x_gm2 [dict get $ota pins] x_gm1 [dict get $ota pins] \
@@ -122,7 +122,7 @@ set xt(vss) [expr {$X0 + $Ws + 1.2}]
 set xt(vdd) [expr {$X0 + $Ws + 2.6}]
 set XF [expr {$xt(vcm) + $track_w / 2 + 1.5}]      ;# the CMFBs: 1.5 um clear of their plates
 
-# ---- blocks -----------------------------------------------------------------------------
+# ---- BLOCKS -----------------------------------------------------------------------------
 place emmtone_caparray x_caps 90 0 0
 place emmtone_cmfb x_cmfb_lp 180 $XF $YB
 place emmtone_cmfb x_cmfb_bp h $XF [expr {$YB + $Hc}]
@@ -140,7 +140,7 @@ place emmtone_ota x_gm1 0 $X0 $yota(x_gm1)
 place emmtone_ota_q x_gm_q 0 $X0 $yota(x_gm_q)
 place emmtone_ota_in x_gm_in 0 $X0 $yota(x_gm_in)
 
-# ---- the node bundle --------------------------------------------------------------------
+# ---- THE NODE BUNDLE --------------------------------------------------------------------
 # The four node tracks, the full height, each pair between vss shields: every node track
 # has the same length, its partner on one side and vss on the other, and bp and lp do not
 # face each other (with lpp beside outp they coupled 24.5 fF; so 6.5 fF, as much as outp
@@ -206,7 +206,7 @@ foreach {inst edge far taps} [list \
     }
 }
 
-# ---- right channel: bias, CM loop ends, supplies ------------------------------------------
+# ---- RIGHT CHANNEL: BIAS, CM LOOP ENDS, SUPPLIES ------------------------------------------
 # nb to every OTA and both CMFBs; the OTAs' cmc pins on cmg (cmg_lp below gm1's pin, cmg_bp
 # above: one track, cut between gm2 and gm1); vss and vdd tracks to every OTA strap.
 foreach {inst pins} [array get otapins] {
@@ -270,7 +270,7 @@ rect metal3 [expr {$xp(vdd) - 0.3}] [expr {$ytop(vdd) - 0.6}] [expr {$xp(vdd) + 
 hwire metal4 [expr {$ytop(vdd) - 0.3}] 0.6 [expr {$xp(vdd) - 0.2}] [expr {$xt(vdd) + 0.3}]
 via3 $xt(vdd) [expr {$ytop(vdd) - 0.3}]
 
-# ---- ports: labels on the last 0.5 um of each wire at the edge, in the schematic's order --
+# ---- PORTS: labels on the last 0.5 um of each wire at the edge, in the schematic's order --
 set ports {
     vdd metal3 vdd top  vss metal3 vss top  inp metal3 inp top  inn metal3 inn top
     outp metal3 outp top  outn metal3 outn top  trim0 metal2 trim0 top

@@ -1,5 +1,5 @@
 # emmtone_ota.tcl: layout of the three OTA cells of emmtone (emmtone_ota, emmtone_ota_q,
-# emmtone_ota_in), drawn in Magic with the kit's device generators (sky130A).
+# emmtone_ota_in), drawn in Magic with the PDK's device generators (sky130A).
 #
 # Use: source this file in a Magic session with the sky130A technology, then
 #   emmtone_ota_draw emmtone_ota      ;# or emmtone_ota_q, emmtone_ota_in
@@ -118,7 +118,7 @@ proc ::emmtone_ota::pin {name idx x1 y1 x2 y2} {
 }
 
 # Geometry of one generated MOS (guard 0, gate contacts on one side only), relative to the
-# lower-left corner of its bounding box, as the kit's generator draws it (checked against
+# lower-left corner of its bounding box, as the PDK's generator draws it (checked against
 # the bounding box when placed). gatepos "bot": gate contacts below the diffusion; "top": above.
 proc ::emmtone_ota::mos_geom {dev w l nf gatepos} {
     set p [string match *pfet* $dev]
@@ -289,7 +289,7 @@ proc ::emmtone_ota::gate_to_edge {units y xE name idx} {
     return [pin $name $idx [expr {$xE - $pinlen}] [expr {$y - $pinw / 2}] $xE [expr {$y + $pinw / 2}]]
 }
 
-# Guard rings on the kit's helpers: the box is the ring's centre line; li 0.17 wide, then
+# Guard rings on the PDK's helpers: the box is the ring's centre line; li 0.17 wide, then
 # mcon and a 0.4 um met1 ring on top so that met2 tracks cross it and via1 lands on it.
 proc ::emmtone_ota::ring_metal {x0 y0 x1 y1} {
     foreach side [list [list $x0 $y0 $x0 $y1] [list $x1 $y0 $x1 $y1] \
@@ -335,7 +335,7 @@ proc emmtone_ota_draw {cellname {params ""}} {
     set ldev sky130_fd_pr__nfet_01v8_lvt
     set rdev sky130_fd_pr__res_high_po_0p69
 
-    # ---- fingers and units --------------------------------------------------------------
+    # ---- FINGERS AND UNITS --------------------------------------------------------------
     # A unit is nf 2 (S D S) when a side has a multiple of 4 fingers, else nf 1; a side's
     # units interleave ABBA with the other side's.
     lassign [dict get $params load] lW lL lnf
@@ -361,7 +361,7 @@ proc emmtone_ota_draw {cellname {params ""}} {
     set ipat [${ns}::abba $inu]
     set tpat [${ns}::abba $tnu]
 
-    # ---- widths and the common axis ---------------------------------------------------
+    # ---- WIDTHS AND THE COMMON AXIS ---------------------------------------------------
     set hw_l [expr {[${ns}::row_width $pdev $lfw $lL $lunf $lpat_up] / 2}]
     set hw_i [expr {[${ns}::row_width $ldev $ifw $iL $iunf $ipat] / 2}]
     set hw_t [expr {[${ns}::row_width $ndev $tfw $tL $tunf $tpat] / 2}]
@@ -435,7 +435,7 @@ proc emmtone_ota_draw {cellname {params ""}} {
     set yN1 [expr {$ytop + $cring}]
     set yE [${ns}::snap [expr {$yN1 + 0.5}]]
 
-    # ---- rings and straps ---------------------------------------------------------------
+    # ---- RINGS AND STRAPS ---------------------------------------------------------------
     # p+ substrate-tap ring round the NMOS and the degeneration, tied to vss; n-well with an
     # n+ tap ring round the loads, tied to vdd. They catch substrate current from the
     # neighbours (switches of the capacitor banks) before it reaches the pair and sources.
@@ -449,7 +449,7 @@ proc emmtone_ota_draw {cellname {params ""}} {
     dict set pins vdd [${ns}::pin vdd 1 0 [expr {$yE - 1.0}] $xE $yE]
     dict set pins vss [${ns}::pin vss 2 0 0 $xE 1.0]
 
-    # ---- loads --------------------------------------------------------------------------
+    # ---- LOADS --------------------------------------------------------------------------
     set lrowlist {}
     if {$lrows == 2} {
         lappend lrowlist [list lo [${ns}::place_row ml_lo $pdev $lfw $lL $lunf $lpat_lo top $xc $ylo]]
@@ -520,7 +520,7 @@ proc emmtone_ota_draw {cellname {params ""}} {
         dict set pins cmc [${ns}::gate_to_edge [lindex $lrowlist 0 1] [expr {$yup - 0.45}] $xE cmc 8]
     }
 
-    # ---- input pair ------------------------------------------------------------------------
+    # ---- INPUT PAIR ------------------------------------------------------------------------
     # ABBA with a dummy at each end: the pair's centroid is shared, so a gradient moves both
     # sides alike, and the outer fingers see a finger beside them as the inner ones do.
     set pu [${ns}::place_row mi $ldev $ifw $iL $iunf $ipat top $xc $ypair]
@@ -587,7 +587,7 @@ proc emmtone_ota_draw {cellname {params ""}} {
     dict set pins outp [${ns}::pin outp 5 0 [expr {$y_pp - $pinw / 2}] $pinlen [expr {$y_pp + $pinw / 2}]]
     dict set pins outn [${ns}::pin outn 6 0 [expr {$y_pn - $pinw / 2}] $pinlen [expr {$y_pn + $pinw / 2}]]
 
-    # ---- tails ---------------------------------------------------------------------------
+    # ---- TAILS ---------------------------------------------------------------------------
     # ABBA with dummies, like the pair: the two tail currents match, so no DC flows in r_deg.
     set tu [${ns}::place_row mt $ndev $tfw $tL $tunf $tpat bot [expr {$xc + $dxt}] $ytail]
     set geo1 [lindex $tu 1 1]
@@ -625,7 +625,7 @@ proc emmtone_ota_draw {cellname {params ""}} {
     # nb: met1 bar over the tail gate contacts, a tab down, met2 to the right edge.
     dict set pins nb [${ns}::gate_to_edge $tu [expr {$ytail - 0.55}] $xE nb 7]
 
-    # ---- src band and degeneration ----------------------------------------------------------
+    # ---- SRC BAND AND DEGENERATION ----------------------------------------------------------
     # src_p and src_n tracks span the same x (each crosses the other's vertical without a via):
     # equal length, equal capacitance; the pole at the sources stays the same on both sides.
     set xvl [expr {$xc - $hv}]

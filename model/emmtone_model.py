@@ -31,7 +31,7 @@ class ModelError(Exception):
 
 
 def build(workdir):
-    """Compile the model and its bench with Icarus into workdir; returns the image."""
+    """Compile the model and its testbench with Icarus into workdir; returns the image."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise ModelError("Icarus Verilog (iverilog, vvp) is not on PATH")
     image = os.path.join(workdir, "emmtone_filter.vvp")

@@ -1,4 +1,4 @@
-"""model bench: the real-number model against the transistors, at one corner.
+"""model testbench: the real-number model against the transistors, at one corner.
 
 signoff runs it once a corner (bench "model" in signoff/emmtone.toml, cells emmtone_bias
 and emmtone_core through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, folder $SIGNOFF_DIR).
@@ -71,7 +71,7 @@ def inc(path):
 
 
 def deck(header, netlist):
-    """The bench's one deck. The IP's frame is benches/ip_frame.inc less its include of
+    """The testbench's one deck. The IP's frame is benches/ip_frame.inc less its include of
     the core's hand-written level: the extracted core comes from $SIGNOFF_NETLIST."""
     frame = []
     dropped = 0
@@ -171,5 +171,5 @@ if __name__ == "__main__":
     try:
         main()
     except (meas.MeasureError, model.ModelError, ValueError, ArithmeticError, OSError) as err:
-        print("model bench: %s" % err, file=sys.stderr)
+        print("model testbench: %s" % err, file=sys.stderr)
         sys.exit(1)

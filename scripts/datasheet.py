@@ -3,7 +3,7 @@
 `make datasheet` makes or names:
 
   --report DIR   a whole `signoff run signoff/emmtone.toml --out DIR`: report.json,
-                 spec/values.csv and each bench's run folder (the table, the
+                 spec/values.csv and each testbench's run folder (the table, the
                  Routh-Hurwitz margins, the corner plot)
   --runs DIR     the datasheet's own `signoff sim ... --out DIR/NAME` runs:
                  bp_curve and trim_table (every corner), tune_temp and tune_vdd (tt),
@@ -42,10 +42,10 @@ class DatasheetError(Exception):
     """An input that cannot give the datasheet."""
 
 
-# ---------------------------------------------------------------- measurements
+# ---------------------------------------------------------------- MEASUREMENTS
 def bandpass_figures(f, h_db):
     """Centre frequency, Q and peak (dB) of a sampled bandpass magnitude in dB, read as
-    the benches read it (emmtone_meas.bandpass_figures); its refusal is the datasheet's."""
+    the testbenches read it (emmtone_meas.bandpass_figures); its refusal is the datasheet's."""
     try:
         return emmtone_meas.bandpass_figures(f, np.power(10.0, np.asarray(h_db, dtype=float) / 20))
     except emmtone_meas.MeasureError as err:
@@ -76,7 +76,7 @@ def spread(points):
 
 
 def rh_margins(figures):
-    """The Routh-Hurwitz margins of each corner from the pole bench's figures:
+    """The Routh-Hurwitz margins of each corner from the pole testbench's figures:
     {corner: {name: value}} for every figure named rh_margin or rh_margin_*.
     figures: {corner: {name: [values]}}. Fails where no corner has one."""
     out = {}
@@ -86,11 +86,11 @@ def rh_margins(figures):
             out[corner] = got
     if not out:
         raise DatasheetError("the report holds no pole.rh_margin figure (rh_margin or "
-                             "rh_margin_gm1/gm2): the pole bench did not print one")
+                             "rh_margin_gm1/gm2): the pole testbench did not print one")
     return out
 
 
-# ---------------------------------------------------------------- reading
+# ---------------------------------------------------------------- READING
 def read_values(path):
     """spec/values.csv of a signoff run: [(row, where, value, unit, netlist)]."""
     if not os.path.isfile(path):
@@ -152,7 +152,7 @@ def read_printed(path):
 
 def netlist_of(run_dir):
     """What a run simulated, from the header lines of its cells.spice, and the
-    text of its cells (without the first line, which names the bench)."""
+    text of its cells (without the first line, which names the testbench)."""
     path = os.path.join(run_dir, "cells.spice")
     if not os.path.isfile(path):
         raise DatasheetError("missing %s" % path)
@@ -173,7 +173,7 @@ def corner_dirs(bench_dir):
     return names
 
 
-# ---------------------------------------------------------------- configuration
+# ---------------------------------------------------------------- CONFIGURATION
 def load_config():
     """Corners (in order) and rows of signoff/emmtone.toml with its include."""
     with open(os.path.join(ROOT, CONFIG), "rb") as fh:
@@ -248,7 +248,7 @@ class Report:
         return os.path.join(self.folder, "spec", bench)
 
     def printed(self, bench):
-        """{run folder name: {name: [values]}} of every run of a bench, its deck's log
+        """{run folder name: {name: [values]}} of every run of a testbench, its deck's log
         and its post script's log."""
         out = {}
         base = self.bench_runs(bench)
@@ -262,7 +262,7 @@ class Report:
         return out
 
 
-# ---------------------------------------------------------------- the datasheet's runs
+# ---------------------------------------------------------------- THE DATASHEET'S RUNS
 def same_cells(runs, what):
     """Every run's cells.spice (bench line aside) must be one text: one netlist."""
     bodies = {}
@@ -337,7 +337,7 @@ def load_tune_sweep(runs, name, key):
         d = os.path.join(folder, "spec", "tune", where.replace(" ", "_").replace("=", "_"))
         code, temp, vdd = trim_line(os.path.join(d, "run.log"))
         if abs(cond.get("temp", 27.0) - temp) > 1e-6 or abs(cond.get("vdd", 1.8) - vdd) > 1e-6:
-            raise DatasheetError("%s: the bench measured at %g C, %g V, not at %s" % (d, temp, vdd, where))
+            raise DatasheetError("%s: the testbench measured at %g C, %g V, not at %s" % (d, temp, vdd, where))
         for need in ("fc", "q", "gain"):
             if need not in figs:
                 raise DatasheetError("%s: no %s figure at %s" % (folder, need, where))
@@ -351,7 +351,7 @@ def load_tune_sweep(runs, name, key):
 
 
 def load_samples(runs, name, bench, figures):
-    """A bench run at tt over mismatch samples (--samples N, no row): each sample's printed
+    """A testbench run at tt over mismatch samples (--samples N, no row): each sample's printed
     figures from its run.log: [(sample, {figure: value})], every figure present once."""
     base = os.path.join(runs, name, "spec", bench)
     out = []
@@ -383,7 +383,7 @@ def code_steps(table, code):
     return down, up
 
 
-# ---------------------------------------------------------------- plots
+# ---------------------------------------------------------------- PLOTS
 COLOURS = ["#000000", "#1f77b4", "#17becf", "#d62728", "#ff7f0e", "#2ca02c", "#9467bd", "#8c564b"]
 LIMIT = dict(color="#cc0000", linestyle="--", linewidth=1.0)
 
@@ -532,9 +532,9 @@ def plot_vdd(sweep, lim, path, footer):
     _save(fig, path, footer)
 
 
-# ---------------------------------------------------------------- tables
+# ---------------------------------------------------------------- TABLES
 # Where a corner gives a row more than one figure and its where does not say which
-# (the bench prints them in this order).
+# (the testbench prints them in this order).
 SEVERAL = {"pole": ("gm1", "gm2"), "startup": ("ramp", "step from zero"),
            "cmfb_pm": ("bp loop", "lp loop"), "fc_load": ("0.18 pF", "0.22 pF")}
 
@@ -662,7 +662,7 @@ def status_text(spec, report, points):
     return "**failed**: %s" % item["text"]
 
 
-# ---------------------------------------------------------------- the page
+# ---------------------------------------------------------------- THE PAGE
 DESCRIPTION = """\
 emmtone is a 10 MHz, Q = 5 continuous-time gm-C bandpass filter, hard IP in SKY130 at
 1.8 V, that selects the low-level pilot tone riding on the received signal of an optical
@@ -710,9 +710,9 @@ CONDITIONS = """\
 |---|---|---|---|---|---|
 | supply vdd | 1.62 | 1.8 | 1.98 | V | |
 | temperature | -40 | 27 | 85 | C | the devices' (simulation) temperature |
-| input common mode | 0.95 | 1.0 | 1.05 | V | the benches run at 1.0 V only |
+| input common mode | 0.95 | 1.0 | 1.05 | V | the testbenches run at 1.0 V only |
 | input level, each tone | | | 50 | mVpp diff | the IM3 row's level |
-| source resistance, a side | | 1 | 1 | kOhm | the benches run at 1 kOhm |
+| source resistance, a side | | 1 | 1 | kOhm | the testbenches run at 1 kOhm |
 | output load, a side | 0.18 | 0.20 | 0.22 | pF | the detector's input capacitance; a lighter detector is made up to 0.2 pF by a fixed MIM |
 | trim pins | | | | | static: tied to vdd or vss, never floating, never switched in operation |"""
 
@@ -725,7 +725,7 @@ NOT_SIMULATED = """\
 - Density and antenna rules are not run on the drawn core; its DRC and LVS proper are
   the separate configuration signoff/emmtone_core.toml, not part of the runs above.
 - Noise is from .noise (small signal, at the trimmed code): no transient noise, no
-  flicker corner check beyond the kit's models. The stretch noise row is missed.
+  flicker corner check beyond the PDK's models. The stretch noise row is missed.
 - Input common mode other than 1.0 V (the +-50 mV of the operating conditions), source
   resistance other than 1 kOhm, and output loads other than 0.2 pF (except the fc_load
   row, at 0.18 and 0.22 pF) are not simulated.
@@ -809,7 +809,7 @@ def write_page(d):
         "because at one code fc falls further from 27 to 85 C than it rises from 27 to -40 C "
         "(benches/trim_search.inc gives the reason); the high target centres that drift in the "
         "window. In the temperature run of section 4 (tt, code %d, 1.8 V) fc moves %+.2f %% "
-        "to 85 C and %+.2f %% to -40 C. Every bench of a trimmed filter runs this search "
+        "to 85 C and %+.2f %% to -40 C. Every testbench of a trimmed filter runs this search "
         "first, at the corner's process, then measures at the corner's supply and temperature."
         % d["drift_words"])
     add("")
@@ -875,7 +875,7 @@ def write_page(d):
     add("")
     add("With a lag pole p in each integrator and ideal integrators otherwise, the loop's "
         "fourth-order polynomial is stable only for p > p_min = wn (4Q - 1/Q)/2, %.0f MHz at "
-        "10 MHz and Q = 5. The pole bench fits each integrator's gain, lag pole and lead in "
+        "10 MHz and Q = 5. The pole testbench fits each integrator's gain, lag pole and lead in "
         "its place in the extracted core; the margin is the report's pole runs' figure (%s): "
         "model/routh.py's Routh-Hurwitz test on the loop with those fitted figures, p over "
         "the p at which the loop turns unstable with both poles scaled together. The least "
@@ -1121,7 +1121,7 @@ def main(argv=None):
     figures.append({"title": "Centre frequency against temperature, one held code, tt",
                     "link": "datasheet/fc_vs_temp.png",
                     "caption": "tt process, code %d found by the trim search at 27 C and 1.8 V, held; "
-                               "the bench then sets the temperature and supply of each point (the "
+                               "the testbench then sets the temperature and supply of each point (the "
                                "script checks the trim search's report of both in each run's log). "
                                "The change from 27 C is signed: fc rises cold and falls hot. "
                                "Dashed: the fc window. %s; run `%s`, %s.\n\n%s"
@@ -1161,7 +1161,7 @@ def main(argv=None):
     figures.append({"title": "Supply current at every corner",
                     "link": None,
                     "caption": "Idle supply current of the whole IP, settled after the 100 us supply "
-                               "ramp, inputs at their 1.0 V common mode (startup bench, code 0). The "
+                               "ramp, inputs at their 1.0 V common mode (startup testbench, code 0). The "
                                "specification's row (idd, at most 600 uA) is at tt and 27 C alone; "
                                "the other corners are given here. Maximum: %.0f uA at %s. Under "
                                "mismatch at tt, %d fixed-seed samples: %.1f..%.1f uA (run `%s`, %s). "
@@ -1174,7 +1174,7 @@ def main(argv=None):
     figures.append({"title": "Supply rejection at 10 MHz, tt",
                     "link": None,
                     "caption": "Gain from a small signal on vdd to the output at 10 MHz, at the trimmed "
-                               "code, inputs held at their DC level (psrr bench): to the output's "
+                               "code, inputs held at their DC level (psrr testbench): to the output's "
                                "common mode %.1f..%.1f dB, to its differential voltage %.1f..%.1f dB "
                                "over %d fixed-seed mismatch samples (the differential part comes "
                                "from mismatch alone: a nominal circuit gives none). The common-mode "

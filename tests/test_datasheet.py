@@ -29,7 +29,7 @@ def grid(lo=3e6, hi=40e6, per_decade=400):
     return lo * 10 ** (np.arange(n) / per_decade)
 
 
-# ---------------------------------------------------------------- bandpass figures
+# ---------------------------------------------------------------- BANDPASS FIGURES
 @pytest.mark.parametrize("f0, q, gain", [(10e6, 5.0, 1.0), (7e6, 3.0, 1.2), (12.5e6, 8.0, 0.8)])
 def test_bandpass_figures_known_answer(f0, q, gain):
     f = grid()
@@ -70,7 +70,7 @@ def test_bandpass_figures_refuses_garbled_input():
         ds.bandpass_figures(f[:4], h[:4])
 
 
-# ---------------------------------------------------------------- trim rule, spread
+# ---------------------------------------------------------------- TRIM RULE, SPREAD
 def test_nearest_code_known_and_in_either_order():
     codes = [0, 1, 2, 3]
     fcs = [11.2e6, 10.6e6, 10.0e6, 9.5e6]   # 10.0 is 0.08 off 10.08, 10.6 is 0.52 off
@@ -124,7 +124,7 @@ def test_within_limits_both_sides():
     assert ds.within({"max": 3}, [0.0, 2.1])
 
 
-# ---------------------------------------------------------------- margins
+# ---------------------------------------------------------------- MARGINS
 def test_rh_margins_takes_either_form():
     per_integrator = {"tt": {"pole_mhz": [3913.0, 4419.0], "rh_margin_gm1": [39.5], "rh_margin_gm2": [44.6]}}
     assert ds.rh_margins(per_integrator) == {"tt": {"rh_margin_gm1": [39.5], "rh_margin_gm2": [44.6]}}
@@ -139,7 +139,7 @@ def test_rh_margins_fails_with_none():
         ds.rh_margins({})
 
 
-# ---------------------------------------------------------------- reading
+# ---------------------------------------------------------------- READING
 def test_read_values_good_garbled_and_missing(tmp_path):
     p = tmp_path / "values.csv"
     p.write_text("row,where,value,unit,netlist\nfc,tt vdd=1.62,9.9129,MHz,schematic\nq,tt vdd=1.62,4.9,,schematic\n")

@@ -22,7 +22,7 @@ def uneven_time(t_end, n, seed=3):
     return t * t_end / t[-1]
 
 
-# ---------------------------------------------------------------- tones
+# ---------------------------------------------------------------- TONES
 def test_tone_amplitude_known_sine():
     t = uneven_time(2e-6, 40000)
     x = 0.3 * np.sin(2 * math.pi * 10e6 * t + 0.4) + 0.05 * np.sin(2 * math.pi * 25e6 * t)
@@ -68,7 +68,7 @@ def test_select_db_sign_and_size():
     assert m.select_db(t, vin, vout, 25e6, 10e6, 4e-6, 6e-6) == pytest.approx(-20.0, abs=0.05)
 
 
-# ---------------------------------------------------------------- step
+# ---------------------------------------------------------------- STEP
 def step_response(decay, offset_pct, sign=1.0):
     """A 10 MHz, Q = 5 ringing step (first peak 1) on a settled DC offset."""
     t = uneven_time(4.5e-6, 40000)
@@ -100,7 +100,7 @@ def test_ringing_fails_short_data():
         m.ringing_pct(t[keep], x[keep], 0.5e-6, 3e-6)
 
 
-# ---------------------------------------------------------------- start-up
+# ---------------------------------------------------------------- START-UP
 def startup_case(t_settle_after_on, final=10e-6, glitch_at=None):
     t = np.linspace(0, 110e-6, 5501)
     v = np.minimum(1.8, 1.8 * t / 100e-6)
@@ -151,7 +151,7 @@ def test_a_supply_that_never_arrives_fails():
         m.startup_us(t, i, 0.5 * v, 1.62, 10e-6)
 
 
-# ---------------------------------------------------------------- common modes after power-up
+# ---------------------------------------------------------------- COMMON MODES AFTER POWER-UP
 def cm_case(e_bp, e_lp, tau=0.5e-6, tones=0.0):
     """bp and lp common modes settling from e_bp, e_lp (V) onto 1.0 and 0.98 V."""
     t = uneven_time(6e-6, 30000)
@@ -222,7 +222,7 @@ def test_startup_command_fails_without_its_common_mode_files(tmp_path):
     assert "cm_err_mv" not in r.stdout
 
 
-# ---------------------------------------------------------------- integrator fit
+# ---------------------------------------------------------------- INTEGRATOR FIT
 def integrator(f, a, z, wd, p):
     s = 2j * math.pi * f
     return a * (1 + s / z) / ((1 + s / wd) * (1 + s / p))
@@ -289,7 +289,7 @@ def test_lag_pole_refuses_a_net_lead_and_garbled_input():
 
 
 
-# ---------------------------------------------------------------- files
+# ---------------------------------------------------------------- FILES
 def test_read_wrdata_missing_garbled_and_short(tmp_path):
     with pytest.raises(m.MeasureError):
         m.read_wrdata(str(tmp_path / "none.txt"), 1)

@@ -46,7 +46,7 @@ def run_model(tmp_path, image, params, tstop=3e-6):
     return t, x, y
 
 
-# ---------------------------------------------------------------- known answers
+# ---------------------------------------------------------------- KNOWN ANSWERS
 def test_ideal_integrators_give_wn_and_q(tmp_path, image):
     t, x, y = run_model(tmp_path, image, IDEAL)
     h = model.response(t, x, y)
@@ -107,7 +107,7 @@ def test_pole_under_the_bound_grows(tmp_path, image):
     assert not model.growing(t, y, 0.2e-6)
 
 
-# ---------------------------------------------------------------- the parameter file
+# ---------------------------------------------------------------- THE PARAMETER FILE
 GOOD = "".join("%s %r\n" % (k, v if v != math.inf else 1e30) for k, v in IDEAL.items())
 
 
@@ -142,7 +142,7 @@ def test_negative_pole_is_refused(tmp_path, image):
         model.run(str(path), str(tmp_path), "pulse", image=image)
 
 
-# ---------------------------------------------------------------- measurements
+# ---------------------------------------------------------------- MEASUREMENTS
 def second_order(fc, q, f):
     s = 2j * math.pi * f
     w = 2 * math.pi * fc
@@ -197,7 +197,7 @@ def test_growing_both_ways_and_short_record():
         model.growing(t[:20], ring[:20], 0.0)
 
 
-# ---------------------------------------------------------------- the bench's fits
+# ---------------------------------------------------------------- THE BENCH'S FITS
 def write_response(path, f, h):
     np.savetxt(path, np.column_stack([f, h.real, f, h.imag]))
 

@@ -26,7 +26,7 @@ def params(**kw):
     return p
 
 
-# ---------------------------------------------------------------- the Routh test
+# ---------------------------------------------------------------- THE ROUTH TEST
 def test_small_polynomials_and_sign():
     assert r.stable([1, 2, 1]) and r.stable([-1, -2, -1])
     assert not r.stable([1, -1, 1]) and not r.stable([1, 1, -1])
@@ -76,7 +76,7 @@ def test_stable_equals_numpy_roots_over_500_cases():
     assert counts[True] >= 150 and counts[False] >= 150 and counts["near"] <= 2, counts
 
 
-# ---------------------------------------------------------------- the bound
+# ---------------------------------------------------------------- THE BOUND
 def test_bound_is_9_9_wn_at_q_5():
     assert r.p_min(WN, WN, 0.2, INF, INF, INF, INF) == pytest.approx(9.9 * WN, rel=1e-6)
     assert r.p_min_ideal(WN, 5.0) == pytest.approx(9.9 * WN, rel=1e-12)
@@ -121,7 +121,7 @@ def test_unequal_poles_keep_their_ratio():
     assert 9.9 * WN < pb < 2 * 9.9 * WN       # p2 = pb/2 alone would need 9.9 wn
 
 
-# ---------------------------------------------------------------- published case
+# ---------------------------------------------------------------- PUBLISHED CASE
 def table2():
     with open(os.path.join(HERE, "fixtures", "bakken_choma_table2.toml"), "rb") as f:
         return tomllib.load(f)
@@ -139,7 +139,7 @@ def test_bakken_choma_table2(run):
         assert top.real == pytest.approx(run["pole_mhz"][0], rel=0.05)
 
 
-# ---------------------------------------------------------------- a net lead (review F4)
+# ---------------------------------------------------------------- A NET LEAD (REVIEW F4)
 def test_net_lead_stabilises_below_the_bound():
     lead = params(p1=5 * WN, p2=5 * WN, z1=4 * WN, z2=4 * WN)
     assert not r.stable(r.loop_poly(WN, WN, 0.2, 5 * WN, 5 * WN))
@@ -151,7 +151,7 @@ def test_net_lead_stabilises_below_the_bound():
         assert sign * max(np.roots(c).real) > 0
 
 
-# ---------------------------------------------------------------- more than one crossing (review H1)
+# ---------------------------------------------------------------- MORE THAN ONE CROSSING (REVIEW H1)
 MHZ = 2 * math.pi * 1e6
 H1_FILE = os.path.join(HERE, "cases", "routh_h1.txt")     # fitted tt, p2 x 0.02
 H1 = {k: v for k, v in r.read_params(H1_FILE).items() if not k.startswith("vl")}
@@ -254,7 +254,7 @@ def test_undecided_is_an_error_not_a_pass(tmp_path):
     assert out.returncode == 1 and "rh_margin" not in out.stdout and "marginal" in out.stderr
 
 
-# ---------------------------------------------------------------- parameter files
+# ---------------------------------------------------------------- PARAMETER FILES
 def test_write_read_round_trip(tmp_path):
     p = params(a1=300.0, z2=-7e9, kin=-0.5)
     r.write_params(tmp_path / "p.txt", p)

@@ -15,7 +15,7 @@ real-number SystemVerilog model of the loop (model/emmtone_filter.sv, run in Ica
 carries each integrator's fitted gain, lag pole and lead, and model/routh.py gives the
 loop's Routh-Hurwitz margin; the datasheet is doc/datasheet.md.
 
-The IP has no logic (the trim is on static pins), so it has no logic bench, no digital
+The IP has no logic (the trim is on static pins), so it has no logic testbench, no digital
 flow and no logic fault.
 
 ## Block diagram
@@ -49,7 +49,7 @@ decks' cells.spice hold the extracted core. Corners: the five locked (tt; ss and
 each at 85 and -40 C, with resistors and capacitors at the same extreme; ss at 1.62 V,
 ff at 1.98 V) and three crossings kept as corners (design review C1, C3, C4):
 xs_lo_hot_lv (ss, R and C low, 85 C, 1.62 V), xf_hi_cold_hv (ff, R and C high, -40 C,
-1.98 V), xf_hi_hot_lv (ff, R and C high, 85 C, 1.62 V). Every bench that needs a
+1.98 V), xf_hi_hot_lv (ff, R and C high, 85 C, 1.62 V). Every testbench that needs a
 trimmed filter first searches the code at 27 C and 1.8 V.
 
 | row | limit | result, worst (where) | bench | corners | netlist |
@@ -74,29 +74,29 @@ trimmed filter first searches the code at 27 C and 1.8 V.
 | trim code chosen (C2) | 2..29 | 5 (xf_hi_*) .. 26 (xs_lo_hot_lv); tt 13, ss 6, ff 22 | tune | all eight | extracted core |
 
 The core alone, `signoff run signoff/emmtone_core.toml` (kind analog; corners tt, ss_hot,
-ff_cold): SIGNOFF PASS. DRC: zero errors in the kit's KLayout deck and in Magic's full
+ff_cold): SIGNOFF PASS. DRC: zero errors in the PDK's KLayout deck and in Magic's full
 rules; LVS: match against build/netlist/emmtone_core.spice; extraction (C only); area
 57,408 um^2 (row core_area, the plan's 0.06 mm^2); each integrator's lag pole in the
-core alone with the bias from the bench 3582..5120 MHz (row core_pole); the planted
+core alone with the bias from the testbench 3582..5120 MHz (row core_pole); the planted
 layout fault (gm1's input wires crossed) fails the LVS. Layout and its matching:
 doc/layout.md.
 
 Every other locked corner and crossing (ss with R and C low and ff with R and C high at
-both temperatures and supplies, ff low R and C at 85 C and 1.62 V), each bench run once
+both temperatures and supplies, ff low R and C at 85 C and 1.62 V), each testbench run once
 outside CI on the extracted core: doc/crossings.md (`make crossings`).
 
-The stability-margined loop, at tt (pole bench, extracted core): each integrator's
+The stability-margined loop, at tt (pole testbench, extracted core): each integrator's
 lag pole, fitted from its OTA's transconductance in place, is 3913 MHz (gm1) and
 4419 MHz (gm2); with ideal integrators, wn = 2 pi 10 MHz and Q = 5 the Routh-Hurwitz
 bound is p_min = wn (4Q - 1/Q)/2 = 99 MHz. With each integrator's fitted gain, pole
 and lead, model/routh.py puts the loop's margin p/p_min at 43.1 at tt and 24.1
-(xf_hi_cold_hv) .. 100.9 (xs_lo_hot_lv) over the corners (pole bench, rh_margin).
+(xf_hi_cold_hv) .. 100.9 (xs_lo_hot_lv) over the corners (pole testbench, rh_margin).
 
-The real-number model (model bench, every corner: the in-place fits set its
+The real-number model (model testbench, every corner: the in-place fits set its
 parameters, then Icarus runs it and its fc and Q are measured as the transistors'
 are) agrees with the extracted core within 0.17 % in fc and 0.46 % in Q. Records too
 long for CI use it (`make model-records`, doc/model-records.md): IM3 against tone
-level (-53.3 dBc from the model at the im3 bench's 25 mV a tone, -53.6 dBc from the
+level (-53.3 dBc from the model at the im3 testbench's 25 mV a tone, -53.6 dBc from the
 transistors at tt), a 32 us output spectrum, and fc and Q against each integrator's
 gain and pole.
 
@@ -129,10 +129,10 @@ CI runs `bash .ci/run`, which installs what is missing and then runs `make test`
 `make model-records` makes the model's long records (doc/model-records.md).
 `make datasheet` writes doc/datasheet.md and its plots (doc/datasheet/) from a whole
 `signoff run` of signoff/emmtone.toml (REPORT=DIR names its --out folder; without it the
-target makes one) and from its own curve benches (bp_curve, trim_table, tune swept over
+target makes one) and from its own curve testbenches (bp_curve, trim_table, tune swept over
 temperature and supply). `make review` reruns the design review's records that no row
 judges (per-OTA IM3, pole and fc at held codes, capbank R C, operating-point margins);
-`make crossings` runs every row's bench at every crossing and writes doc/crossings.md.
+`make crossings` runs every row's testbench at every crossing and writes doc/crossings.md.
 
 ## Cells and ports
 
@@ -143,7 +143,7 @@ judges (per-OTA IM3, pole and fc at held codes, capbank R C, operating-point mar
 | `emmtone_bias` | xschem/emmtone_bias.sch | constant-gm bias on res_high_po, start-up, nb, vcm; schematic |
 | `emmtone_ota` | xschem/emmtone_ota.sch, layout/emmtone_ota.tcl | integrator OTA (gm1, gm2): lvt pair, split-tail res_high_po degeneration, PMOS loads |
 | `emmtone_ota_q`, `emmtone_ota_in` | xschem/, layout/emmtone_ota.tcl | damping and input OTAs, the same circuit at 1/5 current |
-| `emmtone_cmfb` | xschem/emmtone_cmfb.sch, layout/emmtone_cmfb.tcl | resistive-sense CMFB, one a node |
+| `emmtone_cmfb` | xschem/emmtone_cmfb.sch, layout/emmtone_cmfb.tcl | resistive-sense CMFB, one per node |
 | `emmtone_capbank` | xschem/emmtone_capbank.sch, layout/emmtone_caparray.tcl | cap_mim_m3_1 unit tiles, 5-bit binary trim, one switch a unit (C0's always on); both banks drawn as one interleaved array |
 
 The bias, CMFB and capbank sheets are generated by scripts/gen_*.py (`make
@@ -151,7 +151,7 @@ schematics`); each sheet says so.
 
 The core has test ports that the level above joins (spice/emmtone.spice): cmc_bp/cmg_bp
 and cmc_lp/cmg_lp, each CM loop's two ends (the CMFB output and the load gates), where
-the cmfb bench opens the loop; lpp/lpn, the lp node, for the pole bench's in-place fits.
+the cmfb testbench opens the loop; lpp/lpn, the lp node, for the pole testbench's in-place fits.
 
 Port conditions: input CM 1.0 V +- 50 mV, source <= 1 kOhm a side, up to 50 mVpp
 differential a tone; the output is the bp integrating node itself, CM 1.0 V, and
@@ -164,7 +164,7 @@ drift over temperature).
 ## Tools
 
 The project needs, on PATH: `signoff` (the sign-off command: `signoff run`,
-`signoff sim`, `signoff extract`), ngspice (45), xschem, Magic (with the kit's
+`signoff sim`, `signoff extract`), ngspice (45), xschem, Magic (with the PDK's
 sky130A.magicrc), Icarus Verilog (iverilog, vvp: the real-number model), GNU make and
 patch, and python3 with numpy, pytest and matplotlib (the plots); the SKY130
 kit (sky130A) under $PDK_ROOT; and, for the layout PNG alone, KLayout's Python module
@@ -175,12 +175,12 @@ kit (sky130A) under $PDK_ROOT; and, for the layout PNG alone, KLayout's Python m
 - xschem/: the leaf schematics and xschemrc; scripts/: the generators of three of them,
   the crossings table, the layout PNG and the datasheet
 - spice/: the hand-written levels above the leaves
-- layout/: the Magic scripts: one a block, and emmtone_core.tcl, which places and wires them
+- layout/: the Magic scripts: one per block, and emmtone_core.tcl, which places and wires them
 - benches/: plain ngspice decks, their includes, and emmtone_meas.py (the
   measurements the decks leave to Python: IM3, selection, ringing, start-up, pole fit)
-- model/: the real-number model (emmtone_filter.sv) and its Icarus bench
+- model/: the real-number model (emmtone_filter.sv) and its Icarus testbench
   (tb_emmtone_filter.sv), emmtone_model.py (runs and measures it), model_bench.py (the
-  model bench), routh.py (the Routh-Hurwitz script), records.py (the long records)
+  model testbench), routh.py (the Routh-Hurwitz script), records.py (the long records)
 - signoff/: emmtone.toml (kind models, the locked rows), emmtone_core.toml (kind analog,
   the drawn core), emmtone.limits.toml (the locked limits, a copy, never edited),
   crossings/ (the crossings configuration, outside CI), pending

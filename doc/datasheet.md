@@ -222,7 +222,7 @@ The drawn core (layout/emmtone_core.tcl, `make layout`), rendered by scripts/lay
 - Density and antenna rules are not run on the drawn core; its DRC and LVS proper are
   the separate configuration signoff/emmtone_core.toml, not part of the runs above.
 - Noise is from .noise (small signal, at the trimmed code): no transient noise, no
-  flicker corner check beyond the kit's models. The stretch noise row is missed.
+  flicker corner check beyond the PDK's models. The stretch noise row is missed.
 - Input common mode other than 1.0 V (the +-50 mV of the operating conditions), source
   resistance other than 1 kOhm, and output loads other than 0.2 pF (except the fc_load
   row, at 0.18 and 0.22 pF) are not simulated.

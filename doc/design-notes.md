@@ -36,12 +36,12 @@ Sizes and their reasons, from the sheets (xschem/emmtone_ota*.sch carry the size
    0.78 V. Fix: pair 10/1 (2 fingers): source at 0.288 V at tt and 0.251 V at
    ss_cold, so the 20/2 tail keeps Vds >= 0.25 V.
 2. **Longer pair for gain lost the excess-phase pole.** Pair 20/2 raised the
-   integrator's DC gain in place by 2.6 dB (pole bench, tt, schematic, with
+   integrator's DC gain in place by 2.6 dB (pole testbench, tt, schematic, with
    stand-in bias and CMFB), but its own transconductance had -0.88 deg at 10 MHz and
    -65 deg at 1 GHz with a rising magnitude (outputs held at 1.0 V). Cause: Cgs
    (about 0.2 pF at 20/2) across vgs of a degenerated device diverts the signal
    current of Rs/2 away from the channel: Gm = gm/(1 + gm Zs + s Zs Cgs), a lag at
-   (1 + gm Rs/2)/(Rs/2 Cgs), near 0.8 GHz. Fix: back to 10/1 (pole bench: lag pole
+   (1 + gm Rs/2)/(Rs/2 Cgs), near 0.8 GHz. Fix: back to 10/1 (pole testbench: lag pole
    1.36..1.72 GHz at tt). The integrator's gain in place stays near 33..35 dB,
    below the 40 dB target; the loss it adds to the damping is folded into gm_q.
 
@@ -56,7 +56,7 @@ Sizes and their reasons, from the sheets (xschem/emmtone_ota*.sch carry the size
    higher; every nb mirror twice as wide at the same current (m_nb 8/2, tails 40/2 and
    8/2, CMFB m_t 4/2 and m_fb 8/2), so the tails' Vdsat falls from ~0.28 to ~0.2 V;
    input pairs wider (30/1, 4/1), which lowers their Vgs and lifts the source.
-   Then at that crossing Q 4.53, gain -0.74 dB at 1.62 V (tune bench, signoff run,
+   Then at that crossing Q 4.53, gain -0.74 dB at 1.62 V (tune testbench, signoff run,
    extracted core); the 16-sample mismatch run there is in doc/design_review.rst, C1.
 4. **lvt PMOS loads, tried first for C1, latched the common mode.** With pfet_01v8_lvt
    loads (|Vgs| 0.78 V) cmc must sit near 1.0 V, but the CMFB's follower m_f (nfet_01v8,
@@ -109,7 +109,7 @@ series (the switch's drain junction). The branch R*C is 0.061..0.064 ns at tt an
    branches, tt): the switch's resistance includes its diffusion. Fix: the C0
    resistors 1.03 um long (res_high_po_5p73). Today's bank (after the rescaling in
    Filter core 2): R*C 0.0487..0.0496 ns over all 16 codes at tt, 0.064..0.072 ns at
-   ss_hot, 0.034..0.036 ns at ff_cold (capbank_rc bench, make review, schematic).
+   ss_hot, 0.034..0.036 ns at ff_cold (capbank_rc testbench, make review, schematic).
 3. **A single C0 resistor cannot be that small**: 26 Ohm is below the 5.73 um
    model's contact head (about 59 Ohm). Fix: C0 in 5 pieces of 0.40 pF, each on its
    own 131 Ohm resistor.
@@ -127,7 +127,7 @@ series (the switch's drain junction). The branch R*C is 0.061..0.064 ns at tt an
    its own switch (C0's switches on vdd, always on), so every branch has the same R C
    at every corner, as F4 asks, without the C0 resistors. Sized from tune_code at codes
    0 and 31 at three corners (fc27 ratio 2.46..2.54): unit 8.15 um, codes chosen at
-   27 C 5 (ff, high R and C) .. 28 (ss, low R and C), tt 14 (tune bench, every locked
+   27 C 5 (ff, high R and C) .. 28 (ss, low R and C), tt 14 (tune testbench, every locked
    corner and crossing, schematic). The extracted codes are in the README table.
 
 6. **Extraction moved every code down by about five.** With C0 at 13 units the
@@ -136,44 +136,44 @@ series (the switch's drain junction). The branch R*C is 0.061..0.064 ns at tt an
    about 0.53 pF more on each node in the extraction (wiring, and met4 over each MIM's
    top plate counted again as wiring, about 6 fF a unit), some 10 % of C(0). Fix: C0 at
    9 units: extracted codes 5 (xf_hi) .. 25 (xs_lo), tt 12, at least three from either
-   end at every corner (same bench, extracted).
+   end at every corner (same testbench, extracted).
 
 ## emmtone_bias
 
 1. **The first sizing left the temperature budget open.** The constant-gm loop makes
    gm follow 1/Rb, and res_high_po's TC (TC1 +514e-6) carries straight into fc:
    with the lvt beta multiplier (m_n1 1/1, K = 6, Rb 15 kOhm) fc drifts 2.6..2.9 %
-   from 27 C at one code (tune bench, drift_pct, all corners, both supplies,
+   from 27 C at one code (tune testbench, drift_pct, all corners, both supplies,
    schematic), against the plan's +-0.8 % temperature share. The stretch row
    (<= 3 %) is met; the budget is not, and no attempt at it is recorded yet: the
    plan's remedies (an opposite-TC resistor in Rb, or a deliberate gm-versus-T
    slope from different inversion levels) are for the next pass. fc itself holds
-   the 5 % window at every corner (tune bench).
+   the 5 % window at every corner (tune testbench).
 2. **A missing start-up hides at one corner.** With
    the start-up branch removed (tests/faults/bias_no_startup.patch), the bias stays
    at 3e-12..5e-11 A at four corners but still starts on the 100 us ramp at ff_hot
-   (startup bench); the start-up pull-down (m_s2 0.42/1 on gp while su is high) is
-   what makes every corner start, within 0.68..0.75 us of 1.62 V (startup bench,
+   (startup testbench); the start-up pull-down (m_s2 0.42/1 on gp while su is high) is
+   what makes every corner start, within 0.68..0.75 us of 1.62 V (startup testbench,
    all corners, schematic).
 
 3. **fc drift, attempt 1 (design review C4): the pairs nearer weak inversion.** The
    drift is res_high_po's TC (+514e-6/K) through gm ~ 1/Rb and through the
-   degeneration Rs. The kit models no resistor with a negative TC (every tc1 in
+   degeneration Rs. The PDK models no resistor with a negative TC (every tc1 in
    models_resistors.spice is positive), so a composite Rb cannot cancel it. A
    deliberate gm-versus-T slope can: the bias current goes as 1/(mu R^2), and a pair in
    weak inversion has gm = I/(n kT/q), which then rises with T, against Rs/2 rising.
    The integrator pairs went from 20/1 to 40/1 at the same 50 uA: drift from 27 C fell
    from 2.5..2.6 % to 1.6..2.2 % at 85 C and from 1.5..1.6 % to 0.2..0.4 % at -40 C
-   (tune bench, xf_hi_hot_lv, ss_hot, xf_hi_cold_lv, schematic). But the weakly
+   (tune testbench, xf_hi_hot_lv, ss_hot, xf_hi_cold_lv, schematic). But the weakly
    inverted pair is less linear where the bias current is least: IM3 at ff, high R and
-   C, -40 C, 1.98 V went from -44.1 to -41.3 dBc (im3 bench, schematic; design review
+   C, -40 C, 1.98 V went from -44.1 to -41.3 dBc (im3 testbench, schematic; design review
    C3 asks that margin be kept). The pairs are now 30/1: IM3 -43.3 dBc there, drift
    1.9..2.25 % hot and 0.7..0.8 % cold (same runs). It works in part: what is left is the
    hot side, and the trim search aims 0.8 % high (10.08 MHz) to centre it. gm_q went from
    7 units to 6 to take back the Q that the larger gm added.
 
 4. **Reference current under mismatch (design review H6).** The 1/1 lvt beta multiplier and
-   its 0.35 um r_b gave the reference about 10 % sigma (im3 bench, xf_hi_cold_hv, 8 samples,
+   its 0.35 um r_b gave the reference about 10 % sigma (im3 testbench, xf_hi_cold_hv, 8 samples,
    extracted core). m_n1 and the six K units are now 8/8 (W/L 1 as before: the same
    inversion level at 10 uA, 64 um^2 each, each its own instance), r_b is
    res_high_po_2p85 at the same 15 kOhm (L 130.7), and the reference stays at 10.0 uA at tt,
@@ -181,21 +181,21 @@ series (the switch's drain junction). The branch R*C is 0.061..0.064 ns at tt an
    schematic): sigma/mean 2.1 %, 5.79..6.29 uA.
    Failed first cut: the PMOS mirror was also made 64/16 nf=8 (1024 um^2 each). The three
    gates on gp (about 15 pF) slowed the start-up on the supply step: the current overshot to
-   37 uA and took 1.15..2.47 us to come within 5 % (startup bench, all eight corners,
+   37 uA and took 1.15..2.47 us to come within 5 % (startup testbench, all eight corners,
    extracted core; 5 corners over the 2 us limit). The mirror adds little to the spread
    (32/8 against 64/16: 2.13 against 2.06 %, same 30 seeds), so it is back at 32/8 nf=4:
-   the step start-up is 0.45..0.83 us again (startup bench, all corners).
+   the step start-up is 0.45..0.83 us again (startup testbench, all corners).
 5. **The common-mode reference (design review H8).** The shunt reference (Vgs(m_v) + I r_2)
    times a divider followed the resistor corner through the constant-gm current: vcm
-   0.919..1.119 V. It is now a current-mode (Banba) bandgap on the kit's vertical PNP
+   0.919..1.119 V. It is now a current-mode (Banba) bandgap on the PDK's vertical PNP
    (pnp_05v5_W3p40L3p40, Q1 and 8 units): the error amp holds va = vb, each branch carries
    Vbe/R1 + ln(8) Vt/R0, m_b3 copies it into R2, vcm = (R2/R1)(Vbe + (R1/R0) ln(8) Vt),
    resistor ratios only. vcm 0.9970..1.0022 V over the eight corners at 1.62, 1.8 and 1.98 V
-   (scratch deck, bias alone, schematic); 0.9975..1.0027 V in the tune bench after the trim
+   (scratch deck, bias alone, schematic); 0.9975..1.0027 V in the tune testbench after the trim
    search (vcm_v, all corners, 1.62 and 1.98 V, extracted core). The bp common mode there is
    0.963..0.972 V (out_cm_v): the CMFB holds the output about 30..37 mV below vcm, more
    than the 20 mV assumed; that offset is the CMFB's.
-   The PNP in the kit's combined models (libs.tech/combined, which signoff loads) carries the
+   The PNP in the PDK's combined models (libs.tech/combined, which signoff loads) carries the
    typical dkispp5x at every process corner; libs.tech/ngspice moves Is by -21/+21 % at
    ss/ff, about 5 mV of Vbe and 4 mV of vcm. Under mismatch vcm has about 11 mV sigma (30
    seeds, xf_hi_cold_hv, bias alone), shared by the error pair, m_b1..3 and the resistors
@@ -204,16 +204,47 @@ series (the switch's drain junction). The branch R*C is 0.061..0.064 ns at tt an
    second operating point at cold, where both PNPs barely conduct and va = vb = I R1: vcm
    0.42..0.50 V at ff_cold 1.98 V and xf_hi_cold_hv 1.62 and 1.98 V (scratch deck, .op).
    m_s3 senses vcm again (threshold ~0.6 V, above that state at every corner).
-6. **Open: vcm on a supply step.** On the 10 ns step the reference starts, but m_s4 and then
-   the error amp pull gb past its operating point (va and vb lag, R1 534 kOhm with the amp's
-   gates), vcm clips near vdd, and the amp slews gb back at its tail over the gb
-   capacitance (~0.15 V/us): vcm is within 10 mV 3.7..7.9 us after the step (scratch deck,
-   ss_cold, xf_hi_cold_hv, xs_lo_hot_lv, extracted core; c_vcm cut from 1.8 to 0.29 pF so
-   that R2 C is ~0.3 us, m_b1..3 from 32/16 nf=4 to 16/16 nf=2, m_s4 0.42/2). A limiter
-   on m_s4 (0.42/1 in series with 4/4 on nb) did not help (4.8..5.5 us) and moved the
-   reference's own step start-up to 1.64 us at ss_cold. The 100 us ramp is clean. What is
-   left: a faster reference loop (lower R1, R0, R2 at more current, which the 40 uA budget
-   does not hold today: the bias takes 39.9 uA at tt, 1.8 V).
+6. **Open: vcm on a fast supply (the 1 us ramp and the 10 ns step); row cm_start_fast
+   missed.** On the 10 ns step the reference starts, but m_s4 and then the error amp pull
+   gb past its operating point (va and vb lag, R1 534 kOhm with the amp's gates), vcm clips
+   near vdd, and the amp slews gb back at its tail over the gb capacitance (~0.15 V/us):
+   vcm is within 10 mV 3.7..7.9 us after the step (scratch deck, ss_cold, xf_hi_cold_hv,
+   xs_lo_hot_lv, extracted core; c_vcm cut from 1.8 to 0.29 pF, m_b1..3 from 32/16 nf=4
+   to 16/16 nf=2, m_s4 0.42/2). The 1 us ramp of the function testbench shows the same
+   fault, and the merged tree misses cm_start_fast at every corner: 95 (xs_lo_hot_lv) ..
+   930 mV (xf_hi_cold_hv), 256 mV at tt (function testbench, signoff run, extracted core;
+   the 100 us ramp's cm_start_ramp is met, 0.007..2.6 mV). Probe (function deck at tt
+   with vcm, gb, va, vb, su2, nb, cmc_bp written out): gb is pulled to 0.39..0.60 V
+   (1.01 V at the operating point) while su2 waits for vcm to pass ~0.6 V, the m_b
+   currents spike, vcm reaches 1.69 V at 1.2 us and falls back with R2 times its load,
+   443 kOhm x ~3.6 pF (c_vcm and both CMFBs' 28 x 28 um c_s) = 1.6 us; while vcm is above
+   ~1.2 V both common modes sit at the rail (1.70 V at 1.8 V) and leave it only when vcm
+   comes back, at 3 us. The cause is the start of the reference: its release is sensed on
+   the slow vcm node, and gb has ~7 pF of mirror gates at a 1.25 uA tail.
+   Attempts, each a scratch copy of the function deck at tt (and at ss_cold, xf_hi_cold_hv where given) (extracted core; cm error 2 us after vdd
+   passes 1.62 V, the row's measure on the probe's 1 ns grid, 569 mV unchanged):
+   (a) the overshoot clamp m_cl from 0.42/1 to 4/1 and 10/0.5: 208 and 111 mV, vcm still
+   1.5 V at 1.5 us; (b) m_b1..3 at 8/8 (a quarter of the gate area) and the amp's tail at
+   2.5 uA: gb back at its operating point by 1.2 us, but vcm at 1.6 V, 671 mV; (c) m_s4's
+   pull limited by a series nfet on nb (0.8/2, 1.6/2 and 4/2, about 1, 2 and 5 uA): 318,
+   153 and 125 mV, the release still late; (d) c_s to vss instead of vcm: both CM loops
+   oscillate (0.4..1.7 V), so the CMFB's stability depends on c_s returning to the
+   high-impedance vcm, and a buffered, stiff vcm is no way out either; (e) the vcm branch
+   4 and 6 times (m_b3 m=4, 6, R2 a quarter and a sixth) with (b): 37 and 22 mV at tt,
+   but 527 and 422 mV at ss_cold 1.62 V (the CMs held at the rail until 3.2 us) and 69
+   and 33 mV at xf_hi_cold_hv, for 8 and 13 uA more in a bias at its 40 uA budget;
+   (f) with (b) and (e) at 4 times, the release sensed on the current (m_s3 on a replica,
+   pfet_01v8_lvt 2/8 on gb into 1.8 MOhm of res_xhigh_po_0p35, a node with no load), with
+   and without m_s4's pull limited to about 5 uA: 19 and 28 mV at tt, 431 and 46 mV at
+   ss_cold: su2 now falls while gb is above its operating point, but after the release
+   va rises faster than vb (one PNP against R0 and eight) and the error amp itself pulls
+   gb past its operating point, so vcm still reaches 1.4..1.6 V; (g) a capacitor on va
+   (1.5, 3 and 4 pF) to slow it to vb's pace: the reference collapses (va R1 C of 0.8..2
+   us while the PNPs are off; 865..973 mV). None was taken. What is left: a reference loop
+   whose start is damped by design (the va and vb time constants matched over the whole
+   start, the release on the current as in (f)), analysed as a loop rather than tried a
+   knob at a time; the row stays pending (signoff/pending) with its best figure, today's
+   design.
 
 ## emmtone_cmfb
 
@@ -226,18 +257,18 @@ PMOS loads of every OTA on the node: CM up -> cmc up -> less load current. Suppl
 
 - r_p1..4, r_n1..4: res_high_po_0p35, 4 x L = 1000 um a side = 3.98 MOhm (0.996 MOhm a
   segment), 10 x the ~400 kOhm node resistance (the plan's figure; this loading is part of
-  Q). The kit's end caps: 17 fF a segment end, 138 fF a side in all.
+  Q). The PDK's end caps: 17 fF a segment end, 138 fF a side in all.
 - c_bp, c_bn: MIM 6 x 6 um (72 fF of area capacitance), sns to outp/outn, bottom plate on
   the output. They set the sense network's zero, R Cb = 0.29 us (555 kHz), and with it the
   tail of the common mode after power-up (note 4). At 17 x 17 (0.58 pF, 4.3 x the chain's
   distributed capacitance, as the plan asks: the sense network flat from about 70 kHz) the
   tail was 2.3 us. At 6 x 6 Cb is half the chain's end capacitance, so the chains add their
-  own phase near the crossover; the loop keeps PM 68.2..77.0 deg (cmfb bench, 8 corners,
+  own phase near the crossover; the loop keeps PM 68.2..77.0 deg (cmfb testbench, 8 corners,
   extracted core, kit end caps included), against 70.7..74.6 deg at 17 x 17.
 - c_s: MIM 28 x 28 um (1.57 pF), sns to vcm: the lag network with the 2 MOhm source of the
   two chains in parallel, pole R/2 (Cs + 2 Cb) = 3.4 us (47 kHz). Above the zero sns sees
   k = 2 Cb / (2 Cb + Cs) = 0.084 of the output CM; k sets the loop's crossover, 1.16..3.87
-  MHz (cmfb bench, code 0, 8 corners, extracted core), under the inner loop (y, cmc), at
+  MHz (cmfb testbench, code 0, 8 corners, extracted core), under the inner loop (y, cmc), at
   full DC gain and without degeneration (offset). c_s and c_bp/c_bn were cut together from
   80 x 80 and 17 x 17 (same k, same crossover) to cut both time constants 8.2 x (note 4).
   To vcm, not vss: everything starts at 0 V, so the charge on sns gives sns - vcm =
@@ -264,14 +295,14 @@ PMOS loads of every OTA on the node: CM up -> cmc up -> less load current. Suppl
 - c_y: MIM 11 x 11 um (0.25 pF), y to vdd: damps the inner loop (y -> m_f -> cmc -> m_dc
   -> y), PM >= 63 deg; to vdd so that cmc follows vdd.
 
-1. **Phase margin 41 deg on bp at ff_hot, code 0** (cmfb bench, schematic) with a
+1. **Phase margin 41 deg on bp at ff_hot, code 0** (cmfb testbench, schematic) with a
    6.3 pF sense-node capacitor (56 x 56 um). Cause: the node's capacitance is
    smallest at code 0 and ff, which lifts the loop's crossover into the follower's
    and the output node's poles. Fix: c_s 80 x 80 um (12.8 pF): the sense node then
    sees k = 2 Cb / (2 Cb + Cs) = 0.084 of the output CM above 70 kHz; PM 60.1..70.4
-   deg over both loops and all corners (cmfb bench, schematic). (Today 28 x 28 with
+   deg over both loops and all corners (cmfb testbench, schematic). (Today 28 x 28 with
    6 x 6 bypasses, the same k: note 4.)
-2. **Common mode latched high after power-up at ss** (function bench, ss_cold and
+2. **Common mode latched high after power-up at ss** (function testbench, ss_cold and
    ss_hot: select_db 1.87 and 2.53 dB; bp and lp held at 1.53 V, cmc at 0.20 V;
    sense node at 0.87 V). Cause: c_s ran from the sense node to vss, so after
    power-up the sense node had to charge through 2 MOhm (27 us) or through the
@@ -285,7 +316,7 @@ PMOS loads of every OTA on the node: CM up -> cmc up -> less load current. Suppl
 3. **A slow common-mode tail after power-up** (closed by note 4). function, tt: bp CM
    1.13 V at 1.5 us, 1.07 V at 3 us, 1.024 V at 5.5 us, monotonic, time constant about
    2.2 us (cm_v 1.044 V, cm_settle_pct 2.6 over 3..6 us); cm_v 1.014..1.079 V over the
-   corners, worst ss_hot (function bench, signoff run, schematic). No ringing.
+   corners, worst ss_hot (function testbench, signoff run, schematic). No ringing.
    Cause: while the supply ramps, the sense chains carry current from the outputs
    into the sense node before the loop acts; that charge sits on the bypass
    capacitors (2 Cb = 1.2 pF) and leaves through R/2 = 2 MOhm, the time constant
@@ -293,7 +324,7 @@ PMOS loads of every OTA on the node: CM up -> cmc up -> less load current. Suppl
    cm_v 1.042 V), so they are not the cause. The selection row is met from 4 us on.
 4. **Both common modes after power-up (design review H2, H7): bp settled 7.2 us after
    vdd reached 1.62 V on the 100 us ramp at ss_cold, and crept for microseconds on the
-   1 us ramp.** Measured now by cm_err_mv (startup and function benches: the larger of
+   1 us ramp.** Measured now by cm_err_mv (startup and function testbenches: the larger of
    bp's and lp's |CM - CM_op| 2 us after vdd passes 1.62 V; rows cm_start_ramp and
    cm_start_fast, <= 20 mV).
    Read from the nodes (startup deck, ss_cold, extracted core, 17 x 17 and 80 x 80
@@ -335,22 +366,22 @@ PMOS loads of every OTA on the node: CM up -> cmc up -> less load current. Suppl
    19.68..20.74 dB. cmfb PM 68.2..77.0 deg, UGF 1.16..3.87 MHz (both loops, 8 corners).
    The cost: 0.5 pF a side less untrimmed capacitance on each node, so the trim search
    picks codes 4 higher than before (tt 13 -> 17, ss 6 -> 10, ff 22 -> 26, xs_lo_hot_lv
-   26 -> 30, xf 5 -> 9 of 0..31; tune and function benches): the range is no longer
-   centred, and xs_lo_hot_lv's mismatch samples reach code 30 (28..30, tune bench). The
+   26 -> 30, xf 5 -> 9 of 0..31; tune and function testbenches): the range is no longer
+   centred, and xs_lo_hot_lv's mismatch samples reach code 30 (28..30, tune testbench). The
    rows hold (tune, 1.62 / 1.98 V, before -> after: Q tt 4.94 / 5.04 -> 4.91 / 5.02,
    ss_cold 5.07 / 5.14 -> 5.03 / 5.11, xs_lo_hot_lv 4.53 / 4.83 -> 4.51 / 4.82,
-   xf_hi_cold_hv 5.13 / 5.18 -> 5.09 / 5.15, SSHOTQ; fc 9.80..10.28 MHz, gain
-   -0.77..+0.34 dB at those four; IM3 IM3FIG; gm_q not re-centred); re-centring the capbank's C0 (+0.5 pF a side) is the
+   xf_hi_cold_hv 5.13 / 5.18 -> 5.09 / 5.15; with the H6 and H8 bias merged, ss_hot 4.82 / 4.95, signoff run; fc 9.80..10.28 MHz, gain
+   -0.77..+0.34 dB at those four; IM3 -62.5..-43.6 dBc over the eight corners, worst xf_hi_cold_hv, signoff run with the H6 and H8 bias; gm_q not re-centred); re-centring the capbank's C0 (+0.5 pF a side) is the
    capacitor bank's change, left open (signoff/pending).
 
 ## Filter core
 
 1. **Q and peak gain low with the first damping and input OTAs.** With the
-   integrators' gain in place at 33..35 dB (pole bench), their finite gain adds a
+   integrators' gain in place at 33..35 dB (pole testbench), their finite gain adds a
    loss to the damping, so Q came out low and the peak gain under 0 dB with gm_in
    and gm_q at 5 and 6 resistor units of degeneration. Fix: gm_in 4 units and gm_q
    7 units (emmtone_ota_in, emmtone_ota_q, 1/5 of the integrator's current): Q
-   4.51..5.15 and gain -0.41..+0.58 dB at all corners and both supplies (tune bench,
+   4.51..5.15 and gain -0.41..+0.58 dB at all corners and both supplies (tune testbench,
    schematic).
 2. **Trim codes off centre.** The CMFB bypass and sense capacitors (untrimmed, on
    both nodes) lowered fc at every code and moved every corner's code towards the
@@ -373,8 +404,8 @@ PMOS loads of every OTA on the node: CM up -> cmc up -> less load current. Suppl
    planted fault bias_no_startup. Fix: a bias that never starts reads the time from
    1.62 V to the end of the run (10..28 us by corner), a lower bound that fails the
    2 us row; tests cover it at 0, 1e-9 and 4.9e-6 A.
-6. **Trim pins above the supply.** The benches set the held code's high pins at
-   1.8 V even at 1.62 V corners. Fix: the pins are decoded in the bench from one
+6. **Trim pins above the supply.** The testbenches set the held code's high pins at
+   1.8 V even at 1.62 V corners. Fix: the pins are decoded in the testbench from one
    code source at the corner's supply (ip_frame.inc, trim_search.inc).
 7. **Trim search edges out of range.** With 32 codes the fastest corners put code 0's
    upper -3 dB edge above 25 MHz and the search's meas failed. Fix: the search and the
@@ -394,7 +425,7 @@ edges, bias pins facing the channel, x_cmfb_lp below (turned 180) and x_cmfb_bp 
 edge, lpp lpn cmg_lp cmc_lp on the bottom edge.
 
 Each failure met while drawing, with its cause and fix; the checks are sign-off's DRC
-(the kit's KLayout deck, Magic's full rules) and LVS, `signoff run ... --only drc,lvs`.
+(the PDK's KLayout deck, Magic's full rules) and LVS, `signoff run ... --only drc,lvs`.
 
 1. **Poly resistors extracted as res_generic_po, LVS failed** (OTA and CMFB alike).
    Cause: after a `drc style drc(full)` or `drc check`, Magic 8.3.629 writes the GDS
@@ -430,7 +461,7 @@ Each failure met while drawing, with its cause and fix; the checks are sign-off'
     drops such shorted devices before netgen, and the match passes. netgen alone, with the
     kit's set-up, does not drop them (it merges them into one extra MIM and one extra
     switch): an LVS outside sign-off must ignore them.
-12. **The pole bench read a lead in gm2 and a lag in gm1 (ss_hot: no lag pole in gm2,
+12. **The pole testbench read a lead in gm2 and a lag in gm1 (ss_hot: no lag pole in gm2,
     the run gave no figure).** Cause: in the array's first column order (ABCD DCBA,
     A c1p, B c2p, C c1n, D c2n) each column's bottom-plate strip faces the next
     column's top plate, and an off unit's bottom plate follows its node, so the bp and lp
@@ -455,12 +486,12 @@ Each failure met while drawing, with its cause and fix; the checks are sign-off'
    4.3e-7 off the closed form at a 5 ps step (tests/test_model.py).
 2. **Model Q 2.2 % high, fc 0.64 % low at tt** with A and wd fitted below 1 MHz (the pole
    bench's fit). The in-place responses sat 2.2..2.9 mrad and 0.55..0.66 % off that fit at
-   10 MHz (ngspice, model bench's frame, tt, extracted core): the CMFB's sense resistors
+   10 MHz (ngspice, model testbench's frame, tt, extracted core): the CMFB's sense resistors
    (1000 um res_high_po lines, their capacitance spread along them) take more real
    current in the band than at DC, so the node's loss at 10 MHz is not its DC loss.
    Fix: the model's A, wd and z are fitted over 2..50 MHz with p from the transconductance
    (emmtone_meas.fit_integrator_band): fc 0.09 %, Q 0.46 % at tt; 0.06..0.17 % and
-   0.29..0.46 % over the eight corners (model bench, signoff sim, extracted core).
+   0.29..0.46 % over the eight corners (model testbench, signoff sim, extracted core).
 3. **DC sweeps of the transconductors took 2.5 min a corner**: every point of `dc` on the
    deck with two cores went through gmin stepping (and 67 dynamic gmin failures on a
    sweep from -0.4 V). Fix: slow ramps in one transient (0.5 V in 2 us a transconductor,
@@ -472,7 +503,7 @@ Each failure met while drawing, with its cause and fix; the checks are sign-off'
    records retry at 20 us.
 5. The input OTA's curve does not compress within 0.2 V at some corners (its fitted cubic
    term has the sign of an expansion; tt, ss_hot, ff_hot): the model's tanh cannot
-   expand, so vlin is ideal there (linear), and the model bench says so.
+   expand, so vlin is ideal there (linear), and the model testbench says so.
 6. **routh.margin read an unstable loop as stable however low its poles go** (design
    review H1): the fitted tt set with p2 x 0.02 (88.4 MHz) printed inf in the records,
    yet with both poles scaled by 0.4 numpy.roots put a root at +0.30 MHz, and the loop
@@ -481,7 +512,7 @@ Each failure met while drawing, with its cause and fix; the checks are sign-off'
    read "stable at the lowest p". Fix: a scan down from today's poles (50 points a decade,
    both poles scaled), bisected between the last stable and first unstable point; an
    undecided point is an error. That set's margin is 1.85 (routh.py on the params.txt of
-   doc/model-records.md: model bench, tt, extracted core; tests/test_routh.py).
+   doc/model-records.md: model testbench, tt, extracted core; tests/test_routh.py).
 
 ## Noise (stretch row)
 
@@ -492,7 +523,7 @@ Each failure met while drawing, with its cause and fix; the checks are sign-off'
    core, each device's share): the 16 tail fingers of gm1 and gm2 (split tails, whose
    noise is differential) 44 %, the PMOS loads next. Trial on a copy, schematic: every OTA
    (gm_in, gm_q, gm1, gm2) and both banks at m = 2 (twice C and gm; trim codes 3 and 7
-   at ss_hot and tt against 10 and 17). Result (noise and startup benches, signoff sim
+   at ss_hot and tt against 10 and 17). Result (noise and startup testbenches, signoff sim
    --schematic): 430 uV at ss_hot and 377 uV at tt, against 375 and 323 uV unchanged;
    idd 582 uA at tt. The noise rose where it should have fallen by 1/sqrt(2); the cause
    was not found in this pass (the bias line nb, which every tail mirrors and which m = 2
@@ -519,26 +550,26 @@ product.
 
 1. **deg_narrow: the integrators' degeneration drawn at the narrow width.** The patch
    makes emmtone_ota's r_deg a res_high_po_0p35 in place of the res_high_po_0p69, at the
-   same 7.4 um, in the schematic and in the layout script alike: the kit's Magic
+   same 7.4 um, in the schematic and in the layout script alike: the PDK's Magic
    generator takes the same parameters for both widths, and the narrow unit (0.35 x
    11.56 um) lies inside the wide one's place. On the patched copy the core extracts
    with x_gm1's and x_gm2's r_deg as res_high_po_0p35 l=7.4 between src_p and src_n, its
    LVS matches (`signoff run signoff/emmtone_core.toml --only lvs`), and Magic's full
    DRC finds nothing in the patched emmtone_ota cell. Rs goes from 4.0 to 8.8 kOhm (the
-   kit's models), gm Rs/2 from about 1 to about 2.2. Pole bench, tt, extracted core,
+   kit's models), gm Rs/2 from about 1 to about 2.2. Pole testbench, tt, extracted core,
    unpatched against patched: transconductance 142.8 against 89.1 uS in each
    integrator (0.62 of it kept); trim code 13 against 0, the end of the range; A 14.65
    against 10.38 dB (gm1, with gm_q on bp) and 36.16 against 34.84 dB (gm2); gm/C 9.556
    against 9.187 MHz (gm1) and 10.162 against 10.151 MHz (gm2); lead z 4128 against
    2652 MHz and 3812 against 2340 MHz. The lag pole (3913 and 4419 MHz unpatched) is
    gone: the first-order fit of the transconductance leads (1/p = -14.1 and -16.4 ps),
-   so the pole fit refuses and the bench gives no figure. The degeneration's own lead,
+   so the pole fit refuses and the testbench gives no figure. The degeneration's own lead,
    Rs Cs (gm Rs/2)/(1 + gm Rs/2) with Cs at the sources, about triples with 2.2 times
    Rs: that accounts for the 55 ps swing if the unpatched lead is about 27 ps (Cs
    about 14 fF at 4 kOhm), a figure not extracted on its own. A, gm/C and z above come
-   from emmtone_meas.fit_integrator on the bench's output with p taken as infinite. A
+   from emmtone_meas.fit_integrator on the testbench's output with p taken as infinite. A
    post that exits 1 is no catch for signoff, so the pole row is not the fault's
-   target. Tune bench (tt, ss_hot, ff_cold, both supplies), unpatched against patched: Q 4.94/5.04 against 3.03/3.09 at tt (code 13 against 0),
+   target. Tune testbench (tt, ss_hot, ff_cold, both supplies), unpatched against patched: Q 4.94/5.04 against 3.03/3.09 at tt (code 13 against 0),
    5.04/5.12 against 3.08/3.12 at ff_cold (code 22 against 4); at ss_hot 4.82/4.95
    unpatched, no value patched (the trim search's lower edge falls below the 3 MHz
    start of its sweep at the upper codes and the measure finds nothing, which signoff
@@ -549,3 +580,12 @@ product.
    xf_hi_hot_lv (their logs give fc 7.29..8.21 MHz and Q 2.99..3.17 at code 0).
    `signoff run signoff/emmtone.toml --only spec,faults -j 2`: faults 3 of 3 caught,
    deg_narrow by spec:q, the other two as before (function_tt 12.1 dB, startup 28.1 us).
+2. **bias_no_startup's patch stopped applying.** After the bias sheet was regenerated with
+   the H6 and H8 sizes (scripts/gen_bias_sch.py), m_s2 and its pin labels moved from line
+   251 to 257 and the labels were renumbered (l159..l162), so `git apply --check` refused
+   the patch and the faults check could not plant the fault. Cause: a patch against a
+   generated sheet holds the generator's line numbers and label names. Fix: the patch
+   made again against today's sheet (the same five lines deleted: m_s2 and its four pin
+   labels); every patch in tests/faults/ is checked with `git apply --check` after any
+   change to a sheet or layout script that it touches (deg_narrow's context line took the
+   OTA layout script's capitalised section marker the same way).

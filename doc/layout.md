@@ -7,9 +7,9 @@ layout/), rendered by scripts/layout_png.py: 261.7 x 219.4 um, 57,408 um^2 by si
 LVS figure (the plan's budget is 60,000). Left, the capacitor array (C1 and C2); the node
 bundle in met3; the OTA column (gm2, gm1, gm_q, gm_in from the bottom); right, the two
 CMFBs, whose 28 x 28 um sense capacitors lie over their resistor fields. Every device is
-the kit's Magic generator's; each script places the devices and draws every wire itself.
+the PDK's Magic generator's; each script places the devices and draws every wire itself.
 
-Checked by `signoff run signoff/emmtone_core.toml`: zero DRC errors in the kit's KLayout
+Checked by `signoff run signoff/emmtone_core.toml`: zero DRC errors in the PDK's KLayout
 deck and Magic's full rules, LVS match against build/netlist/emmtone_core.spice (the
 shorted dummies dropped), extraction with capacitance only. Density and antenna rules are
 not run by sign-off for this cell (its notes say so).
