@@ -18,15 +18,20 @@ class MeasureError(Exception):
 
 
 # ---------------------------------------------------------------- READING
-def read_wrdata(path, ncols):
-    """Read an ngspice wrdata file with ncols vectors: returns an array
-    (rows, 2*ncols) of alternating scale/value columns."""
+def _load(path):
+    """An ngspice wrdata file as a 2-D array; a missing or garbled file fails."""
     if not os.path.isfile(path):
         raise MeasureError("missing data file %s" % path)
     try:
-        data = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as err:
         raise MeasureError("garbled data file %s: %s" % (path, err)) from err
+
+
+def read_wrdata(path, ncols):
+    """Read an ngspice wrdata file with ncols vectors: returns an array
+    (rows, 2*ncols) of alternating scale/value columns."""
+    data = _load(path)
     if data.shape[0] < 4 or data.shape[1] != 2 * ncols:
         raise MeasureError("data file %s has shape %s, expected (n>=4, %d)"
                            % (path, data.shape, 2 * ncols))
@@ -204,12 +209,7 @@ def cm_error_mv(t, cms, finals, t_at, window=0.0):
 
 def read_op(path, ncols):
     """The values of an ngspice wrdata of an operating point (one row, ncols vectors)."""
-    if not os.path.isfile(path):
-        raise MeasureError("missing data file %s" % path)
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as err:
-        raise MeasureError("garbled data file %s: %s" % (path, err)) from err
+    data = _load(path)
     if data.shape != (1, 2 * ncols) or not np.all(np.isfinite(data)):
         raise MeasureError("data file %s has shape %s, expected (1, %d)" % (path, data.shape, 2 * ncols))
     return [float(v) for v in data[0, 1::2]]

@@ -1,7 +1,7 @@
 * trim_search.inc: at 27 C and 1.8 V, the code whose sqrt(f1 f2) lies nearest 10.08 MHz;
 * then the corner's temperature and supply back. Needs vdd, vcode, vtrimhi, btemp (tmon).
-* 10.08 MHz, 0.8 % high: at one code fc falls up to 2.1 % from 27 to 85 C and rises
-* 0.55..0.86 % to -40 C (tune testbench, every corner and crossing, extracted core).
+* 10.08 MHz, 0.8 % high: at one code fc falls 1.2..2.0 % from 27 to 85 C and rises
+* 0.2..0.5 % to -40 C (tune testbench, the eight corners, signoff run, extracted core).
 .control
 op
 set tcorner = "$&v(tmon)"

@@ -33,7 +33,7 @@ flow and no logic fault.
 
  [emmtone_cmfb] on bp and on lp: resistive sense (MIM bypass) -> error amp -> cmc,
                 the PMOS load gates of every OTA on that node
- [emmtone_bias]: constant-gm beta multiplier + start-up -> nb (tails), vcm = 1.0 V
+ [emmtone_bias]: constant-gm beta multiplier + start-up -> nb (tails); bandgap -> vcm = 1.0 V
 ```
 
 H_bp(s) = (gm_in/C1) s / (s^2 + (gm_q/C1) s + gm1 gm2/(C1 C2)); wn = gm/C,
@@ -52,66 +52,72 @@ xs_lo_hot_lv (ss, R and C low, 85 C, 1.62 V), xf_hi_cold_hv (ff, R and C high, -
 1.98 V), xf_hi_hot_lv (ff, R and C high, 85 C, 1.62 V). Every testbench that needs a
 trimmed filter first searches the code at 27 C and 1.8 V.
 
-| row | limit | result, worst (where) | bench | corners | netlist |
+| row | limit | result, worst (where) | testbench | corners | netlist |
 |---|---|---|---|---|---|
-| fc | 9.5..10.5 MHz | 9.69..10.31 MHz (xf_hi_hot_lv, ss_cold) | tune | all eight, 1.62 and 1.98 V | extracted core |
-| q | 4.0..6.0 | 4.53..5.18 (xs_lo_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
-| gain | -1.5..+1.5 dB | -0.74..+0.38 dB (xs_lo_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
-| im3 | <= -40 dBc | -43.4 dBc (xf_hi_cold_hv) | im3 | all eight | extracted core |
-| pole | >= 200 MHz | 2294 MHz (xf_hi_cold_hv); Routh-Hurwitz margin (routh.py, fitted A, p, z) 24.1..100.9 | pole | all eight | extracted core |
-| ring | <= 1 % | 3.3e-6 % (xf_hi_hot_lv) | step | all eight | extracted core |
-| startup | <= 2 us | 0.94 us (xf_hi_hot_lv) | startup | all eight | extracted core, schematic bias |
-| idd | <= 600 uA | 324 uA | startup | tt | extracted core |
-| fc, q, gain under mismatch | as above | 10.01..10.24 MHz, 4.94..5.06, +0.04..+0.13 dB | tune | tt, 16 samples | extracted core |
+| fc | 9.5..10.5 MHz | 9.76..10.25 MHz (ss_hot 1.62 V, xf_hi_cold_hv 1.98 V) | tune | all eight, 1.62 and 1.98 V | extracted core |
+| q | 4.0..6.0 | 4.66..5.14 (xs_lo_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
+| gain | -1.5..+1.5 dB | -0.62..+0.32 dB (xs_lo_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
+| im3 | <= -40 dBc | -43.6 dBc (xf_hi_cold_hv) | im3 | all eight | extracted core |
+| pole | >= 200 MHz | 2424 MHz (xf_hi_cold_hv); Routh-Hurwitz margin (routh.py, fitted A, p, z) 25.2..131.2 | pole | all eight | extracted core |
+| ring | <= 1 % | 2.5e-6 % (xf_hi_hot_lv) | step | all eight | extracted core |
+| startup | <= 2 us | 0.84 us (xf_hi_cold_hv) | startup | all eight | extracted core, schematic bias |
+| idd | <= 600 uA | 326 uA at tt; 203..524 uA over the corners (max xs_lo_hot_lv, datasheet) | startup | tt (row); all eight | extracted core |
+| fc, q, gain under mismatch | as above | 9.94..10.22 MHz, 4.92..5.01, -0.04..+0.10 dB | tune | tt, 16 samples | extracted core |
 | function_tt | >= 16 dB | 20.5 dB | function | tt | extracted core |
-| function | >= 16 dB | 19.8 dB (xs_lo_hot_lv) | function | all eight | extracted core |
-| cmfb_pm | >= 45 deg | 70.7 deg (ff_hot) | cmfb | all eight, both loops | extracted core |
-| fc_load (project row) | 9.5..10.5 MHz | 9.67..10.29 MHz | tune_load | all eight | extracted core |
-| fc_drift (stretch) | <= 3 % | 2.13 % (xf_hi_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
-| noise (stretch) | <= 300 uV | 373 uV (ss_hot), missed | noise | all eight | extracted core |
-| model_fc | <= 5 % | 0.169 % (xf_hi_hot_lv); 0.056..0.169 % | model | all eight | extracted core against the model |
-| model_q | <= 5 % | 0.46 % (tt); 0.29..0.46 % | model | all eight | extracted core against the model |
-| trim code chosen (C2) | 2..29 | 5 (xf_hi_*) .. 26 (xs_lo_hot_lv); tt 13, ss 6, ff 22 | tune | all eight | extracted core |
+| function | >= 16 dB | 19.9 dB (xs_lo_hot_lv) | function | all eight | extracted core |
+| cmfb_pm | >= 45 deg | 62.4 deg (ss_cold) | cmfb | all eight, both loops | extracted core |
+| fc_load (project row) | 9.5..10.5 MHz | 9.74..10.28 MHz | tune_load | all eight | extracted core |
+| cm_start_ramp (project row, H2, H7) | <= 20 mV | 2.64 mV (ff_hot) | startup, 100 us ramp | all eight | extracted core |
+| cm_start_fast (project row, H2, H7) | <= 20 mV | 930 mV (xf_hi_cold_hv), 95..930 mV, **missed** (pending, seven recorded attempts) | function, 1 us ramp | all eight | extracted core |
+| out_cm (project row, H8) | 0.95..1.05 V | 0.963..0.972 V (ss_cold 1.62 V) | tune | all eight, both supplies | extracted core |
+| im3_mismatch (project row, H6) | <= -40 dBc | -43.3 dBc; -44.3..-43.3 dBc | im3 | xf_hi_cold_hv, 16 samples | extracted core |
+| iref_mismatch (project row, H6) | sigma/mean <= 3.3 % | 2.4 % (5.82..6.34 uA) | im3 | xf_hi_cold_hv, 16 samples | schematic bias |
+| fc_drift (stretch) | <= 3 % | 2.03 % (xf_hi_hot_lv 1.98 V) | tune | all eight, both supplies | extracted core |
+| noise (stretch) | <= 300 uV | 378 uV (xf_hi_hot_lv), missed | noise | all eight | extracted core |
+| model_fc | <= 5 % | 0.142 % (xf_hi_hot_lv); 0.075..0.142 % | model | all eight | extracted core against the model |
+| model_q | <= 5 % | 0.45 % (tt); 0.33..0.45 % | model | all eight | extracted core against the model |
+| trim code chosen (C2) | 2..29 | 9 (xf_hi_*) .. 28 (xs_lo_hot_lv); tt 17, ss 10, ff 27 | tune | all eight | extracted core |
 
 The core alone, `signoff run signoff/emmtone_core.toml` (kind analog; corners tt, ss_hot,
 ff_cold): SIGNOFF PASS. DRC: zero errors in the PDK's KLayout deck and in Magic's full
 rules; LVS: match against build/netlist/emmtone_core.spice; extraction (C only); area
 57,408 um^2 (row core_area, the plan's 0.06 mm^2); each integrator's lag pole in the
-core alone with the bias from the testbench 3582..5120 MHz (row core_pole); the planted
-layout fault (gm1's input wires crossed) fails the LVS. Layout and its matching:
-doc/layout.md.
+core alone with the bias from the testbench (row core_pole); the planted layout fault
+(gm1's input wires crossed) fails the LVS. Layout and its matching: doc/layout.md.
 
 Every other locked corner and crossing (ss with R and C low and ff with R and C high at
-both temperatures and supplies, ff low R and C at 85 C and 1.62 V), each testbench run once
-outside CI on the extracted core: doc/crossings.md (`make crossings`).
+both temperatures and supplies, ff low R and C at 85 C and 1.62 V), each testbench run
+once outside CI on the extracted core before the H2, H6 and H8 changes: doc/crossings.md
+(`make crossings`).
 
 The stability-margined loop, at tt (pole testbench, extracted core): each integrator's
-lag pole, fitted from its OTA's transconductance in place, is 3913 MHz (gm1) and
-4419 MHz (gm2); with ideal integrators, wn = 2 pi 10 MHz and Q = 5 the Routh-Hurwitz
+lag pole, fitted from its OTA's transconductance in place, is 3937 MHz (gm1) and
+4333 MHz (gm2); with ideal integrators, wn = 2 pi 10 MHz and Q = 5 the Routh-Hurwitz
 bound is p_min = wn (4Q - 1/Q)/2 = 99 MHz. With each integrator's fitted gain, pole
-and lead, model/routh.py puts the loop's margin p/p_min at 43.1 at tt and 24.1
-(xf_hi_cold_hv) .. 100.9 (xs_lo_hot_lv) over the corners (pole testbench, rh_margin).
+and lead, model/routh.py puts the loop's margin p/p_min at 43.0 at tt and 25.2
+(xf_hi_cold_hv) .. 131.2 (xs_lo_hot_lv) over the corners (pole testbench, rh_margin).
 
 The real-number model (model testbench, every corner: the in-place fits set its
 parameters, then Icarus runs it and its fc and Q are measured as the transistors'
-are) agrees with the extracted core within 0.17 % in fc and 0.46 % in Q. Records too
+are) agrees with the extracted core within 0.15 % in fc and 0.46 % in Q. Records too
 long for CI use it (`make model-records`, doc/model-records.md): IM3 against tone
-level (-53.3 dBc from the model at the im3 testbench's 25 mV a tone, -53.6 dBc from the
-transistors at tt), a 32 us output spectrum, and fc and Q against each integrator's
-gain and pole.
+level, a 32 us output spectrum, and fc and Q against each integrator's gain and pole.
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
-`signoff run signoff/emmtone.toml` ends SIGNOFF PASS (every row above met, the lock
-compared, the three planted circuit faults caught: the damping OTA's outputs uncrossed
-fails function_tt, the bias without its start-up fails startup, the integrator OTA's
-degeneration drawn at the narrow width fails q (Q about 3) and moves the figures that
-the model takes: gm1's fitted in-place gain 14.7 to 10.4 dB at tt, and its lag pole
-turns into a net lead). signoff/pending holds the stretch row missed (noise,
-one recorded attempt) and the plan's targets that no row judges and that are not met
-yet (design review F1, F2, F4, F5). The design review's cases and their runs are in
-doc/design_review.rst; each design failure met, with cause and fix, in
-doc/design-notes.md. The datasheet is doc/datasheet.md (`make datasheet`), made from
-the same run.
+`signoff run signoff/emmtone.toml` ends SIGNOFF OPEN: every row above is met except
+cm_start_fast (the 1 us ramp, missed after seven recorded attempts: the common-mode
+reference's start overshoots, doc/design-notes.md, emmtone_bias 6) and the five rows of
+the calibration logic, which is not built yet (cal_bench, cal_reset, cal_route,
+cal_setup, cal_hold); all six stand in signoff/pending. The lock is compared and the
+three planted circuit faults are caught: the damping OTA's outputs uncrossed fails
+function_tt, the bias without its start-up fails startup, the integrator OTA's
+degeneration drawn at the narrow width fails q (Q about 3). signoff/pending also holds
+the stretch row missed (noise, one recorded attempt), the plan's targets that no row
+judges and that are not met yet (design review F1, F4, F5, the trim range's centre) and
+the cells, rows and fault of the specification not built yet (the calibration). The
+design review's cases and their runs are in doc/design_review.rst; each design failure
+met, with cause and fix, in doc/design-notes.md. The datasheet is doc/datasheet.md
+(`make datasheet`), made from the same run.
 
 ## Commands
 
@@ -140,7 +146,7 @@ judges (per-OTA IM3, pole and fc at held codes, capbank R C, operating-point mar
 |---|---|---|
 | `emmtone` | spice/emmtone.spice | top: bias + core; ports vdd vss inp inn outp outn trim0..trim4 |
 | `emmtone_core` | spice/emmtone_core.spice, layout/emmtone_core.tcl | 4 OTAs, 2 CMFBs, 2 capbanks; drawn |
-| `emmtone_bias` | xschem/emmtone_bias.sch | constant-gm bias on res_high_po, start-up, nb, vcm; schematic |
+| `emmtone_bias` | xschem/emmtone_bias.sch | constant-gm bias on res_high_po (nb), start-up, vcm from a current-mode bandgap on the vertical PNP; schematic |
 | `emmtone_ota` | xschem/emmtone_ota.sch, layout/emmtone_ota.tcl | integrator OTA (gm1, gm2): lvt pair, split-tail res_high_po degeneration, PMOS loads |
 | `emmtone_ota_q`, `emmtone_ota_in` | xschem/, layout/emmtone_ota.tcl | damping and input OTAs, the same circuit at 1/5 current |
 | `emmtone_cmfb` | xschem/emmtone_cmfb.sch, layout/emmtone_cmfb.tcl | resistive-sense CMFB, one per node |
@@ -154,12 +160,23 @@ and cmc_lp/cmg_lp, each CM loop's two ends (the CMFB output and the load gates),
 the cmfb testbench opens the loop; lpp/lpn, the lp node, for the pole testbench's in-place fits.
 
 Port conditions: input CM 1.0 V +- 50 mV, source <= 1 kOhm a side, up to 50 mVpp
-differential a tone; the output is the bp integrating node itself, CM 1.0 V, and
-its load counts in C1, so it must carry 0.2 pF +- 0.02 pF a side in all, a fixed
-MIM making up a lighter detector (design review R2-1); trim pins static, tied to
-vdd or vss, code 0..31 (trim4 the MSB), chosen per process corner at 27 C and 1.8 V
-as the code whose centre frequency lies nearest 10.08 MHz (0.8 % high, centring the
-drift over temperature).
+differential a tone; the output is the bp integrating node itself, its CM 0.963..0.972 V
+over the corners and supplies (row out_cm, tune testbench), and its load counts in C1,
+so it must carry 0.2 pF +- 0.02 pF a side in all, a fixed MIM making up a lighter
+detector (design review R2-1); trim pins static, each tied to vdd or vss and never left
+floating (a floating pin leaves its units' switches, and so C1, C2 and fc, undefined),
+code 0..31 (trim4 the MSB), chosen per process corner at 27 C and 1.8 V as the code
+whose centre frequency lies nearest 10.08 MHz (0.8 % high, centring the drift over
+temperature).
+
+Deviation from the specification: it asks for a 4-bit binary trim of about 3 % a step.
+Four bits of 3 % could not hold every corner with a code to spare after extraction (the
+slow, R and C low corner needs the most C and the fast, R and C high corner the least,
+and a 3 % step leaves half a step of the 5 % window to the drift; design review C2 and
+doc/design-notes.md, emmtone_capbank 5), so the IP has five trim pins, code 0..31, whose
+step falls from about 5 % at code 0 to 2 % at code 31 (C grows by one unit a code, so
+the relative step shrinks). The step at each corner's chosen code: STEPS (trim_table
+testbench, make datasheet).
 
 ## Tools
 
