@@ -245,6 +245,85 @@ series (the switch's drain junction). The branch R*C is 0.061..0.064 ns at tt an
    start, the release on the current as in (f)), analysed as a loop rather than tried a
    knob at a time; the row stays pending (signoff/pending) with its best figure, today's
    design.
+7. **cm_start_fast, second round: pre-biased and limited starts; row still missed.** Baseline
+   (function testbench, signoff run, extracted core, bias schematic): 256.2 mV at tt, 566.6 mV
+   at ss_cold, 929.6 mV at xf_hi_cold_hv. Each attempt below is on a scratch copy of that deck
+   at the searched code (tran to 3.5 us; the cm error as the row measures it, 2 us after vdd
+   passes 1.62 V, mean over 0.2 us; the unchanged sheet gives 256.2 mV there at tt). All use
+   the vcm branch 4 times (m_b3 four units, r_2 L 111, R2 C ~0.4 us), tt unless named.
+   (h) A clamp in place of the pull: m_s4 (lvt 2/0.5, gate su2) from gb to a pfet diode (lvt
+   16/4..16/1) fed by an nb mirror (5..30 uA): 152..977 mV (52 mV with m_b1..3 at 8/8). The
+   switch's source sits at ~1.06 V, the body effect nearly turns it off, gb creeps down at
+   ~1 V/us and the release comes late.
+   (i) The clamp as a switched diode on gb (lvt 16/2 nf=2, its source switched from vdd by a
+   pfet on su2's inverse) and a switched nb-mirror sink (15..30 uA), the amp's tail at 2.5 uA:
+   gb is at its operating point 0.3 us after vdd passes 1.62 V, but the release on vcm comes
+   while va is still above vb, the amp pulls gb 55 mV past (0.955 against 1.010 V; at 16/16
+   a 40 mV step of gb is +60 % current) and vcm reaches 1.34..1.51 V: 70..133 mV. With the
+   release delayed ~0.2 us (su2 held by 0.5 pF to vdd, m_s3 0.42/4): 58..98 mV. With m_b1..3
+   at 8/8 (gb ~3 pF instead of ~13 pF) and the diode 8/4 at 4 uA: 10.8 mV at tt, 492 mV at
+   ss_cold, 138 mV at xf_hi_cold_hv.
+   (j) The reference's loop gain (Middlebrook's double injection at gb; bias alone on the
+   corner models): today fc 0.31..0.40 MHz, PM 63.5..65.1 deg (eight corners); with m_b1..3
+   at 8/8, the vcm branch 4 times and the tail at 2.5 uA, fc 0.90..1.21 MHz and PM 42.8..44.5
+   deg, which rings after the release; a 40 x 40 um MIM (3.2 pF) through 60 kOhm on gb (a
+   zero) gives fc 0.60..0.85 MHz, PM 77.4..78.0 deg (tt, ss_cold, ff_hot).
+   (k) That loop with today's pull (m_s4 0.42/2 until vcm > 0.6 V): 6.9 mV at tt, 120 mV at
+   xf_hi_cold_hv (vcm 1.88 V), and at ss_cold the reference collapses after the release
+   (vcm 0.14 V at 3 us): the MIM's far node still holds the old gb and pulls it back up. The
+   same pull on that node too: 38..45 mV at tt, 34..103 mV at xf_hi_cold_hv, 514..562 mV at
+   ss_cold: gb is pulled to 0.45..0.51 V (0.687 V at the operating point), vcm reaches 1.53 V,
+   and although gb is back by 1.5 us, vcm comes down from 1.21 to 1.05 V only by 3 us (the
+   CMFBs' c_s chains, 3.4 us), with both common modes held.
+   (l) The pull limited to nb mirrors (~10 uA on gb and on the MIM's node) and released on a
+   fast replica of the vcm branch (an 8/8 unit into 443 kOhm, m_s3 on it): 7.8..15 mV at tt,
+   but at ss_cold the release comes with va at 0.15..0.3 V, below the lvt pair's threshold:
+   the amp is dead, gb drifts up, the reference collapses (vcm 0.11..0.25 V at 3 us), and
+   su2's pull-up (m_sp2 0.42/8 on nb) barely conducts at ss_cold, so it restarts late. With
+   the release also waiting for va (an lvt 1/1 on va in series with m_s3): 28..32 mV at tt,
+   478..493 mV at ss_cold (the pull runs on while va lags: gb 0.58 V, vcm 1.5 V).
+   (m) The pull through a pfet follower that stops at a replica of m_b (x1 = vdd - Vsg at a
+   share of nb): 17.7 mV at tt, 68 mV at xf_hi_cold_hv, no start at ss_cold 1.62 V (the
+   replica's and the follower's Vsg, ~0.95 + ~0.6 V, leave the nb sink no headroom).
+   (n) (l)'s limited pull (nb mirrors 8/2 on gb and on the MIM's node) released on the replica
+   and va together, with the error pair cut from 40/4 nf=4 to 20/2 nf=2 (a quarter of the
+   gate, so va and vb are ~4 times faster while the PNPs are off): 7.0 mV at tt, 38.1 mV at
+   ss_cold, 13.3 mV at xf_hi_cold_hv; with the pulls at 5/2: 11.0, 69.7 and 11.4 mV. With the
+   pair kept and R0, R1 halved instead (twice the branch current, the vcm branch two units):
+   9.9 mV at tt, 49.1 mV at ss_cold. vcm still peaks at 1.27..1.47 V, because the pull runs
+   on until va is up (gb 0.93 V against 1.01 V at tt). The closest so far, at 50.7 uA for
+   the bias at tt (bias alone, .op; 40.0 uA today: the vcm branch 4 times, the replica, the
+   2.5 uA tail), but the quarter-size pair and m_b1..3 at 8/8 would about double their
+   shares of vcm's mismatch sigma (~5.5 and ~3.9 mV, note 5), about 11 -> 15 mV
+   (an estimate, not run); r_2 at L 111 also puts vcm 12..15 mV high (L ~109.4 wanted).
+   (o) (n) with the load mirror m_la/m_lb cut from 10/16 to 5/8 (it starts cold, at vdd with
+   the pair off, and must follow the pair at the release), the pull stopped once a replica
+   of the branch current is up (m_s4k on an inverter of vrep) while the release still waits
+   for va, pulls 8/2 on gb and 6/2 on c_gb's node, r_2 L 109.6 (vcm 0.9991..1.0024 V, bias
+   alone, eight corners): function testbench, signoff runs (extracted core, bias
+   schematic): cm_err_mv 9.1 tt, 16.9 ss_hot, 11.2 ss_cold, 1.9 ff_hot, 5.3 ff_cold, 2.6
+   xs_lo_hot_lv, 30.5 xf_hi_cold_hv, 14.7 xf_hi_hot_lv; select_db 19.9..20.6. It misses at
+   xf_hi_cold_hv: c_gb's node is pulled less than gb there (1.28 against 1.07 V at the
+   release), then pulls gb up through r_z, the current sags (vcm 0.76 V at 1.4 us) and
+   returns with ~0.45 us. The pull on that node at 7/2 and 8/2: 30.8 and 31.2 mV there; a
+   pfet switch across r_z during the pull: 23.9 mV there but 47 mV at ss_cold; c_gb
+   40 x 40 without r_z (PM 80 deg with this smaller amp): 52 mV there, 131 mV at ss_cold.
+   Its costs: the bias at 50.7 uA at tt (bias alone, .op; 40.0 today: the vcm branch 4
+   times +6.9, the replica +2.3, the tail +1.25 uA), and vcm's mismatch sigma 15.0 mV
+   against 11.3 mV today (30 seeds, xf_hi_cold_hv, bias alone); m_b1..3 back at 16/16 take it
+   to 12.3 mV (the pair at 40/4 nf=4: 13.0; the load at 10/16: 14.2), but with 16/16 or
+   12/12 the start misses at ss_cold (54 and 28 mV, scratch deck).
+   Causes: nb is PTAT and the bandgap current flat (bias alone, .op: nb 7.6..12.2 uA, the
+   branch 2.12..2.43 uA, nb/I 3.16..5.64 over the eight corners), so no pre-bias or limit
+   taken from nb lands within ~20 % of the operating point everywhere; and until the PNPs
+   conduct, va and vb are slow (R1 with ~1.3 pF of pair gates, ~0.7 us) and the lvt pair may
+   be off (ss_cold), so a pull released on the current leaves a dead amp and one released on
+   va overshoots; any vcm overshoot then leaves the c_s chains' 3.4 us tail. None was taken;
+   the sheet is unchanged. What is left: (o)'s structure (faster va, vb and ed; a limited pull
+   stopped on a replica of the current, released on va) is the closest; it needs the series
+   R-C on gb without a memory (or a compensation that stores no charge the pull leaves
+   behind) for xf_hi_cold_hv, and a way back to ~11 mV of vcm sigma with the light gb (a
+   lower R1 at more current in place of the quarter-size devices is one).
 
 ## emmtone_cmfb
 
