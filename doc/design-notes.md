@@ -194,7 +194,11 @@ series (the switch's drain junction). The branch R*C is 0.061..0.064 ns at tt an
    (scratch deck, bias alone, schematic); 0.9975..1.0027 V in the tune testbench after the trim
    search (vcm_v, all corners, 1.62 and 1.98 V, extracted core). The bp common mode there is
    0.963..0.972 V (out_cm_v): the CMFB holds the output about 30..37 mV below vcm, more
-   than the 20 mV assumed; that offset is the CMFB's.
+   than the 20 mV assumed; that offset is the CMFB's. vcm now comes from R2 (443 kOhm), and
+   the CMFB's sense capacitors return to it: both CM loops' phase margin is 62.4..77.9 deg
+   and their UGF 0.86..2.56 MHz (cmfb testbench, eight corners, signoff run, extracted
+   core), against 68.2..77.0 deg and 1.16..3.87 MHz with the shunt vcm; the row (>= 45 deg)
+   holds.
    The PNP in the PDK's combined models (libs.tech/combined, which signoff loads) carries the
    typical dkispp5x at every process corner; libs.tech/ngspice moves Is by -21/+21 % at
    ss/ff, about 5 mV of Vbe and 4 mV of vcm. Under mismatch vcm has about 11 mV sigma (30
