@@ -2,6 +2,7 @@
 * then the corner's temperature and supply back. Needs vdd, vcode, vtrimhi, btemp (tmon).
 * 10.08 MHz, 0.8 % high: at one code fc falls 1.2..2.0 % from 27 to 85 C and rises
 * 0.2..0.5 % to -40 C (tune testbench, the eight corners, signoff run, extracted core).
+* The sweep reaches 60 MHz: code 0's upper edge passes 40 MHz at xs_lo_hot_lv on the schematic.
 .control
 op
 set tcorner = "$&v(tmon)"
@@ -15,7 +16,7 @@ setplot const
 let k = 0
 while k < 32
   alter vcode dc = $&k
-  ac dec 400 3e6 40e6
+  ac dec 400 3e6 60e6
   let hs = abs(v(outp) - v(outn))
   meas ac ts_pk max hs
   let ts_lim = ts_pk/sqrt(2)

@@ -17,7 +17,7 @@ let gain_db = vector(32)
 let k = 0
 while k < 32
   alter vcode dc = $&k
-  ac dec 400 3e6 40e6
+  ac dec 400 3e6 60e6
   let tt_h = abs(v(outp) - v(outn))
   meas ac tt_pk max tt_h
   let tt_lim = tt_pk/sqrt(2)

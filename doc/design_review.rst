@@ -12,8 +12,8 @@ xs_lo_hot_lv, xf_hi_cold_hv, xf_hi_hot_lv; both supplies where the row says so);
 "make review" runs the records that no row judges; "make crossings" runs every testbench
 once at every crossing (doc/crossings.md). Corner names as in doc/crossings.md. Figures
 marked "before H" come from runs made before the H2/H7 (CMFB capacitors), H6 (beta
-multiplier) and H8 (bandgap vcm) changes and were not run again: make review's records
-and make crossings.
+multiplier) and H8 (bandgap vcm) changes and were not run again (make crossings, the
+mismatch samples at xs_lo_hot_lv).
 
 .. list-table::
    :header-rows: 1
@@ -30,10 +30,10 @@ and make crossings.
        current; the pairs' width (30/1) is the compromise of C3 and C4.
      - im3 testbench, every corner (signoff run): -62.5..-43.6 dBc, worst xf_hi_cold_hv
        (row <= -40); 16 mismatch samples there -44.3..-43.3 dBc (H6). ota_im3 (make
-       review, schematic leaves, before H): per-OTA -66.6 dBc at
-       ss_cold, -72.5 at tt, -63.6 at xf_hi_cold_hv (plan <= -60). Slew ratio I_max/gm
-       0.297 V at ss_cold, 0.389 V at tt, 0.264 V at xf_hi_cold_hv (before H): the plan's 0.3 V at
-       ss_cold is missed by 3 mV (signoff/pending, review-F1-slew); the two-tone peak it
+       review, schematic leaves): per-OTA -65.0 dBc at
+       ss_cold, -72.5 at tt, -64.9 at xf_hi_cold_hv (plan <= -60). Slew ratio I_max/gm
+       0.280 V at ss_cold, 0.389 V at tt, 0.278 V at xf_hi_cold_hv: the plan's 0.3 V at
+       ss_cold is missed by 20 mV (signoff/pending, review-F1-slew); the two-tone peak it
        guards is 54 mV. Fault deg_narrow (r_deg drawn as res_high_po_0p35, 2.2 times Rs, a
        patch on a copy) fails the q row at every corner: Q 2.81..3.12, or no value where
        the trim runs out (signoff run, faults check; doc/design-notes.md, planted faults 1).
@@ -60,9 +60,9 @@ and make crossings.
        The fit carries the lead: A (1 + s/z)/((1 + s/wd)(1 + s/p)), p judged.
      - pole testbench, every corner (signoff run): p 2424..12364 MHz (row >= 200, plan >= 600),
        the loop's Routh-Hurwitz margin 25.2..131.2 (routh.py, each integrator's fitted
-       A, p and z; p/p_min of ideal integrators >= 24.5). pole_code at codes 0 and 31, tt (make review, before H):
-       p 4042..4265 and 4129..4171 MHz, z 5.86..6.63 and 3.25..3.39 GHz. capbank_rc (make
-       review, schematic leaf, before H): R C 0.061..0.064 ns over the 32 codes at tt, 0.097..0.102
+       A, p and z; p/p_min of ideal integrators >= 24.5). pole_code at codes 0 and 31, tt (make review):
+       p 3964..4184 and 4053..4089 MHz, z 4.48..5.19 and 2.97..3.11 GHz. capbank_rc (make
+       review, schematic leaf): R C 0.061..0.064 ns over the 32 codes at tt, 0.097..0.102
        ns at ss_hot, 0.038..0.040 ns at ff_cold: code-independent within 4.6 %, but 0.102
        ns at ss_hot is over the plan's 0.1 ns (signoff/pending, review-F4-rc). Q
        4.66..5.14, gain -0.62..+0.32 dB (tune, every corner, both supplies). model/routh.py
@@ -76,9 +76,9 @@ and make crossings.
        drift; vcm and the input CM at 1.0 V; wider nb mirrors and loads (C1).
      - tune testbench, every corner, both supplies (signoff run): fc 9.76..10.25 MHz (row
        9.5..10.5), drift 0.18..2.03 % (stretch <= 3 met; the plan's +-0.8 % share not met,
-       signoff/pending, review-F5-temperature). tune_code at codes 0 and 31 (make review, before H):
-       fc at 27 C from 13.37 (code 0) to 5.18 MHz (code 31) at ss, 20.51 to 8.38 MHz at ff.
-       margins (make review, --schematic, before H): least saturation margin 218 mV at ss_cold
+       signoff/pending, review-F5-temperature). tune_code at codes 0 and 31 (make review):
+       fc at 27 C from 16.36 (code 0) to 5.50 MHz (code 31) at ss, 25.94 to 9.29 MHz at ff.
+       margins (make review, --schematic): least saturation margin 226 mV at ss_cold
        (tail of gm_q), bp CM 0.992 V, lp CM 0.987 V.
    * - F6
      - medium
@@ -106,8 +106,8 @@ and make crossings.
        fixed-seed mismatch samples there, once, outside CI, before H (``signoff sim
        signoff/emmtone.toml tune --corner xs_lo_hot_lv``): fc 9.82..10.00 MHz, Q
        4.40..4.61, gain -0.89..-0.59 dB, all inside the rows. Operating point there
-       (margins, --schematic, before H): least margin 79 mV (gm_in's tail), loads 265 mV, CMFB sink
-       168 mV, bp CM 1.090 V, cmc 0.384 V.
+       (margins, make review, --schematic): least margin 92 mV (gm_q's tail), loads 384 mV,
+       CMFB output device 159 mV, bp CM 0.988 V, cmc 0.405 V (79 mV, bp CM 1.090 V before H).
    * - C2
      - high
      - Four bits cannot hold every corner two codes from either end with a half step
@@ -125,7 +125,7 @@ and make crossings.
        40/1 that the drift attempt first took (-41.3 dBc there on the schematic).
      - xf_hi_cold_hv is a corner of signoff/emmtone.toml: im3 -43.6 dBc, the worst of the
        eight (signoff run; -43.6 at xf_hi_cold_lv, make crossings, before H). ota_im3 there
-       (make review, before H): -63.6 dBc.
+       (make review): -64.9 dBc.
    * - C4
      - low
      - One recorded attempt at the resistor TC: the integrator pairs nearer weak
@@ -202,7 +202,10 @@ and make crossings.
    * - H8
      - medium
      - vcm from a current-mode (Banba) bandgap on the PDK's vertical PNP, resistor
-       ratios only (doc/design-notes.md, emmtone_bias 5).
+       ratios only (doc/design-notes.md, emmtone_bias 5). Its second DC state at cold and
+       1.62 V (vcm 0.52 V, the core dead), found by the margins record, is removed by an
+       error amp unbalanced 1.25 : 1 (emmtone_bias 8): one .op solution from three
+       starting points at every corner and both supplies (bias alone).
      - Project row out_cm (tune testbench, every corner, 1.62 and 1.98 V, signoff run):
        0.963..0.972 V (limit 0.95..1.05), was 0.888..1.089 V; vcm 0.998..1.002 V. The
        CMFB holds the output 30..37 mV under vcm.

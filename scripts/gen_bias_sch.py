@@ -41,8 +41,8 @@ def wire_cap(x, y, name, val, net):
 
 # the reference's sizes
 BW, BL, BNF, IB = 16, 16, 2, 2
-R0L, R1L, R2L, CGB, CVCM = 53, 536, 444.0, 14, 12
-R0K, R1K, R2K = 54, 534, 443
+R0L, R1L, R2L, CGB, CVCM = 60, 536, 437, 14, 12
+R0K, R1K, R2K = 61, 534, 436
 S4L = 2
 
 # ports, in the order vdd vss nb vcm
@@ -78,7 +78,7 @@ mos('nfet_01v8', X0+3*DX, Y1, 'm_nb', 8, 2, 2, 'nb', 'nb', 'vss', 'vss', 'W/L 8/
 
 # vcm: current-mode (Banba) bandgap, vcm = R2 (Vbe/R1 + dVbe/R0), H8
 Y2 = 700
-text(X0-40, Y2-120, 'vcm: current-mode bandgap (Banba). The error amp holds va = vb; each branch carries Vbe/R1 + ln(8) Vt/R0; m_b3 copies it into R2: vcm = (R2/R1)(Vbe + (R1/R0) ln(8) Vt) = 1.0 V, resistor ratios only')
+text(X0-40, Y2-120, 'vcm: current-mode bandgap (Banba). The error amp holds vb = va + n Vt ln(1.25); each branch carries Vbe/R1 + (ln(8) + n ln(1.25)) Vt/R0; m_b3 copies it into R2: vcm = (R2/R1)(Vbe + (R1/R0)(ln(8) + n ln(1.25)) Vt) = 1.0 V, resistor and device ratios only')
 pp = 'pfet_01v8_lvt'
 mos(pp, X0+0*DX, Y2, 'm_b1', BW, BL, BNF, 'va', 'gb', 'vdd', 'vdd', f'W/L {BW}/{BL} nf={BNF}, ~{IB} uA into va (Q1, r_1a)')
 mos(pp, X0+1*DX, Y2, 'm_b2', BW, BL, BNF, 'vb', 'gb', 'vdd', 'vdd', f'W/L {BW}/{BL} nf={BNF}, ~{IB} uA into vb (r_0 + 8 Q, r_1b)')
@@ -86,14 +86,14 @@ mos(pp, X0+2*DX, Y2, 'm_b3', BW, BL, BNF, 'vcm', 'gb', 'vdd', 'vdd', f'W/L {BW}/
 pnp(X0+0*DX, Y2+300, 'q_1', 'va', 'Q1: one vertical PNP 3.4 x 3.4, diode to vss')
 for i, c in enumerate('abcdefgh'):
     pnp(X0+(i+1)*DX, Y2+300, f'q_2{c}', 'vq', 'Q2: 8 units, each its own instance, around Q1 (common centroid)' if c == 'a' else 'Q2 unit')
-res(X0+0*DX, Y2+600, 'r_0', 'res_high_po_0p35', R0L, 'vb', 'vq', f'R0 ~{R0K} kOhm: ln(8) Vt across it, PTAT')
+res(X0+0*DX, Y2+600, 'r_0', 'res_high_po_0p35', R0L, 'vb', 'vq', f'R0 ~{R0K} kOhm: (ln(8) + n ln(1.25)) Vt across it, PTAT')
 res(X0+1*DX, Y2+600, 'r_1a', 'res_high_po_0p35', R1L, 'va', 'vss', f'R1 ~{R1K} kOhm: Vbe/R1, CTAT; R1/R0 cancels the slopes')
 res(X0+2*DX, Y2+600, 'r_1b', 'res_high_po_0p35', R1L, 'vb', 'vss', 'R1, matched to r_1a')
 res(X0+3*DX, Y2+600, 'r_2', 'res_high_po_0p35', R2L, 'vcm', 'vss', f'R2 ~{R2K} kOhm: vcm = I R2 = 1.0 V')
 mim(X0+4*DX, Y2+600, 'c_vcm', CVCM, CVCM, 'vcm', 'vss', f'~{2*CVCM*CVCM/1000:.2f} pF bypass: with the CMFB gates ~0.6 pF, R2 C ~0.3 us for the start-up')
 # error amp: NMOS lvt pair (inputs at Vbe, 0.55..0.85 V), PMOS mirror load at the
 # density of m_b1..3 so that gb sits where they need it (no systematic offset), output gb
-mos('nfet_01v8_lvt', X0+3*DX, Y2+600+300, 'm_ea', 40, 4, 4, 'gb', 'va', 'bt', 'vss', 'W/L 40/4 nf=4 lvt input on va, weak inversion: 160 um^2, offset x R2/R0 ~8 reaches vcm')
+mos('nfet_01v8_lvt', X0+3*DX, Y2+600+300, 'm_ea', 50, 4, 5, 'gb', 'va', 'bt', 'vss', 'W/L 50/4 nf=5 lvt input on va, 1.25 x m_eb: the amp balances at vb - va = n Vt ln 1.25 (~7 mV), so the cold state va = vb (PNPs barely on, vcm ~0.5 V) is no balance and gb is pulled out of it')
 mos('nfet_01v8_lvt', X0+4*DX, Y2+600+300, 'm_eb', 40, 4, 4, 'ed', 'vb', 'bt', 'vss', 'W/L 40/4 nf=4 input on vb (diode side: vb up, gb up)')
 mos('pfet_01v8_lvt', X0+3*DX, Y2, 'm_la', 10, 16, 1, 'gb', 'ed', 'vdd', 'vdd', 'W/L 10/16 mirror load, output side, |Vgs| as m_b1..3')
 mos('pfet_01v8_lvt', X0+4*DX, Y2, 'm_lb', 10, 16, 1, 'ed', 'ed', 'vdd', 'vdd', 'W/L 10/16 mirror load, diode side')

@@ -207,7 +207,7 @@ series (the switch's drain junction). The branch R*C is 0.061..0.064 ns at tt an
    Failed start-up attempt: sensing va (m_s3 lvt on va, a light node) in place of vcm left a
    second operating point at cold, where both PNPs barely conduct and va = vb = I R1: vcm
    0.42..0.50 V at ff_cold 1.98 V and xf_hi_cold_hv 1.62 and 1.98 V (scratch deck, .op).
-   m_s3 senses vcm again (threshold ~0.6 V, above that state at every corner).
+   m_s3 senses vcm again (threshold ~0.6 V). That state was not gone: see note 8.
 6. **Open: vcm on a fast supply (the 1 us ramp and the 10 ns step); row cm_start_fast
    missed.** On the 10 ns step the reference starts, but m_s4 and then the error amp pull
    gb past its operating point (va and vb lag, R1 534 kOhm with the amp's gates), vcm clips
@@ -328,6 +328,25 @@ series (the switch's drain junction). The branch R*C is 0.061..0.064 ns at tt an
    R-C on gb without a memory (or a compensation that stores no charge the pull leaves
    behind) for xf_hi_cold_hv, and a way back to ~11 mV of vcm sigma with the light gb (a
    lower R1 at more current in place of the quarter-size devices is one).
+
+8. **A second DC state of the reference at cold, 1.62 V: the core dead.** The margins record
+   (`make review`, --schematic, ss_cold, signoff's ngspice set-up) read every device of the
+   core at Vds ~0: its .op had landed on vcm 0.506 V, va = vb = 0.609 V, bp at 0 V and lp at
+   vdd. Bias alone with a load of 3.6 pF on vcm and a .nodeset near that state (va = vb =
+   0.6 V, vcm 0.5 V): .op stays there at ss_cold, ff_cold and xf_hi_cold_hv at 1.62 V
+   (vcm 0.517..0.521 V), and the start-up has released (su2 0.003..0.017 V), so nothing
+   pulls it out. Cause: there the PNPs barely conduct, va = vb = I R1 on both sides, the
+   error amp sees no difference and holds any gb; m_s3 (nfet 1/1) conducts at vcm = 0.5 V
+   against the weak m_sp2 at cold, so the start-up's threshold is not above that state, as
+   note 5 had assumed. m_s3 at 0.42/2 or 0.42/4 did not remove it (ff_cold still there; at
+   xf_hi_cold_hv su2 sat at 0.47 V with gb held). Fix: the error amp is made unbalanced on
+   purpose, m_ea 50/4 nf=5 against m_eb 40/4 nf=4, so it balances only at vb - va = n Vt
+   ln 1.25 (5.7..8.5 mV over the corners, PTAT like the ln 8 term it adds to); at va = vb it
+   pulls gb down and the current rises until the PNPs conduct. R0 53 -> 60 um (54 -> 61
+   kOhm) takes back the added PTAT share and R2 444 -> 437 um re-centres vcm. Bias alone,
+   .op from three starting points (that state, all nodes at 0 V, none) at the eight
+   corners and both supplies: one solution each, vcm 0.996..1.004 V (was 0.992..0.999 V at
+   the normal state), 39.2 uA at tt, 1.62 V, as before.
 
 ## emmtone_cmfb
 
@@ -493,6 +512,11 @@ PMOS loads of every OTA on the node: CM up -> cmc up -> less load current. Suppl
 7. **Trim search edges out of range.** With 32 codes the fastest corners put code 0's
    upper -3 dB edge above 25 MHz and the search's meas failed. Fix: the search and the
    bandpass AC span 3..40 MHz.
+8. **Trim search edges out of range again, on the schematic.** With the CMFB's MIMs cut
+   (emmtone_cmfb 4) each node carries 0.5 pF a side less, and on the schematic netlist
+   (no wiring capacitance) code 0's upper edge at xs_lo_hot_lv passed 40 MHz: the margins
+   record's search failed there (make review). Fix: the search and the trim table sweep
+   3..60 MHz; code 0's upper edge there is 40.6 MHz (margins, make review, --schematic).
 
 ## Layout (emmtone_core and its blocks, layout/)
 
