@@ -28,7 +28,7 @@ mismatch samples at xs_lo_hot_lv).
      - The loop carries gm1's and gm2's distortion Q-fold: both are split-tail
        source-degenerated pairs (res_high_po Rs, gm Rs/2 about 1) at twice the
        current; the pairs' width (30/1) is the compromise of C3 and C4.
-     - im3 testbench, every corner (signoff run): -62.5..-43.6 dBc, worst xf_hi_cold_hv
+     - im3 testbench, every corner (signoff run): -62.4..-43.6 dBc, worst xf_hi_cold_hv
        (row <= -40); 16 mismatch samples there -44.3..-43.3 dBc (H6). ota_im3 (make
        review, schematic leaves): per-OTA -65.0 dBc at
        ss_cold, -72.5 at tt, -64.9 at xf_hi_cold_hv (plan <= -60). Slew ratio I_max/gm
@@ -49,8 +49,8 @@ mismatch samples at xs_lo_hot_lv).
      - The start-up figure is judged against the reference's design current, from the
        time vdd passes 1.62 V; a dead bias reads the rest of the run; a second run from a
        supply step; idd of the whole IP.
-     - startup testbench, every corner (signoff run): 0 us on the ramp, 0.41..0.84 us from
-       the supply step (row <= 2 us), idd 326 uA at tt (row <= 600), 203..524 uA over the
+     - startup testbench, every corner (signoff run): 0 us on the ramp, 0.41..0.82 us from
+       the supply step (row <= 2 us), idd 327 uA at tt (row <= 600), 203..525 uA over the
        corners (H9). Fault bias_no_startup (the start-up device deleted, a patch on
        a copy) fails the startup row (signoff run, faults check). tests/test_meas.py.
    * - F4
@@ -58,24 +58,24 @@ mismatch samples at xs_lo_hot_lv).
      - Gain binds Q; every capacitor branch has the same R C, now by construction: every
        unit of C0 and of the bits is one MIM on its own unit switch (C0's gated on vdd).
        The fit carries the lead: A (1 + s/z)/((1 + s/wd)(1 + s/p)), p judged.
-     - pole testbench, every corner (signoff run): p 2424..12364 MHz (row >= 200, plan >= 600),
-       the loop's Routh-Hurwitz margin 25.2..131.2 (routh.py, each integrator's fitted
-       A, p and z; p/p_min of ideal integrators >= 24.5). pole_code at codes 0 and 31, tt (make review):
+     - pole testbench, every corner (signoff run): p 2415..11059 MHz (row >= 200, plan >= 600),
+       the loop's Routh-Hurwitz margin 25.1..117.5 (routh.py, each integrator's fitted
+       A, p and z; p/p_min of ideal integrators >= 24.4). pole_code at codes 0 and 31, tt (make review):
        p 3964..4184 and 4053..4089 MHz, z 4.48..5.19 and 2.97..3.11 GHz. capbank_rc (make
        review, schematic leaf): R C 0.061..0.064 ns over the 32 codes at tt, 0.097..0.102
        ns at ss_hot, 0.038..0.040 ns at ff_cold: code-independent within 4.6 %, but 0.102
        ns at ss_hot is over the plan's 0.1 ns (signoff/pending, review-F4-rc). Q
-       4.66..5.14, gain -0.62..+0.32 dB (tune, every corner, both supplies). model/routh.py
+       4.66..5.14, gain -0.60..+0.31 dB (tune, every corner, both supplies). model/routh.py
        and the model carry z: tests/test_routh.py holds a net lead (p = 5 wn, z = 4 wn at
        Q = 5, under the lag-only bound) that comes out stable. The loop's Routh-Hurwitz
        margin with each integrator's fitted A, p and z (pole testbench, through routh.py):
-       25.2 (xf_hi_cold_hv) .. 131.2 (xs_lo_hot_lv), 43.0 at tt (pole testbench, signoff run).
+       25.1 (xf_hi_cold_hv) .. 117.5 (xs_lo_hot_lv), 42.4 at tt (pole testbench, signoff run).
    * - F5
      - high
      - fc budget: a fifth trim bit (C2); the trim search aims 0.8 % high to centre the
        drift; vcm and the input CM at 1.0 V; wider nb mirrors and loads (C1).
-     - tune testbench, every corner, both supplies (signoff run): fc 9.76..10.25 MHz (row
-       9.5..10.5), drift 0.18..2.03 % (stretch <= 3 met; the plan's +-0.8 % share not met,
+     - tune testbench, every corner, both supplies (signoff run): fc 9.76..10.26 MHz (row
+       9.5..10.5), drift 0.21..2.04 % (stretch <= 3 met; the plan's +-0.8 % share not met,
        signoff/pending, review-F5-temperature). tune_code at codes 0 and 31 (make review):
        fc at 27 C from 16.36 (code 0) to 5.50 MHz (code 31) at ss, 25.94 to 9.29 MHz at ff.
        margins (make review, --schematic): least saturation margin 226 mV at ss_cold
@@ -85,14 +85,14 @@ mismatch samples at xs_lo_hot_lv).
      - Ringing is half the peak-to-peak from 3 us over the first peak, both from the
        settled value, so the finite-gain DC step is not read as ringing.
      - tests/test_meas.py (a decaying sine plus 2 % DC reads under 1 %, an undamped one
-       about 100 %); step testbench, every corner: 2.3e-7..2.5e-6 % (row <= 1).
+       about 100 %); step testbench, every corner: 1.8e-7..2.5e-6 % (row <= 1).
    * - R2-1
      - medium
      - The output is the bp node, so the detector is part of C1: the output's load is
        0.2 pF +- 0.02 pF a side in all (port condition), a fixed MIM making up a lighter
        detector.
      - tune_load testbench, every corner (signoff run), code found at 0.2 pF and held at 0.18
-       and 0.22 pF: 9.74..10.28 MHz (project row fc_load, 9.5..10.5).
+       and 0.22 pF: 9.74..10.29 MHz (project row fc_load, 9.5..10.5).
    * - C1
      - high
      - Cause, from the operating point at ss, R and C low, 85 C, 1.62 V (schematic): the
@@ -102,7 +102,7 @@ mismatch samples at xs_lo_hot_lv).
        wide (Vdsat ~0.2 V), pairs 30/1 (4/1); lvt loads were tried first and latched the
        CM (doc/design-notes.md, emmtone_ota 3, 4).
      - xs_lo_hot_lv is a corner of signoff/emmtone.toml, so every row runs there: Q 4.66,
-       gain -0.62 dB at 1.62 V (4.82, -0.31 dB at 1.98 V), function 19.9 dB. The 16
+       gain -0.60 dB at 1.62 V (4.83, -0.30 dB at 1.98 V), function 19.9 dB. The 16
        fixed-seed mismatch samples there, once, outside CI, before H (``signoff sim
        signoff/emmtone.toml tune --corner xs_lo_hot_lv``): fc 9.82..10.00 MHz, Q
        4.40..4.61, gain -0.89..-0.59 dB, all inside the rows. Operating point there
@@ -131,7 +131,7 @@ mismatch samples at xs_lo_hot_lv).
      - One recorded attempt at the resistor TC: the integrator pairs nearer weak
        inversion, whose gm rises with T against Rs (doc/design-notes.md, emmtone_bias 3);
        it works in part.
-     - tune drift_pct at xf_hi_hot_lv and the other seven corners in CI: 0.18..2.03 %,
+     - tune drift_pct at xf_hi_hot_lv and the other seven corners in CI: 0.21..2.04 %,
        worst xf_hi_hot_lv (was 3.09 %; every crossing 0.55..2.13 %, make crossings, before
        H); stretch row <= 3 % met.
    * - C5
@@ -166,9 +166,9 @@ mismatch samples at xs_lo_hot_lv).
        appeared on the fast ramp: the reference's start overshoots to about 1.7 V and
        holds both CM loops at the rail (emmtone_bias 6).
      - Project rows. cm_start_ramp (startup testbench, 100 us ramp, every corner, signoff
-       run): 0.007..2.64 mV (limit 20), met. cm_start_fast (function testbench, 1 us
-       ramp): 95 (xs_lo_hot_lv) .. 930 mV (xf_hi_cold_hv), 256 mV at tt, missed after
-       seven recorded attempts (signoff/pending); with the shunt vcm of before H8 it was
+       run): 0.004..2.91 mV (limit 20), met. cm_start_fast (function testbench, 1 us
+       ramp): 75 (xs_lo_hot_lv) .. 919 mV (xf_hi_cold_hv), 179 mV at tt, missed after
+       two rounds of recorded attempts (signoff/pending; emmtone_bias 6, 7); with the shunt vcm of before H8 it was
        0.15..12.4 mV (function testbench, every corner, extracted core, runs of the CMFB
        change).
    * - H3
@@ -207,14 +207,14 @@ mismatch samples at xs_lo_hot_lv).
        error amp unbalanced 1.25 : 1 (emmtone_bias 8): one .op solution from three
        starting points at every corner and both supplies (bias alone).
      - Project row out_cm (tune testbench, every corner, 1.62 and 1.98 V, signoff run):
-       0.963..0.972 V (limit 0.95..1.05), was 0.888..1.089 V; vcm 0.998..1.002 V. The
-       CMFB holds the output 30..37 mV under vcm.
+       0.971..0.981 V (limit 0.95..1.05), was 0.888..1.089 V; vcm 1.004..1.011 V. The
+       CMFB holds the output 28..38 mV under vcm.
    * - H9
      - low
      - The datasheet gives idd at every corner with its maximum, and over mismatch at tt.
      - doc/datasheet.md (startup testbench, every corner, signoff run: 203 uA at
-       xf_hi_cold_hv .. 524 uA at xs_lo_hot_lv, 326 uA at tt; 8 samples at tt, make
-       datasheet).
+       xf_hi_cold_hv .. 525 uA at xs_lo_hot_lv, 327 uA at tt; 8 samples at tt, make
+       datasheet: 321..332 uA).
    * - H10
      - low
      - Where the trim pins are described, the deviation from the specification's 4-bit
@@ -228,5 +228,7 @@ mismatch samples at xs_lo_hot_lv).
        place at today's figures; the rule that the trim pins are never left floating
        (datasheet pin table and operating conditions); tests/cases/ holds the project's
        own test inputs.
-     - doc/datasheet.md (make datasheet); reading benches/trim_search.inc,
+     - doc/datasheet.md (psrr testbench, tt, 8 fixed-seed samples, make datasheet): to
+       the output CM -6.8..-6.4 dB, to the differential output -46.6..-33.2 dB; reading
+       benches/trim_search.inc,
        xschem/emmtone_capbank.sch, xschem/emmtone_ota.sch; tests/cases/routh_h1.txt.

@@ -115,7 +115,11 @@ def read_values(path):
 
 def parse_where(where):
     """'tt temp=85.0 vdd=1.62' -> ('tt', {'temp': 85.0, 'vdd': 1.62}); a sample
-    'tt sample 3' -> ('tt', {'sample': 3})."""
+    'tt sample 3' -> ('tt', {'sample': 3}); a statistic over samples
+    'xf_hi_cold_hv, sigma/mean of 16 samples' -> ('xf_hi_cold_hv', {'samples': 16})."""
+    m = re.fullmatch(r"([a-z_0-9]+), sigma/mean of (\d+) samples", where.strip())
+    if m:
+        return m.group(1), {"samples": int(m.group(2))}
     parts = where.split()
     if not parts:
         raise DatasheetError("empty where")
@@ -356,9 +360,14 @@ def load_samples(runs, name, bench, figures):
     base = os.path.join(runs, name, "spec", bench)
     out = []
     dirs = []
-    for r in corner_dirs(base):
+    runs_here = corner_dirs(base)
+    for r in runs_here:
         m = re.fullmatch(r"tt_sample_(\d+)", r)
         if not m:
+            # signoff sim runs the nominal corner beside the samples when a row reads the
+            # bench at tt; that run is no sample. Anything else, or tt alone, is refused.
+            if r == "tt" and any(x.startswith("tt_sample_") for x in runs_here):
+                continue
             raise DatasheetError("%s: a run %s: run it with --corner tt --samples N" % (base, r))
         printed = read_printed(os.path.join(base, r, "run.log"))
         figs = {}
@@ -558,6 +567,8 @@ def label_points(row, points):
         corner, cond = parse_where(where)
         if "sample" in cond:
             lab = "sample %d" % cond["sample"]
+        elif "samples" in cond:
+            lab = "sigma/mean of %d samples" % cond["samples"]
         elif "vdd" in cond:
             lab = "%g V" % cond["vdd"]
         else:
@@ -609,6 +620,26 @@ def row_summary(row, points):
 
 
 FIGURE_UNITS = {"ua": "uA", "mv": "mV", "v": "V", "db": "dB", "dbc": "dBc", "mhz": "MHz", "pct": "%"}
+
+
+def sample_points(spec, printed):
+    """A statistic row's own samples: [('CORNER sample N', value)] of the figure its bench
+    printed in each CORNER_sample_N run of the row's corners (values.csv holds only the
+    statistic). Each sample must print the figure once; fewer than two samples fail."""
+    bench, fig = spec["figure"].split(".", 1)
+    out = []
+    for corner in spec.get("corners", []):
+        for run, figs in sorted(printed.items()):
+            m = re.fullmatch(re.escape(corner) + r"_sample_(\d+)", run)
+            if not m:
+                continue
+            v = figs.get(fig, [])
+            if len(v) != 1:
+                raise DatasheetError("%s run %s printed %s %d times, not once" % (bench, run, fig, len(v)))
+            out.append(("%s sample %d" % (corner, int(m.group(1))), v[0]))
+    if len(out) < 2:
+        raise DatasheetError("row %s: fewer than 2 samples of %s" % (spec["name"], spec["figure"]))
+    return sorted(out, key=lambda p: (p[0].split()[0], int(p[0].split()[-1])))
 
 
 def statistic_of(spec, values):
@@ -1031,11 +1062,16 @@ def main(argv=None):
             char_rows.append([sp["name"], about, "-", "-", "-", limit_text(sp), unit,
                               "not measured", status])
             continue
-        s = row_summary(sp["name"], pts)
         if "statistic" in sp:
-            # the limit is on the statistic; min, typ and max are the samples' own figures
+            # the limit is on the statistic (the report's one figure); min, typ and max are
+            # the samples' own figures, read from the bench's sample runs
             fig_unit = FIGURE_UNITS.get(sp["figure"].rsplit("_", 1)[-1], "")
-            stat = statistic_of(sp, [v for _, v in pts])
+            samples = sample_points(sp, report.printed(sp["figure"].split(".", 1)[0]))
+            stat = statistic_of(sp, [v for _, v in samples])
+            if len(pts) != 1 or abs(stat - pts[0][1]) > 1e-6 * max(1.0, abs(stat)):
+                raise DatasheetError("row %s: the samples give %s = %g, the report %s"
+                                     % (sp["name"], sp["statistic"], stat, [v for _, v in pts]))
+            s = row_summary(sp["name"], samples)
             char_rows.append([sp["name"], about,
                               "%s %s (%s)" % (fmt(s["min"]), fig_unit, s["min_at"]),
                               "%s %s" % (s["typ"], fig_unit),
@@ -1043,6 +1079,7 @@ def main(argv=None):
                               "%s: %s" % (sp["statistic"], limit_text(sp)), unit,
                               "%s; %s = %s" % (s["how"], sp["statistic"], fmt(stat)), status])
             continue
+        s = row_summary(sp["name"], pts)
         char_rows.append([sp["name"] + (" (stretch)" if sp.get("stretch") else ""), about,
                           "%s (%s)" % (fmt(s["min"]), s["min_at"]), s["typ"],
                           "%s (%s)" % (fmt(s["max"]), s["max_at"]), limit_text(sp), unit,

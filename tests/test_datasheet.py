@@ -159,6 +159,9 @@ def test_parse_where():
     assert ds.parse_where("tt temp=-40.0 vdd=1.62") == ("tt", {"temp": -40.0, "vdd": 1.62})
     assert ds.parse_where("tt sample 3") == ("tt", {"sample": 3})
     assert ds.parse_where("xf_hi_cold_hv") == ("xf_hi_cold_hv", {})
+    assert ds.parse_where("xf_hi_cold_hv, sigma/mean of 16 samples") == ("xf_hi_cold_hv", {"samples": 16})
+    with pytest.raises(ds.DatasheetError):
+        ds.parse_where("xf_hi_cold_hv, sigma/mean of many samples")
     with pytest.raises(ds.DatasheetError):
         ds.parse_where("tt hot")
     with pytest.raises(ds.DatasheetError):
@@ -259,9 +262,23 @@ def test_load_samples_refuses_a_corner_run_and_a_missing_figure(tmp_path):
         ds.load_samples(str(tmp_path), "idd_mm", "startup", ("idd_ua",))
     other = tmp_path / "o"
     _sample_run(other, "tt", "idd_ua = 320.0\n")
+    with pytest.raises(ds.DatasheetError):
+        ds.load_samples(str(other), "idd_mm", "startup", ("idd_ua",))
+    _sample_run(other, "ss_cold", "idd_ua = 320.0\n")
     _sample_run(other, "tt_sample_1", "idd_ua = 320.0\n")
     with pytest.raises(ds.DatasheetError):
         ds.load_samples(str(other), "idd_mm", "startup", ("idd_ua",))
+
+
+def test_load_samples_skips_the_nominal_run_beside_the_samples(tmp_path):
+    """signoff sim runs tt itself beside the samples when a row reads the testbench there:
+    that run is not a sample and is left out; the samples are read as before."""
+    _sample_run(tmp_path, "tt", "idd_ua = 999.0\n")
+    _sample_run(tmp_path, "tt_sample_2", "idd_ua = 330.5\n")
+    _sample_run(tmp_path, "tt_sample_1", "idd_ua = 320.0\n")
+    got, dirs = ds.load_samples(str(tmp_path), "idd_mm", "startup", ("idd_ua",))
+    assert got == [(1, {"idd_ua": 320.0}), (2, {"idd_ua": 330.5})]
+    assert [d for d, _ in dirs] == ["idd_mm tt_sample_1", "idd_mm tt_sample_2"]
 
 
 def test_least_window_margin_either_edge_both_orders():
@@ -281,3 +298,28 @@ def test_least_window_margin_refuses_nothing_and_nan():
         ds.least_window_margin([], 9.5, 10.5)
     with pytest.raises(ds.DatasheetError):
         ds.least_window_margin([("a", "", float("nan"))], 9.5, 10.5)
+
+
+# ---------------------------------------------------------------- A STATISTIC ROW'S SAMPLES
+IREF = {"name": "iref_mismatch", "figure": "im3.iref_ua", "statistic": "sigma/mean",
+        "corners": ["xf_hi_cold_hv"]}
+
+
+def test_sample_points_reads_the_corner_samples_in_order():
+    printed = {"xf_hi_cold_hv_sample_10": {"iref_ua": [6.3]}, "xf_hi_cold_hv_sample_2": {"iref_ua": [5.8]},
+               "xf_hi_cold_hv": {"iref_ua": [6.0]}, "tt_sample_1": {"iref_ua": [10.0]}}
+    got = ds.sample_points(IREF, printed)
+    assert got == [("xf_hi_cold_hv sample 2", 5.8), ("xf_hi_cold_hv sample 10", 6.3)]
+    # sigma/mean of 5.8 and 6.3: sigma 0.35355, mean 6.05
+    assert ds.statistic_of(IREF, [v for _, v in got]) == pytest.approx(0.0584385, rel=1e-5)
+
+
+def test_sample_points_refuses_a_figure_printed_twice_or_too_few_samples():
+    with pytest.raises(ds.DatasheetError):
+        ds.sample_points(IREF, {"xf_hi_cold_hv_sample_1": {"iref_ua": [5.8, 5.9]},
+                                "xf_hi_cold_hv_sample_2": {"iref_ua": [6.0]}})
+    with pytest.raises(ds.DatasheetError):
+        ds.sample_points(IREF, {"xf_hi_cold_hv_sample_1": {"iref_ua": [5.8]},
+                                "xf_hi_cold_hv_sample_2": {"im3_dbc": [-44.0]}})
+    with pytest.raises(ds.DatasheetError):
+        ds.sample_points(IREF, {"xf_hi_cold_hv_sample_1": {"iref_ua": [5.8]}, "tt_sample_2": {"iref_ua": [6.0]}})

@@ -54,29 +54,33 @@ trimmed filter first searches the code at 27 C and 1.8 V.
 
 | row | limit | result, worst (where) | testbench | corners | netlist |
 |---|---|---|---|---|---|
-| fc | 9.5..10.5 MHz | 9.76..10.25 MHz (ss_hot 1.62 V, xf_hi_cold_hv 1.98 V) | tune | all eight, 1.62 and 1.98 V | extracted core |
+| fc | 9.5..10.5 MHz | 9.76..10.26 MHz (ss_hot 1.62 V, xf_hi_cold_hv 1.98 V) | tune | all eight, 1.62 and 1.98 V | extracted core |
 | q | 4.0..6.0 | 4.66..5.14 (xs_lo_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
-| gain | -1.5..+1.5 dB | -0.62..+0.32 dB (xs_lo_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
+| gain | -1.5..+1.5 dB | -0.60..+0.31 dB (xs_lo_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
 | im3 | <= -40 dBc | -43.6 dBc (xf_hi_cold_hv) | im3 | all eight | extracted core |
-| pole | >= 200 MHz | 2424 MHz (xf_hi_cold_hv); Routh-Hurwitz margin (routh.py, fitted A, p, z) 25.2..131.2 | pole | all eight | extracted core |
+| pole | >= 200 MHz | 2415 MHz (xf_hi_cold_hv); Routh-Hurwitz margin (routh.py, fitted A, p, z) 25.1..117.5 | pole | all eight | extracted core |
 | ring | <= 1 % | 2.5e-6 % (xf_hi_hot_lv) | step | all eight | extracted core |
-| startup | <= 2 us | 0.84 us (xf_hi_cold_hv) | startup | all eight | extracted core, schematic bias |
-| idd | <= 600 uA | 326 uA at tt; 203..524 uA over the corners (max xs_lo_hot_lv, datasheet) | startup | tt (row); all eight | extracted core |
+| startup | <= 2 us | 0.82 us (xf_hi_hot_lv) | startup | all eight | extracted core, schematic bias |
+| idd | <= 600 uA | 327 uA at tt; 203..525 uA over the corners (max xs_lo_hot_lv, datasheet) | startup | tt (row); all eight | extracted core |
 | fc, q, gain under mismatch | as above | 9.94..10.22 MHz, 4.92..5.01, -0.04..+0.10 dB | tune | tt, 16 samples | extracted core |
 | function_tt | >= 16 dB | 20.5 dB | function | tt | extracted core |
 | function | >= 16 dB | 19.9 dB (xs_lo_hot_lv) | function | all eight | extracted core |
 | cmfb_pm | >= 45 deg | 62.4 deg (ss_cold) | cmfb | all eight, both loops | extracted core |
 | fc_load (project row) | 9.5..10.5 MHz | 9.74..10.28 MHz | tune_load | all eight | extracted core |
-| cm_start_ramp (project row, H2, H7) | <= 20 mV | 2.64 mV (ff_hot) | startup, 100 us ramp | all eight | extracted core |
-| cm_start_fast (project row, H2, H7) | <= 20 mV | 930 mV (xf_hi_cold_hv), 95..930 mV, **missed** (pending, seven recorded attempts) | function, 1 us ramp | all eight | extracted core |
-| out_cm (project row, H8) | 0.95..1.05 V | 0.963..0.972 V (ss_cold 1.62 V) | tune | all eight, both supplies | extracted core |
+| cm_start_ramp (project row, H2, H7) | <= 20 mV | 2.91 mV (ff_hot) | startup, 100 us ramp | all eight | extracted core |
+| cm_start_fast (project row, H2, H7) | <= 20 mV | 919 mV (xf_hi_cold_hv), 75..919 mV, 179 mV at tt, **missed** (pending, two rounds of recorded attempts) | function, 1 us ramp | all eight | extracted core |
+| out_cm (project row, H8) | 0.95..1.05 V | 0.971..0.981 V (ss_cold 1.62 V) | tune | all eight, both supplies | extracted core |
 | im3_mismatch (project row, H6) | <= -40 dBc | -43.3 dBc; -44.3..-43.3 dBc | im3 | xf_hi_cold_hv, 16 samples | extracted core |
 | iref_mismatch (project row, H6) | sigma/mean <= 3.3 % | 2.4 % (5.82..6.34 uA) | im3 | xf_hi_cold_hv, 16 samples | schematic bias |
-| fc_drift (stretch) | <= 3 % | 2.03 % (xf_hi_hot_lv 1.98 V) | tune | all eight, both supplies | extracted core |
+| fc_drift (stretch) | <= 3 % | 2.04 % (xf_hi_hot_lv 1.98 V) | tune | all eight, both supplies | extracted core |
 | noise (stretch) | <= 300 uV | 378 uV (xf_hi_hot_lv), missed | noise | all eight | extracted core |
-| model_fc | <= 5 % | 0.142 % (xf_hi_hot_lv); 0.075..0.142 % | model | all eight | extracted core against the model |
-| model_q | <= 5 % | 0.45 % (tt); 0.33..0.45 % | model | all eight | extracted core against the model |
+| model_fc | <= 5 % | 0.105 % (xf_hi_cold_hv); 0.077..0.105 % | model | all eight | extracted core against the model |
+| model_q | <= 5 % | 0.45 % (tt); 0.36..0.45 % | model | all eight | extracted core against the model |
 | trim code chosen (C2) | 2..29 | 9 (xf_hi_*) .. 28 (xs_lo_hot_lv); tt 17, ss 10, ff 27 | tune | all eight | extracted core |
+
+Supply rejection at 10 MHz (psrr testbench, tt, 8 fixed-seed mismatch samples, `make
+datasheet`): -6.8..-6.4 dB to the output's common mode (the CM loops' bandwidth is a few
+MHz), -46.6..-33.2 dB to its differential voltage (from mismatch alone).
 
 The core alone, `signoff run signoff/emmtone_core.toml` (kind analog; corners tt, ss_hot,
 ff_cold): SIGNOFF PASS. DRC: zero errors in the PDK's KLayout deck and in Magic's full
@@ -91,15 +95,15 @@ once outside CI on the extracted core before the H2, H6 and H8 changes: doc/cros
 (`make crossings`).
 
 The stability-margined loop, at tt (pole testbench, extracted core): each integrator's
-lag pole, fitted from its OTA's transconductance in place, is 3937 MHz (gm1) and
-4333 MHz (gm2); with ideal integrators, wn = 2 pi 10 MHz and Q = 5 the Routh-Hurwitz
+lag pole, fitted from its OTA's transconductance in place, is 3886 MHz (gm1) and
+4276 MHz (gm2); with ideal integrators, wn = 2 pi 10 MHz and Q = 5 the Routh-Hurwitz
 bound is p_min = wn (4Q - 1/Q)/2 = 99 MHz. With each integrator's fitted gain, pole
-and lead, model/routh.py puts the loop's margin p/p_min at 43.0 at tt and 25.2
-(xf_hi_cold_hv) .. 131.2 (xs_lo_hot_lv) over the corners (pole testbench, rh_margin).
+and lead, model/routh.py puts the loop's margin p/p_min at 42.4 at tt and 25.1
+(xf_hi_cold_hv) .. 117.5 (xs_lo_hot_lv) over the corners (pole testbench, rh_margin).
 
 The real-number model (model testbench, every corner: the in-place fits set its
 parameters, then Icarus runs it and its fc and Q are measured as the transistors'
-are) agrees with the extracted core within 0.15 % in fc and 0.46 % in Q. Records too
+are) agrees with the extracted core within 0.11 % in fc and 0.45 % in Q. Records too
 long for CI use it (`make model-records`, doc/model-records.md): IM3 against tone
 level, a 32 us output spectrum, and fc and Q against each integrator's gain and pole.
 
@@ -160,7 +164,7 @@ and cmc_lp/cmg_lp, each CM loop's two ends (the CMFB output and the load gates),
 the cmfb testbench opens the loop; lpp/lpn, the lp node, for the pole testbench's in-place fits.
 
 Port conditions: input CM 1.0 V +- 50 mV, source <= 1 kOhm a side, up to 50 mVpp
-differential a tone; the output is the bp integrating node itself, its CM 0.963..0.972 V
+differential a tone; the output is the bp integrating node itself, its CM 0.971..0.981 V
 over the corners and supplies (row out_cm, tune testbench), and its load counts in C1,
 so it must carry 0.2 pF +- 0.02 pF a side in all, a fixed MIM making up a lighter
 detector (design review R2-1); trim pins static, each tied to vdd or vss and never left
@@ -174,9 +178,11 @@ Four bits of 3 % could not hold every corner with a code to spare after extracti
 slow, R and C low corner needs the most C and the fast, R and C high corner the least,
 and a 3 % step leaves half a step of the 5 % window to the drift; design review C2 and
 doc/design-notes.md, emmtone_capbank 5), so the IP has five trim pins, code 0..31, whose
-step falls from about 5 % at code 0 to 2 % at code 31 (C grows by one unit a code, so
-the relative step shrinks). The step at each corner's chosen code: STEPS (trim_table
-testbench, make datasheet).
+step falls from 6.2 % (code 0 to 1) to 2.1 % (code 30 to 31) at tt (C grows by one unit
+a code, so the relative step shrinks). The step at each corner's chosen code, to the
+next code up: tt (17) 3.0 %, ss_hot and ss_cold (10) 3.9 %, ff_hot and ff_cold (27)
+2.3 %, xs_lo_hot_lv (28) 2.2 %, xf_hi_cold_hv and xf_hi_hot_lv (9) 4.1 % (trim_table
+testbench at each corner, make datasheet; doc/datasheet.md gives both neighbours).
 
 ## Tools
 

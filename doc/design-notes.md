@@ -346,7 +346,11 @@ series (the switch's drain junction). The branch R*C is 0.061..0.064 ns at tt an
    kOhm) takes back the added PTAT share and R2 444 -> 437 um re-centres vcm. Bias alone,
    .op from three starting points (that state, all nodes at 0 V, none) at the eight
    corners and both supplies: one solution each, vcm 0.996..1.004 V (was 0.992..0.999 V at
-   the normal state), 39.2 uA at tt, 1.62 V, as before.
+   the normal state), 39.2 uA at tt, 1.62 V, as before. In the IP after the trim search
+   (tune testbench, eight corners, both supplies, signoff run, extracted core): vcm
+   1.004..1.011 V, out_cm 0.971..0.981 V; margins (make review, --schematic) reads the
+   right state at ss_cold again (least margin 226 mV). cm_start_fast is still missed,
+   75..919 mV (function testbench, signoff run).
 
 ## emmtone_cmfb
 
