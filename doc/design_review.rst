@@ -196,9 +196,10 @@ mismatch samples at xs_lo_hot_lv).
        the same inversion level), r_b res_high_po_2p85 at the same 15 kOhm; the current
        stays at 10 uA at tt (doc/design-notes.md, emmtone_bias 4).
      - Project rows at xf_hi_cold_hv, 16 fixed-seed mismatch samples (im3 testbench,
-       signoff run): im3_mismatch -44.3..-43.3 dBc (limit -40), iref_mismatch sigma/mean
-       2.4 % (limit 3.3 %), the reference current 5.82..6.34 uA (was about 10 % sigma,
-       4.63..6.27 uA over 8 samples).
+       signoff run of the datasheet): im3_mismatch -44.4..-43.3 dBc (limit -40),
+       iref_mismatch sigma/mean 2.4 % (limit 3.3 %), the reference current 5.82..6.34 uA
+       (was about 10 % sigma, 4.63..6.27 uA over 8 samples). CI runs samples 1..8 (with 16
+       it took 32 min, over its 30 min aim): -44.3..-43.4 dBc, 2.6 %.
    * - H8
      - medium
      - vcm from a current-mode (Banba) bandgap on the PDK's vertical PNP, resistor

@@ -70,13 +70,18 @@ trimmed filter first searches the code at 27 C and 1.8 V.
 | cm_start_ramp (project row, H2, H7) | <= 20 mV | 2.91 mV (ff_hot) | startup, 100 us ramp | all eight | extracted core |
 | cm_start_fast (project row, H2, H7) | <= 20 mV | 919 mV (xf_hi_cold_hv), 75..919 mV, 179 mV at tt, **missed** (pending, two rounds of recorded attempts) | function, 1 us ramp | all eight | extracted core |
 | out_cm (project row, H8) | 0.95..1.05 V | 0.971..0.981 V (ss_cold 1.62 V) | tune | all eight, both supplies | extracted core |
-| im3_mismatch (project row, H6) | <= -40 dBc | -43.3 dBc; -44.3..-43.3 dBc | im3 | xf_hi_cold_hv, 16 samples | extracted core |
-| iref_mismatch (project row, H6) | sigma/mean <= 3.3 % | 2.4 % (5.82..6.34 uA) | im3 | xf_hi_cold_hv, 16 samples | schematic bias |
+| im3_mismatch (project row, H6) | <= -40 dBc | -43.3 dBc; -44.4..-43.3 dBc over 16 samples (samples 1..8, as CI runs them: -44.3..-43.4) | im3 | xf_hi_cold_hv, 16 samples here, 8 in CI | extracted core |
+| iref_mismatch (project row, H6) | sigma/mean <= 3.3 % | 2.4 % over 16 samples (5.82..6.34 uA); 2.6 % over samples 1..8 | im3 | xf_hi_cold_hv, 16 samples here, 8 in CI | schematic bias |
 | fc_drift (stretch) | <= 3 % | 2.04 % (xf_hi_hot_lv 1.98 V) | tune | all eight, both supplies | extracted core |
 | noise (stretch) | <= 300 uV | 378 uV (xf_hi_hot_lv), missed | noise | all eight | extracted core |
 | model_fc | <= 5 % | 0.105 % (xf_hi_cold_hv); 0.077..0.105 % | model | all eight | extracted core against the model |
 | model_q | <= 5 % | 0.45 % (tt); 0.36..0.45 % | model | all eight | extracted core against the model |
 | trim code chosen (C2) | 2..29 | 9 (xf_hi_*) .. 28 (xs_lo_hot_lv); tt 17, ss 10, ff 27 | tune | all eight | extracted core |
+
+The two mismatch rows run 8 fixed-seed samples in CI, not the 16 that design review H6
+asks for: with 16, `.ci/run` took 32 min on 8 cores and 210 core-minutes, over its 30
+minute aim; the 16-sample figures above are from the datasheet's run (signoff/emmtone.toml
+says so beside the rows).
 
 Supply rejection at 10 MHz (psrr testbench, tt, 8 fixed-seed mismatch samples, `make
 datasheet`): -6.8..-6.4 dB to the output's common mode (the CM loops' bandwidth is a few
