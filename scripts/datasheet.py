@@ -116,8 +116,9 @@ def read_values(path):
 def parse_where(where):
     """'tt temp=85.0 vdd=1.62' -> ('tt', {'temp': 85.0, 'vdd': 1.62}); a sample
     'tt sample 3' -> ('tt', {'sample': 3}); a statistic over samples
-    'xf_hi_cold_hv, sigma/mean of 16 samples' -> ('xf_hi_cold_hv', {'samples': 16})."""
-    m = re.fullmatch(r"([a-z_0-9]+), sigma/mean of (\d+) samples", where.strip())
+    'xf_hi_cold_hv, sigma/mean of 16 samples' -> ('xf_hi_cold_hv', {'samples': 16}), for any
+    statistic that statistic_of knows."""
+    m = re.fullmatch(r"([a-z_0-9]+), (?:mean|sigma|3sigma|sigma/mean) of (\d+) samples", where.strip())
     if m:
         return m.group(1), {"samples": int(m.group(2))}
     parts = where.split()
@@ -629,17 +630,19 @@ def sample_points(spec, printed):
     bench, fig = spec["figure"].split(".", 1)
     out = []
     for corner in spec.get("corners", []):
-        for run, figs in sorted(printed.items()):
+        found = []
+        for run, figs in printed.items():
             m = re.fullmatch(re.escape(corner) + r"_sample_(\d+)", run)
             if not m:
                 continue
             v = figs.get(fig, [])
             if len(v) != 1:
                 raise DatasheetError("%s run %s printed %s %d times, not once" % (bench, run, fig, len(v)))
-            out.append(("%s sample %d" % (corner, int(m.group(1))), v[0]))
+            found.append((int(m.group(1)), v[0]))
+        out += [("%s sample %d" % (corner, n), v) for n, v in sorted(found)]
     if len(out) < 2:
         raise DatasheetError("row %s: fewer than 2 samples of %s" % (spec["name"], spec["figure"]))
-    return sorted(out, key=lambda p: (p[0].split()[0], int(p[0].split()[-1])))
+    return out
 
 
 def statistic_of(spec, values):
