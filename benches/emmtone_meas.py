@@ -207,6 +207,44 @@ def cm_error_mv(t, cms, finals, t_at, window=0.0):
     return 1e3 * worst
 
 
+def t_ready_us(t, cms, finals, t_on, tol=0.020, window=0.0):
+    """Power-up readiness in us (design review L1, L7): the time after t_on from
+    which every common mode stays within tol (V) of its final value for good.
+    With a window, each CM is first the mean over [t, t + window] (a common
+    period of the tones), on a uniform grid of window/50. A CM still outside
+    at the end returns the time from t_on to the end, a lower bound, and says
+    so; one within tol from t_on returns 0."""
+    if len(cms) != len(finals) or not cms:
+        raise MeasureError("one final value a common mode")
+    last = None
+    for cm, final in zip(cms, finals):
+        tt, x = _check_series(t, cm)
+        if not math.isfinite(final):
+            raise MeasureError("non-finite final value")
+        if not tt[0] <= t_on < tt[-1] - window:
+            raise MeasureError("t_on %g s is not inside the data %g..%g s" % (t_on, tt[0], tt[-1]))
+        if window > 0:
+            step = window / 50
+            grid = np.arange(t_on, tt[-1] + step / 2, step)
+            xu = np.interp(grid, tt, x)
+            csum = np.concatenate([[0.0], np.cumsum(xu)])
+            v = (csum[50:] - csum[:-50]) / 50
+            g = grid[:v.size]
+        else:
+            keep = tt >= t_on
+            g, v = tt[keep], x[keep]
+        outside = np.nonzero(np.abs(v - final) > tol)[0]
+        if outside.size == 0:
+            continue
+        if outside[-1] == v.size - 1:
+            print("emmtone_meas: a common mode is still %.1f mV from its final value at the end "
+                  "of the run" % (1e3 * abs(v[-1] - final)), file=sys.stderr)
+            return (tt[-1] - t_on) * 1e6
+        t_in = g[outside[-1] + 1]
+        last = t_in if last is None else max(last, t_in)
+    return 0.0 if last is None else max(0.0, (last - t_on) * 1e6)
+
+
 def read_op(path, ncols):
     """The values of an ngspice wrdata of an operating point (one row, ncols vectors)."""
     data = _load(path)
@@ -220,6 +258,98 @@ def t_supply(t_ramp, vdd, v_on=1.62):
     if not (math.isfinite(vdd) and vdd >= v_on):
         raise MeasureError("the supply %g V does not reach %g V" % (vdd, v_on))
     return t_ramp * v_on / vdd
+
+
+# ---------------------------------------------------------------- CALIBRATION MODE
+def rising_edges(t, x, vth):
+    """The times at which x rises through vth, linear between samples."""
+    t, x = _check_series(t, x)
+    i = np.nonzero((x[:-1] < vth) & (x[1:] >= vth))[0]
+    return t[i] + (vth - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
+
+
+def osc_frequency(t, x, vth, t0, t1, min_periods=16):
+    """Frequency in Hz of the rising edges of x through vth in [t0, t1]: the
+    least-squares period over at least min_periods periods. A double or missing
+    edge (a period off the median by 20 %) fails."""
+    e = rising_edges(t, x, vth)
+    e = e[(e >= t0) & (e <= t1)]
+    if e.size < min_periods + 1:
+        raise MeasureError("%d rising edges in %g..%g s, need %d" % (e.size, t0, t1, min_periods + 1))
+    d = np.diff(e)
+    med = float(np.median(d))
+    if np.any(np.abs(d - med) > 0.2 * med):
+        raise MeasureError("irregular edges: periods %g..%g s about %g s" % (d.min(), d.max(), med))
+    return 1.0 / float(np.polyfit(np.arange(e.size), e, 1)[0])
+
+
+def osc_amplitude(t, x, freq, t0, t1, points_per_period=64):
+    """Mean over the whole periods of freq in [t0, t1] of half x's peak-to-peak
+    in each period."""
+    t, x = _check_series(t, x)
+    if not (freq > 0 and t[0] <= t0 < t1 <= t[-1] * (1 + 1e-12)):
+        raise MeasureError("window %g..%g s or frequency %g Hz outside the data" % (t0, t1, freq))
+    n = int(math.floor((t1 - t0) * freq))
+    if n < 1:
+        raise MeasureError("the window holds no whole period")
+    tu = t0 + (np.arange(n * points_per_period) + 0.5) / (freq * points_per_period)
+    xu = np.interp(tu, t, x).reshape(n, points_per_period)
+    return float(np.mean(0.5 * (xu.max(axis=1) - xu.min(axis=1))))
+
+
+def window_mean(t, x, t0, t1):
+    """Time-weighted mean of x over [t0, t1] (a uniform grid of 2000 points)."""
+    t, x = _check_series(t, x)
+    if not (t[0] <= t0 < t1 <= t[-1] * (1 + 1e-12)):
+        raise MeasureError("window %g..%g s outside the data %g..%g s" % (t0, t1, t[0], t[-1]))
+    return float(np.mean(np.interp(t0 + (t1 - t0) * (np.arange(2000) + 0.5) / 2000, t, x)))
+
+
+def first_edge_us(t, x, t_cal, vth):
+    """Time in us from t_cal to the first rising edge of x through vth after it.
+    x must be low at t_cal. With no edge by the end of the run it returns the
+    rest of the run, a lower bound on an edge that did not come, and says so."""
+    t, x = _check_series(t, x)
+    if not t[0] <= t_cal < t[-1]:
+        raise MeasureError("t_cal %g s is not inside the data" % t_cal)
+    if np.interp(t_cal, t, x) >= vth:
+        raise MeasureError("the comparator output is high before calibration")
+    e = rising_edges(t, x, vth)
+    e = e[e > t_cal]
+    if e.size == 0:
+        print("emmtone_meas: no comparator edge by the end of the run", file=sys.stderr)
+        return (t[-1] - t_cal) * 1e6
+    return (e[0] - t_cal) * 1e6
+
+
+def settle_us(t, x, t_from, period, tol=0.01, ref_span=1e-6):
+    """Time in us from t_from until x stays within tol of its settled peak from its
+    settled waveform: the last ref_span (whole periods) folded on period is the
+    reference. Still outside in the span before the reference: the time to that
+    span's end, a lower bound, said so."""
+    t, x = _check_series(t, x)
+    n = int(round(ref_span / period))
+    if n < 1 or abs(n * period - ref_span) > 1e-3 * period:
+        raise MeasureError("the reference span is not a whole number of periods")
+    t_ref = t[-1] - ref_span
+    if not t[0] <= t_from < t_ref:
+        raise MeasureError("t_from %g s is not before the reference span" % t_from)
+    m = 200
+    ref = np.interp(t_ref + (np.arange(n * m) + 0.5) * period / m, t, x).reshape(n, m).mean(axis=0)
+    peak = float(np.max(np.abs(ref)))
+    if peak <= 0:
+        raise MeasureError("no settled signal")
+    keep = (t >= t_from) & (t < t_ref)
+    tk = t[keep]
+    phase = ((tk - t_ref) / period * m - 0.5) % m
+    err = np.abs(x[keep] - np.interp(phase, np.arange(m + 1), np.append(ref, ref[0])))
+    out = np.nonzero(err > tol * peak)[0]
+    if out.size == 0:
+        return 0.0
+    if out[-1] == tk.size - 1:
+        print("emmtone_meas: not settled before the reference span", file=sys.stderr)
+        return (t_ref - t_from) * 1e6
+    return (tk[out[-1] + 1] - t_from) * 1e6
 
 
 # ---------------------------------------------------------------- INTEGRATOR FIT
@@ -368,6 +498,7 @@ def loop_params(d):
 
 # ---------------------------------------------------------------- COMMAND LINE
 FIT_TOP_HZ = 1e9     # the fit spans 10 kHz..1 GHz: ten times the 99 MHz bound
+OSC_WINDOW = (4e-6, 10e-6)   # the osc testbench's measurement window, after the kick
 def _dir():
     d = os.environ.get("SIGNOFF_DIR", ".")
     if not os.path.isdir(d):
@@ -377,7 +508,7 @@ def _dir():
 
 def main(argv):
     if len(argv) < 2:
-        raise MeasureError("usage: emmtone_meas.py im3|ota_im3|function|step|startup|pole")
+        raise MeasureError("usage: emmtone_meas.py im3|ota_im3|function|step|startup|osc|osc_start|cal_exit|pole")
     what, d = argv[1], _dir()
     if what == "im3":
         # columns: time, v(outp)-v(outn)
@@ -397,6 +528,9 @@ def main(argv):
         t_at = t_supply(1e-6, vdd) + 2e-6
         print("cm_err_mv = %.3f" % cm_error_mv(a[:, 0], [a[:, 5], a[:, 7]], [bp_op, lp_op],
                                                t_at, 0.2e-6))
+        # from when both stay within 20 mV of the op for good, after vdd passes 1.62 V
+        print("t_ready_us = %.3f" % t_ready_us(a[:, 0], [a[:, 5], a[:, 7]], [bp_op, lp_op],
+                                               t_supply(1e-6, vdd), window=0.2e-6))
     elif what == "step":
         a = read_wrdata(os.path.join(d, "step.txt"), 1)
         print("ring_pct = %.4g" % ringing_pct(a[:, 0], a[:, 1], 0.5e-6, 3e-6))
@@ -410,6 +544,50 @@ def main(argv):
         a = read_wrdata(os.path.join(d, "startup_cm_ramp.txt"), 2)
         t_at = t_supply(100e-6, vdd) + 2e-6
         print("cm_err_mv = %.3f" % cm_error_mv(a[:, 0], [a[:, 1], a[:, 3]], [bp_op, lp_op], t_at))
+        # the supply step: from when both stay within 20 mV of the op for good, after vdd
+        # passes 1.62 V (inputs at DC: no window)
+        a = read_wrdata(os.path.join(d, "startup_cm_step.txt"), 3)
+        on = np.nonzero(a[:, 5] >= 1.62)[0]
+        if on.size == 0:
+            raise MeasureError("the supply step never reaches 1.62 V")
+        print("t_ready_us = %.3f" % t_ready_us(a[:, 0], [a[:, 1], a[:, 3]], [bp_op, lp_op],
+                                               a[on[0], 0]))
+    elif what == "osc":
+        # columns: time, v(outp)-v(outn), v(osc), bp and lp common modes, supply current;
+        # the op in normal mode: supply current, bp and lp common modes, small-signal fc
+        idd_n, cmbp_n, cmlp_n, fc = read_op(os.path.join(d, "osc_op.txt"), 4)
+        t0, t1 = OSC_WINDOW
+        f = {}
+        for name in ("osc.txt", "osc_tone.txt"):
+            a = read_wrdata(os.path.join(d, name), 5)
+            vth = 0.5 * float(np.max(a[:, 3]))
+            f[name] = osc_frequency(a[:, 0], a[:, 3], vth, t0, t1)
+            if name == "osc.txt":
+                print("f_osc_mhz = %.5f" % (f[name] / 1e6))
+                print("osc_err_pct = %.4f" % (100 * abs(f[name] / fc - 1)))
+                print("amp_mv = %.3f" % (1e3 * osc_amplitude(a[:, 0], a[:, 1], f[name], t0, t1)))
+                cms = [window_mean(a[:, 0], a[:, k], t0, t1) for k in (5, 7)]
+                print("cm_bp_v = %.4f" % cms[0])
+                print("cm_lp_v = %.4f" % cms[1])
+                print("cm_shift_mv = %.2f" % (1e3 * max(abs(cms[0] - cmbp_n), abs(cms[1] - cmlp_n))))
+                print("ical_ua = %.2f" % (1e6 * (window_mean(a[:, 0], a[:, 9], t0, t1) - idd_n)))
+        print("tone_shift_pct = %.4f" % (100 * abs(f["osc_tone.txt"] / f["osc.txt"] - 1)))
+    elif what == "osc_start":
+        # columns: time, v(osc), v(cal)
+        a = read_wrdata(os.path.join(d, "osc_start.txt"), 2)
+        vhi = float(np.max(a[:, 3]))
+        up = rising_edges(a[:, 0], a[:, 3], 0.5 * vhi)
+        if up.size != 1:
+            raise MeasureError("cal rises %d times, expected once" % up.size)
+        print("t_first_us = %.4f" % first_edge_us(a[:, 0], a[:, 1], up[0], 0.5 * vhi))
+    elif what == "cal_exit":
+        # columns: time, v(outp)-v(outn), v(cal); the tones' common period is 0.2 us
+        a = read_wrdata(os.path.join(d, "cal_exit.txt"), 2)
+        vhi = float(np.max(a[:, 3]))
+        down = rising_edges(a[:, 0], -a[:, 3], -0.5 * vhi)
+        if down.size != 1:
+            raise MeasureError("cal falls %d times, expected once" % down.size)
+        print("t_settle_us = %.3f" % settle_us(a[:, 0], a[:, 1], down[0], 0.2e-6))
     elif what == "pole":
         for tag in ("gm1", "gm2"):
             fit = fit_in_place(d, tag)

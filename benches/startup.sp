@@ -3,7 +3,8 @@ startup: bias start-up on a supply ramp and on a supply step, and idle supply cu
 * reference current (design 10 uA). t0 is when vdd passes 1.62 V: 100 us x 1.62/vdd
 * on the ramp. A reference below half its design reads the rest of the run (F3).
 * cm_err_mv (design review H2, H7): bp's and lp's common modes 2 us after t0 on the
-* ramp, against the op at the corner's supply; the post computes it.
+* ramp, against the op at the corner's supply; the post computes it. t_ready_us (L1, L7):
+* on the supply step, from when both stay within 20 mV of the op for good, after 1.62 V.
 .include $ROOT/spice/emmtone_core.spice
 vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
 vsp src_p 0 1.0
@@ -39,5 +40,8 @@ tran 2n 10u 0 5n
 let iref = i(viref)
 let vsup = v(vdd)
 wrdata startup_step.txt iref vsup
+let cmbp = (v(outp) + v(outn))/2
+let cmlp = (v(lpp) + v(lpn))/2
+wrdata startup_cm_step.txt cmbp cmlp vsup
 .endc
 .end

@@ -189,6 +189,49 @@ def test_cm_error_refuses_windows_outside_the_data_and_missing_finals():
         m.cm_error_mv(t, [bp, lp], [1.0, float("nan")], 2e-6)
 
 
+# t_ready: bp settles from e_bp, lp from e_lp with tau; 20 mV is reached at
+# t = tau ln(|e| / 0.02) after t = 0, the larger of the two counts.
+@pytest.mark.parametrize("e_bp,e_lp", [(-0.5, 0.1), (0.1, -0.5)])
+def test_t_ready_takes_the_later_common_mode_in_either_order(e_bp, e_lp):
+    t, bp, lp = cm_case(e_bp, e_lp)
+    want = 0.5e-6 * math.log(0.5 / 0.02) * 1e6 - 0.3
+    assert m.t_ready_us(t, [bp, lp], [1.0, 0.98], 0.3e-6) == pytest.approx(want, rel=2e-3)
+
+
+def test_t_ready_reads_the_last_exit_not_the_first_entry():
+    # bp passes through its band early on the way down (overshoot), then leaves it again
+    t = uneven_time(6e-6, 30000)
+    bp = 1.0 + 0.3 * np.exp(-t / 0.4e-6) * np.cos(2 * math.pi * t / 2e-6)
+    lp = np.full_like(t, 0.98)
+    got = m.t_ready_us(t, [bp, lp], [1.0, 0.98], 0.0)
+    exits = t[np.abs(bp - 1.0) > 0.02]
+    assert got == pytest.approx(exits[-1] * 1e6, abs=2e-3)
+    assert got > 0.5
+
+
+def test_t_ready_window_removes_the_tones_and_settled_reads_zero():
+    t, bp, lp = cm_case(0.0, 0.0, tones=0.05)
+    assert m.t_ready_us(t, [bp, lp], [1.0, 0.98], 1e-6, window=0.2e-6) == 0.0
+    assert m.t_ready_us(t, [bp, lp], [1.0, 0.98], 1e-6) > 4.0
+
+
+def test_t_ready_still_outside_at_the_end_is_the_rest_of_the_run():
+    t, bp, lp = cm_case(0.0, 0.0)
+    assert m.t_ready_us(t, [bp, lp], [1.05, 0.98], 1e-6) == pytest.approx(5.0, rel=1e-3)
+
+
+def test_t_ready_refuses_garbled_input():
+    t, bp, lp = cm_case(0.1, 0.1)
+    with pytest.raises(m.MeasureError):
+        m.t_ready_us(t, [bp, lp], [1.0], 1e-6)
+    with pytest.raises(m.MeasureError):
+        m.t_ready_us(t, [bp, lp], [1.0, float("nan")], 1e-6)
+    with pytest.raises(m.MeasureError):
+        m.t_ready_us(t, [bp, lp], [1.0, 0.98], 7e-6)
+    with pytest.raises(m.MeasureError):
+        m.t_ready_us(t, [bp, lp[:-1]], [1.0, 0.98], 1e-6)
+
+
 def test_supply_threshold_time_of_the_ramps():
     assert m.t_supply(100e-6, 1.8) == pytest.approx(90e-6)
     assert m.t_supply(1e-6, 1.62) == pytest.approx(1e-6)
@@ -310,3 +353,132 @@ def test_command_line_fails_without_data(tmp_path):
                            capture_output=True, text=True)
         assert r.returncode == 1, what
         assert "=" not in r.stdout, what
+
+
+# ---------------------------------------------------------------- CALIBRATION MODE
+def square(t, freq, phase=0.0, vdd=1.8, edge=0.3e-9):
+    """A comparator-like output: vdd while sin(2 pi f t + phase) > 0, with finite edges."""
+    s = np.sin(2 * math.pi * freq * t + phase)
+    return vdd * np.clip(0.5 + s / (2 * math.pi * freq * edge), 0.0, 1.0)
+
+
+def test_rising_edges_of_a_sine_are_its_upward_zero_crossings():
+    t = uneven_time(1e-6, 20000)
+    e = m.rising_edges(t, np.sin(2 * math.pi * 10e6 * t - 0.5), 0.0)
+    want = (0.5 / (2 * math.pi) + np.arange(e.size)) / 10e6
+    assert e.size == 10
+    assert np.max(np.abs(e - want)) < 1e-11
+    # the inverted sine rises half a period later: falling crossings are not counted
+    e2 = m.rising_edges(t, -np.sin(2 * math.pi * 10e6 * t - 0.5), 0.0)
+    assert np.max(np.abs(e2[:9] - want[:9] - 0.05e-6)) < 1e-11
+
+
+@pytest.mark.parametrize("freq", [9.87e6, 10.61e6])
+def test_osc_frequency_of_a_square_wave(freq):
+    t = uneven_time(10e-6, 200000)
+    got = m.osc_frequency(t, square(t, freq, 0.4), 0.9, 4e-6, 10e-6)
+    assert got == pytest.approx(freq, rel=2e-5)
+
+
+def test_osc_frequency_refuses_double_edges_and_short_windows():
+    t = uneven_time(10e-6, 200000)
+    x = square(t, 10e6, 0.4)
+    glitch = (t > 6.03e-6) & (t < 6.035e-6)
+    with pytest.raises(m.MeasureError):
+        m.osc_frequency(t, np.where(glitch, 0.0, x), 0.9, 4e-6, 10e-6)
+    with pytest.raises(m.MeasureError):
+        m.osc_frequency(t, x, 0.9, 4e-6, 5e-6)
+    with pytest.raises(m.MeasureError):
+        m.osc_frequency(t, np.zeros_like(t), 0.9, 4e-6, 10e-6)
+
+
+@pytest.mark.parametrize("amp", [0.02, 0.04])
+def test_osc_amplitude_is_the_peak_of_the_sine(amp):
+    t = uneven_time(10e-6, 200000)
+    x = amp * np.sin(2 * math.pi * 10.2e6 * t + 1.0) + 0.003
+    assert m.osc_amplitude(t, x, 10.2e6, 4e-6, 10e-6) == pytest.approx(amp, rel=2e-3)
+    with pytest.raises(m.MeasureError):
+        m.osc_amplitude(t, x, 10.2e6, 4e-6, 11e-6)
+
+
+def test_window_mean_of_a_ramp():
+    t = uneven_time(10e-6, 5000)
+    assert m.window_mean(t, 2.0 * t / 10e-6, 4e-6, 6e-6) == pytest.approx(1.0, rel=1e-4)
+    with pytest.raises(m.MeasureError):
+        m.window_mean(t, t, 6e-6, 4e-6)
+
+
+def test_first_edge_from_cal_and_a_dead_oscillator():
+    t = uneven_time(2.1e-6, 40000)
+    x = np.where(t > 0.5e-6, square(t, 10e6, -2 * math.pi * 10e6 * 0.5e-6), 0.0)
+    assert m.first_edge_us(t, x, 0.1e-6, 0.9) == pytest.approx(0.4, abs=1e-3)
+    # no edge: the rest of the run, a lower bound above the 1 us row
+    assert m.first_edge_us(t, np.zeros_like(t), 0.1e-6, 0.9) == pytest.approx(2.0, rel=1e-6)
+    with pytest.raises(m.MeasureError):
+        m.first_edge_us(t, np.full_like(t, 1.8), 0.1e-6, 0.9)
+
+
+def osc_files(d, f_osc, f_tone, amp=0.04, idd_cal=360e-6):
+    t = np.linspace(0, 10e-6, 40001)
+    for name, f in (("osc.txt", f_osc), ("osc_tone.txt", f_tone)):
+        cols = [amp * np.sin(2 * math.pi * f * t), square(t, f), np.full_like(t, 0.98),
+                np.full_like(t, 0.97), np.full_like(t, idd_cal)]
+        np.savetxt(d / name, np.column_stack([c for v in cols for c in (t, v)]))
+    np.savetxt(d / "osc_op.txt", np.array([[0, 330e-6, 0, 0.975, 0, 0.972, 0, 10.0e6]]))
+
+
+def run_meas(d, what):
+    script = os.path.join(HERE, "..", "benches", "emmtone_meas.py")
+    return subprocess.run([sys.executable, script, what], env=dict(os.environ, SIGNOFF_DIR=str(d)),
+                          capture_output=True, text=True)
+
+
+def figures(stdout):
+    return {k.strip(): float(v) for k, v in (line.split("=") for line in stdout.splitlines())}
+
+
+def test_osc_command_reads_its_figures(tmp_path):
+    osc_files(tmp_path, 10.03e6, 10.035e6)
+    r = run_meas(tmp_path, "osc")
+    assert r.returncode == 0, r.stderr
+    g = figures(r.stdout)
+    assert g["f_osc_mhz"] == pytest.approx(10.03, rel=1e-4)
+    assert g["osc_err_pct"] == pytest.approx(0.3, abs=2e-3)
+    assert g["amp_mv"] == pytest.approx(40.0, rel=2e-3)
+    assert g["ical_ua"] == pytest.approx(30.0, abs=0.05)
+    assert g["cm_shift_mv"] == pytest.approx(5.0, abs=0.01)
+    assert g["tone_shift_pct"] == pytest.approx(100 * 0.005 / 10.03, rel=2e-3)
+
+
+def test_osc_command_fails_without_its_tone_run(tmp_path):
+    osc_files(tmp_path, 10.03e6, 10.035e6)
+    os.remove(tmp_path / "osc_tone.txt")
+    r = run_meas(tmp_path, "osc")
+    assert r.returncode == 1
+    assert "tone_shift_pct" not in r.stdout
+
+
+def settle_case(tau):
+    """Two tones (10, 25 MHz) with a decaying 10.3 MHz oscillation on top from 3 us."""
+    t = uneven_time(8e-6, 160000)
+    tones = 0.0125 * np.sin(2 * math.pi * 10e6 * t) + 0.001 * np.sin(2 * math.pi * 25e6 * t + 0.4)
+    osc = np.where(t >= 3e-6, 0.04 * np.exp(-(t - 3e-6) / tau) * np.sin(2 * math.pi * 10.3e6 * t), 0.0)
+    return t, tones + osc
+
+
+@pytest.mark.parametrize("tau", [0.16e-6, 0.3e-6])
+def test_settle_time_of_a_decaying_oscillation(tau):
+    t, x = settle_case(tau)
+    want = tau * math.log(0.04 / (0.01 * 0.0125 * 1.0)) * 1e6
+    got = m.settle_us(t, x, 3e-6, 0.2e-6)
+    # the envelope's last exit: within a period of the exponential's crossing
+    assert want - 0.15 < got <= want + 0.01
+
+
+def test_settle_refuses_a_span_of_broken_periods_and_reports_a_lower_bound():
+    t, x = settle_case(2e-6)
+    assert m.settle_us(t, x, 3e-6, 0.2e-6) == pytest.approx(4.0, rel=1e-3)
+    with pytest.raises(m.MeasureError):
+        m.settle_us(t, x, 3e-6, 0.3e-6)
+    with pytest.raises(m.MeasureError):
+        m.settle_us(t, x, 7.5e-6, 0.2e-6)

@@ -522,6 +522,20 @@ PMOS loads of every OTA on the node: CM up -> cmc up -> less load current. Suppl
    record's search failed there (make review). Fix: the search and the trim table sweep
    3..60 MHz; code 0's upper edge there is 40.6 MHz (margins, make review, --schematic).
 
+9. **The trim search was a quarter of CI's CPU time** (design review L4). The exhaustive
+   search ran 32 AC sweeps in every testbench that searches, about 35 s of each run.
+   Fix: trim_search.inc bisects on the monotonic fall of fc with the code: five sweeps
+   leave two neighbouring codes around 10.08 MHz, one more measures an end not yet
+   swept (never needed in the runs below), and the nearer is kept, the lower on a tie
+   as the exhaustive search's strict comparison did. Checked once before switching, in
+   one scratch deck that ran both searches on the same run (the exhaustive one as it
+   was, then the bisection), extracted core: the eight corners (tt 17, ss_hot 10,
+   ss_cold 10, ff_hot 27, ff_cold 27, xs_lo_hot_lv 28, xf_hi_cold_hv 9, xf_hi_hot_lv 9)
+   and the 16 fixed-seed tt samples (codes 16 and 17) chose the same code at the same
+   centre frequency in all 24 runs, each after 5 sweeps. The tune testbench at tt (both
+   supplies, `signoff sim ... tune --corner tt --samples 0`) took 76 core-seconds before
+   and 28 after.
+
 ## Layout (emmtone_core and its blocks, layout/)
 
 Core floorplan (layout/emmtone_core.tcl; x to the right, y up, um, the caparray's corner
