@@ -4,7 +4,7 @@
 * 1 mOhm (driven or shorted) and 1 TOhm (free); the common mode stays the CMFBs'.
 * gm1 is wired crossed (the loop's inversion): its figures are negated here. The
 * including deck biases the second core on pnb and pvcm.
-xp vdd 0 pinp pinn pbp pbn trim0 trim1 trim2 trim3 trim4 pnb pvcm plp pln pcb pcb pcl pcl emmtone_core
+xp vdd 0 pinp pinn pbp pbn trim0 trim1 trim2 trim3 trim4 pnb pvcm plp pln pcb pcb pcl pcl 0 emmtone_core
 * the inputs at 1.0 V through 1 kOhm a side, as in the IP's testbench; vpip drives both
 * sides in antiphase (bpin follows it), ac 0 here. The flat pwl of vpip, vb and vl is
 * for the model testbench's ramps (a transient), which alter it.

@@ -7,11 +7,13 @@ file delete -force emmtone_core.gds    ;# no stale GDS if the script stops early
 source $here/emmtone_ota.tcl
 source $here/emmtone_cmfb.tcl
 source $here/emmtone_caparray.tcl
+source $here/emmtone_cal_switch.tcl
 drc off
 
 set ota [emmtone_ota_draw emmtone_ota]
 set ota_q [emmtone_ota_draw emmtone_ota_q]
 set ota_in [emmtone_ota_draw emmtone_ota_in]
+set calsw [emmtone_cal_switch_draw emmtone_cal_switch]
 emmtone_cmfb_draw emmtone_cmfb
 emmtone_caparray_draw emmtone_caparray
 units microns
@@ -50,7 +52,7 @@ proc cellbox {cell} {
     select clear
     return $bb
 }
-foreach c {emmtone_ota emmtone_ota_q emmtone_ota_in emmtone_cmfb emmtone_caparray} {
+foreach c {emmtone_ota emmtone_ota_q emmtone_ota_in emmtone_cmfb emmtone_caparray emmtone_cal_switch} {
     set bbox($c) [cellbox $c]
 }
 
@@ -120,6 +122,8 @@ foreach n {cmg nb cmc vcm} {
 }
 set xt(vss) [expr {$X0 + $Ws + 1.2}]
 set xt(vdd) [expr {$X0 + $Ws + 2.6}]
+# cal: from the calibration switch beside gm_in up to the top edge, left of cmg.
+set xt(cal) [expr {$xt(cmg) - $track_pitch}]
 set XF [expr {$xt(vcm) + $track_w / 2 + 1.5}]      ;# the CMFBs: 1.5 um clear of their plates
 
 # ---- BLOCKS -----------------------------------------------------------------------------
@@ -139,6 +143,24 @@ place emmtone_ota x_gm2 0 $X0 $yota(x_gm2)
 place emmtone_ota x_gm1 0 $X0 $yota(x_gm1)
 place emmtone_ota_q x_gm_q 0 $X0 $yota(x_gm_q)
 place emmtone_ota_in x_gm_in 0 $X0 $yota(x_gm_in)
+# gm_in's calibration switch right of gm_in, in the strip between the small OTAs and the
+# right channel: its nb_sw pin level with gm_in's nb pin, 0.6 um of met2 between them.
+# The core's vss and vdd tracks cross it and drop their via2 on its straps.
+set swpins [dict get $calsw pins]
+lassign [pin_at x_gm_in [dict get $otapins(x_gm_in) nb]] x1 y1 x2 y2
+lassign [dict get $swpins nb_sw] a b c d
+set xsw [expr {$x2 + 0.6}]
+set ysw [expr {[mid $y1 $y2] - [mid $b $d]}]
+lassign [pin_at x_gm_in [dict get $otapins(x_gm_in) cmc]] x1 y1 x2 y2
+# The switch must reach under both supply tracks, clear the cal via2 on its right, and stay
+# below gm_in's cmc wire, which crosses the strip above it.
+if {$xsw > $xt(vss) - 0.5 || $xsw + [dict get $calsw width] < $xt(vdd) + 0.5
+        || $xsw + [dict get $calsw width] > $xt(cal) - 0.185 - 0.14
+        || $ysw + [dict get $calsw height] > $y1 - 0.14} {
+    puts "Error: emmtone_core: the calibration switch no longer fits beside gm_in"
+    quit -noprompt
+}
+place emmtone_cal_switch x_cal_switch 0 $xsw $ysw
 
 # ---- THE NODE BUNDLE --------------------------------------------------------------------
 # The four node tracks, the full height, each pair between vss shields: every node track
@@ -212,9 +234,11 @@ foreach {inst edge far taps} [list \
 foreach {inst pins} [array get otapins] {
     foreach {pin track} {nb nb cmc cmg} {
         lassign [pin_at $inst [dict get $pins $pin]] x1 y1 x2 y2
+        set ypin($inst,$pin) [mid $y1 $y2]
+        # gm_in's nb pin is its tails' gates: it goes to the switch's nb_sw, below.
+        if {$inst eq "x_gm_in" && $pin eq "nb"} continue
         rect metal2 $x2 $y1 [expr {$xt($track) + $track_w / 2}] $y2
         via2 $xt($track) [mid $y1 $y2]
-        set ypin($inst,$pin) [mid $y1 $y2]
     }
     foreach s {vss vdd} {
         lassign [pin_at $inst [dict get $pins $s]] x1 y1 x2 y2
@@ -249,6 +273,24 @@ vwire metal3 $xt(cmc) $track_w [expr {$ypin(x_cmfb_bp,cmc) - 0.3}] $HT
 vwire metal3 $xt(vcm) $track_w [expr {min($ypin(x_cmfb_lp,vcm), $ypin(x_cmfb_bp,vcm))}] $HT
 foreach s {vss vdd} { vwire metal3 $xt($s) 1.0 0 $HT }
 
+# ---- CALIBRATION SWITCH -------------------------------------------------------------------
+# gm_in's nb pin to the switch's nb_sw; the switch's nb to the nb track, its cal up the cal
+# track to the top edge; its straps onto the vss and vdd tracks that cross it.
+lassign [pin_at x_gm_in [dict get $otapins(x_gm_in) nb]] x1 y1 x2 y2
+lassign [pin_at x_cal_switch [dict get $swpins nb_sw]] a b c d
+rect metal2 $x2 $y1 $c $y2
+foreach {pin track} {nb nb cal cal} {
+    lassign [pin_at x_cal_switch [dict get $swpins $pin]] x1 y1 x2 y2
+    rect metal2 $x2 $y1 [expr {$xt($track) + $track_w / 2}] $y2
+    via2 $xt($track) [mid $y1 $y2]
+    set ypin(x_cal_switch,$pin) [mid $y1 $y2]
+}
+vwire metal3 $xt(cal) $track_w [expr {$ypin(x_cal_switch,cal) - 0.3}] $HT
+foreach s {vss vdd} {
+    lassign [pin_at x_cal_switch [dict get $swpins $s]] x1 y1 x2 y2
+    via2 $xt($s) [mid $y1 $y2]
+}
+
 # Caparray pins on the top edge: trims straight up; vss in met3 to the bundle's shield, vdd
 # in met4 over the left channel and the OTA column to the vdd track.
 set lp [dict get $::emmtone_caparray::placed left]
@@ -278,6 +320,7 @@ set ports {
     trim4 metal2 trim4 top  nb metal3 nb top  vcm metal3 vcm top
     lpp metal3 lpp bottom  lpn metal3 lpn bottom  cmc_bp metal3 cmc top
     cmg_bp metal3 cmg top  cmc_lp metal3 cmc bottom  cmg_lp metal3 cmg bottom
+    cal metal3 cal top
 }
 set i 1
 foreach {name layer track side} $ports {

@@ -4,9 +4,10 @@
 * Test ports, joined by the level above (spice/emmtone.spice): lpp/lpn, the lp node,
 * for the pole bench's in-place fits; cmc_* (CMFB output) and cmg_* (the load gates
 * of the OTAs on that node) are the two ends of each CM loop, for the cmfb bench.
+* cal = 1 (calibration, 1.8 V CMOS) turns gm_in's tails off: no input tone on bp.
 .subckt emmtone_core vdd vss inp inn outp outn trim0 trim1 trim2 trim3 trim4 nb vcm
-+ lpp lpn cmc_bp cmg_bp cmc_lp cmg_lp
-x_gm_in vdd vss inp inn outp outn nb cmg_bp emmtone_ota_in
++ lpp lpn cmc_bp cmg_bp cmc_lp cmg_lp cal
+x_gm_in vdd vss inp inn outp outn nb cmg_bp cal emmtone_ota_in
 * damping: bp -> bp with its outputs crossed, a resistor of 1/gm_q across bp
 x_gm_q vdd vss outp outn outn outp nb cmg_bp emmtone_ota_q
 * gm1: lp -> bp, outputs crossed (the loop's one inversion)

@@ -6,6 +6,7 @@ S {}
 E {}
 T {emmtone_ota_in: input gm_in (inp,inn -> bp)
 1/5 copy of emmtone_ota at the same density, 4 Rs units; 20 uA at tt
+cal = 1 (calibration, 1.8 V CMOS): both tails off, no input tone on bp
 reasons: doc/design-notes.md, emmtone_ota} -760 -460 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -700 -200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -700 -170 0 0 {name=p2 lab=vss}
@@ -15,6 +16,7 @@ C {devices/opin.sym} -700 -80 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} -700 -50 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} -700 -20 0 0 {name=p7 lab=nb}
 C {devices/ipin.sym} -700 10 0 0 {name=p8 lab=cmc}
+C {devices/ipin.sym} -700 40 0 0 {name=p9 lab=cal}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=m_load_n L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=cmc}
@@ -57,12 +59,40 @@ C {devices/lab_pin.sym} 320 100 0 0 {name=lr4c lab=vss}
 T {r_deg_1..4: 4 x Rs unit in series, 16 kOhm} 160 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=m_tail_p L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l20 lab=src_p}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l21 lab=nb}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l21 lab=nb_sw}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l23 lab=vss}
-T {m_tail: 8/2 = nb diode, 10 uA} 60 240 0 0 0.2 0.2 {}
+T {m_tail: 8/2 = nb diode, 10 uA; gates on nb_sw} 60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=m_tail_n L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l24 lab=src_n}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l25 lab=nb}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l25 lab=nb_sw}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l27 lab=vss}
+T {calibration switch: nb_sw = nb when cal = 0, vss when cal = 1
+the tail gates draw no DC current: the switches only settle nb_sw} 740 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=m_cal_pass L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 70 0 0 {name=ls1 lab=nb}
+C {devices/lab_pin.sym} 780 100 0 0 {name=ls2 lab=calb}
+C {devices/lab_pin.sym} 820 130 0 0 {name=ls3 lab=nb_sw}
+C {devices/lab_pin.sym} 820 100 0 0 {name=ls4 lab=vss}
+T {m_cal_pass: 1/0.5, nb to the tails; source near 0.75 V lifts its Vt:
+61 kOhm at ss, -40 C, 1.62 V, about 20 ns against the tails' gates} 840 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=m_cal_off L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 270 0 0 {name=ls5 lab=nb_sw}
+C {devices/lab_pin.sym} 780 300 0 0 {name=ls6 lab=cal}
+C {devices/lab_pin.sym} 820 330 0 0 {name=ls7 lab=vss}
+C {devices/lab_pin.sym} 820 300 0 0 {name=ls8 lab=vss}
+T {m_cal_off: 0.42/0.5, holds the tails' gates at vss in calibration;
+L = 0.5 keeps its leakage from nb in normal mode at pA} 840 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=m_cal_invp L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -230 0 0 {name=ls9 lab=vdd}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=ls10 lab=cal}
+C {devices/lab_pin.sym} 820 -170 0 0 {name=ls11 lab=calb}
+C {devices/lab_pin.sym} 820 -200 0 0 {name=ls12 lab=vdd}
+T {m_cal_invp, m_cal_invn: 0.42/0.5, the local inverter making calb
+from cal; static, it drives only m_cal_pass's gate (about 2 fF)} 840 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=m_cal_invn L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -130 0 0 {name=ls13 lab=calb}
+C {devices/lab_pin.sym} 780 -100 0 0 {name=ls14 lab=cal}
+C {devices/lab_pin.sym} 820 -70 0 0 {name=ls15 lab=vss}
+C {devices/lab_pin.sym} 820 -100 0 0 {name=ls16 lab=vss}
