@@ -75,22 +75,25 @@ C {devices/lab_pin.sym} 820 70 0 0 {name=ls1 lab=nb}
 C {devices/lab_pin.sym} 780 100 0 0 {name=ls2 lab=calb}
 C {devices/lab_pin.sym} 820 130 0 0 {name=ls3 lab=nb_sw}
 C {devices/lab_pin.sym} 820 100 0 0 {name=ls4 lab=vss}
-T {m_cal_pass: 1/0.5, nb to the tails; source near 0.75 V lifts its Vt:
-61 kOhm at ss, -40 C, 1.62 V, about 20 ns against the tails' gates} 840 60 0 0 0.2 0.2 {}
+T {m_cal_pass: 1/0.5, nb to the tails' gates; its source at nb (0.64..0.75 V)
+lifts its Vt: 61 kOhm at ss, -40 C, 1.62 V (0.42 wide: 188 kOhm);
+nb_sw within 1 mV of nb 90..101 ns after cal falls} 860 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=m_cal_off L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=ls5 lab=nb_sw}
 C {devices/lab_pin.sym} 780 300 0 0 {name=ls6 lab=cal}
 C {devices/lab_pin.sym} 820 330 0 0 {name=ls7 lab=vss}
 C {devices/lab_pin.sym} 820 300 0 0 {name=ls8 lab=vss}
-T {m_cal_off: 0.42/0.5, holds the tails' gates at vss in calibration;
-L = 0.5 keeps its leakage from nb in normal mode at pA} 840 260 0 0 0.2 0.2 {}
+T {m_cal_off: 0.42/0.5, holds the tails' gates at vss in calibration
+(tails 0.5 pA at tt, 23 pA at ff, 85 C, 1.98 V); L = 0.5: it leaks
+5 pA from nb in normal mode at ff, 85 C} 860 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=m_cal_invp L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=ls9 lab=vdd}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=ls10 lab=cal}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=ls11 lab=calb}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=ls12 lab=vdd}
 T {m_cal_invp, m_cal_invn: 0.42/0.5, the local inverter making calb
-from cal; static, it drives only m_cal_pass's gate (about 2 fF)} 840 -250 0 0 0.2 0.2 {}
+from cal; static, it drives only m_cal_pass's gate (about 2 fF);
+L = 0.5 as the others: one gate-pad geometry in the layout script} 860 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=m_cal_invn L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=ls13 lab=calb}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=ls14 lab=cal}

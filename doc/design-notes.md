@@ -700,3 +700,40 @@ product.
    labels); every patch in tests/faults/ is checked with `git apply --check` after any
    change to a sheet or layout script that it touches (deg_narrow's context line took the
    OTA layout script's capitalised section marker the same way).
+
+## Calibration switch (gm_in's tails, emmtone_ota_in and emmtone_core)
+
+In calibration (pin `cal` = 1, 1.8 V CMOS; the last port of emmtone_ota_in and of
+emmtone_core) gm_in's two tails are off, so no input tone reaches bp; with cal = 0 they are
+on nb as before. The tails' gates are an inner net, nb_sw: m_cal_pass (nfet_01v8 1/0.5)
+from nb to nb_sw, gated by calb; m_cal_off (0.42/0.5) from nb_sw to vss, gated by cal; a
+local inverter m_cal_invp / m_cal_invn (0.42/0.5) makes calb. The gate node carries no DC
+current, so the pass only has to settle nb_sw against the tails' gates. Its source sits at
+nb (0.64..0.75 V over the corners), whose body effect lifts its Vt: alone, with 10 uA into
+the 8/2 diode on nb, it is 61 kOhm at ss, -40 C, 1.62 V; 0.42/0.5 would be 188 kOhm and
+the minimum 0.42/0.15 1.3 MOhm (narrow and short channel). Drawn as the block
+emmtone_cal_switch beside gm_in (doc/layout.md): no area added, 57,408 um^2.
+
+Checked on the extracted core (`signoff extract`, then a scratch deck with the kit's
+models: core biased as in core_pole, 10 uA into the 8/2 nb diode, vcm 1.0 V, code 14,
+inputs at 1.0 V behind 1 kOhm, 0.2 pF a side; cal stepped 0 -> 1 -> 0; the same deck on
+the core extracted before the switch):
+
+| corner | tail a side, cal 0 (before) | tail a side, cal 1 | nb_sw to 1 mV after cal falls | inp -> bp at 10 MHz, cal 0 / cal 1 |
+|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 9.6695 uA (9.6695) | 0.51 pA | 90 ns | -1.71 / -54.1 dB |
+| ss, -40 C, 1.62 V | 9.4593 uA (9.4593) | 0.0007 pA | 101 ns | -4.73 / -57.6 dB |
+| ff, 85 C, 1.98 V | 9.8392 uA (9.8392) | 22.8 pA | 96 ns | -0.004 / -50.8 dB |
+
+Supply current with cal = 0 is that of the core before the switch (298.18 uA at tt); the
+switch's devices leak 5 pA (m_cal_off, from nb in normal mode) and 9 pA (the inverter) at
+ff, 85 C, 1.98 V. In calibration the core draws 19 uA less (gm_in's tails). core_pole
+(`signoff run signoff/emmtone_core.toml`): 4126.7 / 3927.8 MHz at tt, 5119.8 / 4761.2 at
+ss_hot, 3713.6 / 3582.4 at ff_cold, within 0.02 MHz of the core before the switch.
+
+1. **damping_uncrossed.patch stopped applying.** `git apply --check` refused it (`patch
+   -p1` took it only with fuzz 2). Cause: its netlist hunk's context holds the core's
+   second port line and x_gm_in's line, both of which gained cal. Fix: the patch made
+   again against the new files, the same slip (x_gm_q's outputs straight in the layout
+   script and the netlist) and the same header; the four patches in tests/faults/ pass
+   `git apply --check` and `patch -p1 --dry-run`.

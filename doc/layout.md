@@ -9,6 +9,18 @@ bundle in met3; the OTA column (gm2, gm1, gm_q, gm_in from the bottom); right, t
 CMFBs, whose 28 x 28 um sense capacitors lie over their resistor fields. Every device is
 the PDK's Magic generator's; each script places the devices and draws every wire itself.
 
+gm_in's calibration switch (the four devices that xschem/emmtone_ota_in.sch adds on the
+tails' gates: pass, pull-down and the inverter making calb) is its own small block,
+emmtone_cal_switch (layout/emmtone_cal_switch.tcl), 8.2 x 12.3 um, placed right of gm_in
+at x 162.2..170.5, y 182.1..194.4: in the strip between the small OTAs and the right
+channel, which the core's vss and vdd met3 tracks cross (they drop their via2 on its
+straps), so it adds no area. Its NMOS sit in a p+ tap ring on vss and its PMOS in an
+n-well with an n+ tap ring on vdd, as in the OTAs. Its nb_sw pin is level with gm_in's nb
+pin (one 0.6 um piece of met2: the tails' gates); its nb pin goes to the nb track, and
+cal rises on its own met3 track, left of cmg, to the top edge (port 20, after cmg_lp).
+The free space between gm_q and gm_in (y 152.1..170.1, the OTA column's width), kept for
+the calibration's negm, comparator and kick source, is untouched.
+
 Checked by `signoff run signoff/emmtone_core.toml`: zero DRC errors in the PDK's KLayout
 deck and Magic's full rules, LVS match against build/netlist/emmtone_core.spice (the
 shorted dummies dropped), extraction with capacitance only. Density and antenna rules are
@@ -38,6 +50,11 @@ not run by sign-off for this cell (its notes say so).
   (about 6 fF a unit), which the plate itself screens: the extracted C is a few percent
   high. The trim absorbs it; C0 was cut from 13 to 9 units so that the extracted codes
   stay 5..25 (doc/design-notes.md, emmtone_capbank 6).
+- The switch adds little to the nodes it touches (`signoff extract`): nb_sw (the tails'
+  gates) couples 1.04 fF to src_n and 0.69 fF to src_p, cal 1.0 fF to calb; cal, static,
+  crosses the bp channel's met4 lines at the top edge: 0.11 fF to outp, 0.08 fF to outn.
+  With cal = 0 the filter's figures are those without it (core_pole at tt, ss_hot and
+  ff_cold within 0.02 MHz of the figures before the switch).
 - Magic gives resistor bodies no wiring capacitance: the coupling of the CMFB sense
   chains to c_s's bottom plate (vcm) above them, about 29 fF a side by Magic's own
   coefficients, is not in the extraction; it loads both sides alike.
