@@ -700,3 +700,77 @@ product.
    labels); every patch in tests/faults/ is checked with `git apply --check` after any
    change to a sheet or layout script that it touches (deg_narrow's context line took the
    OTA layout script's capitalised section marker the same way).
+
+## emmtone_negm (calibration's negative transconductance and start kick)
+
+First cut, schematic only (xschem/emmtone_negm.sch; ports vdd vss outp outn nb cal kick). Runs:
+scratch benches outside the project's benches: the whole IP (emmtone_bias and emmtone_core
+schematics, gm_in's two tail gates tied to vss in a copy of the core's netlist, the cell's xschem
+netlist on outp/outn) in the ip_frame surroundings, the kit's corner models as `signoff sim` writes
+them, codes fixed near each corner's (tt 17, ss 10, ff 27, xs_lo_hot_lv 28, xf_* 9), cal = 1 from 0,
+kick 102.4 ns from 50 ns through 1 kOhm, 8 us at a 1 ns step limit; fc from the AC of the normal
+core with the cell present and cal = 0 (sqrt(f1 f2)). The schematic core sits at 11.0..11.8 MHz at
+those codes (the codes are the extracted core's).
+
+| corner | loss (uS) | -G0 (uS) | amplitude (mV pk diff) | tau (us) | f_osc against fc | cal on against off, AC | cell's C (% of C1) | cell in cal (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 27.9 | 41.8 | 139 | 0.36 | -1.13 % | -0.34 % | 0.56 | 8.8 |
+| ss_hot | 25.1 | 31.6 | 110 | 0.61 | -0.66 % | -0.26 % | 0.66 | 7.5 |
+| ss_cold | 24.3 | 38.1 | 127 | 0.30 | -2.17 % | -0.39 % | 0.65 | 6.7 |
+| ff_hot | 32.5 | 48.3 | 159 | 0.35 | -0.75 % | -0.31 % | 0.49 | 11.7 |
+| ff_cold | 32.0 | 56.1 | 154 | 0.24 | -2.05 % | -0.37 % | 0.48 | 10.2 |
+| xs_lo_hot_lv | 34.9 | 46.0 | 125 | 0.52 | -0.58 % | -0.30 % | 0.47 | 11.0 |
+| xf_hi_cold_hv | 23.3 | 41.4 | 154 | 0.23 | -3.21 % | -0.43 % | 0.69 | 7.3 |
+| xf_hi_hot_lv | 24.1 | 33.0 | 133 | 0.43 | -0.89 % | -0.36 % | 0.69 | 7.9 |
+
+Loss: the conductance across bp in calibration mode without the cell, 1/|Z| at the peak of a
+differential AC current into bp (G: current into one side per volt of differential bp). -G0: the
+cell's slope at vd = 0 from a DC sweep of the cell alone with the bias. The cell's current in
+calibration is the whole IP's less the same IP without the cell (the tails' 7 uA come through bp's
+loads); in normal operation the IP's current with and without the cell agree to 10 nA. With kick held
+low the differential bp stays under 70 nV for 2 us (tt, xf_hi_cold_hv). Met: growth (tau under 1 us
+and r >= 1.26 at every corner), current (8.8 uA at tt against 25), off state, the kick's start
+(8..13 mV of differential bp 0.2 us in). Missed: the amplitude window (30..50 mV) at every corner and
+the 0.5 % frequency line at every corner. The amplitude's part of the frequency error is the cold
+integrators' compression (-1.8 % at ss_cold, -2.8 % at xf_hi_cold_hv beyond the linear part); the
+linear part (-0.26..-0.43 %) is the pair's and the integrators' capacitance and phase in calibration.
+
+1. **A degenerated pair sets the amplitude far over the window.** Split tails from nb with
+   res_high_po between the sources (lvt 8/0.5 and 10/0.35, 1..3 units of 4 kOhm, 3.5..8 uA a side):
+   the describing function of the DC characteristic against each corner's loss gave 120..230 mV and
+   more (n4, 3 units: r held within 1.26..1.39, amplitude past 240 mV). Cause: a pair's
+   transconductance is at most I/(2 n Ut) while its current swing is at most I, so its knee is at
+   2 n Ut (about 67 mV differential at 27 C) or more; degeneration moves the knee out by (1 + gm Rd/2)
+   and flattens the large-signal conductance up to it, and with the loss at 1/1.2 of -G0 the amplitude
+   sits past the knee. Without degeneration (tanh) the amplitude is 4 n Ut sqrt(1 - 1/r), about 60 mV
+   at r = 1.2 at 27 C and 1.5 times more hot. So no single pair meets both the growth line
+   (r >= 1.15..1.2 at every corner) and 50 mV. Attempt 1 (recorded): the plain pair on nb, no fix.
+2. **Gain ahead of a hard clip costs phase at these currents.** Attempt 2: a translinear clip
+   (stage 1 a degenerated crossed nfet pair; its drains into PMOS diodes carrying Il = I1 - Isub;
+   an lvt PMOS pair on the diodes' gates with tail Ib drives bp: -G0 = G1 Ib/(2 Il), clipped hard at
+   G1 vd = Il), its currents from Iv = (V(nb) - Vgs(lvt))/R. The describing function put the amplitude
+   at 41..52 mV over the eight corners (33 mV in the transient at tt), but the oscillation ran 7.2 %
+   under fc at tt (10.40 against 11.21 MHz), 6.4 % of it linear (AC with cal = 1). Cause: the diode
+   nodes at 0.3 uA (nUt/I about 110 kOhm, tens of fF) put a pole near 30 MHz in the loop; 2 uA a
+   diode and 10 uA a stage-1 side would be needed for 3 degrees at 10 MHz, the whole 25 uA budget.
+   Not taken.
+3. **The tail from a reference that tracks the loss.** Attempt 3 (the sheet): the crossed lvt pair
+   without degeneration (fast: no internal node on the differential path), its tails a copy of
+   Iv = (V(nb) - Vgs(m_ref))/R_ref (lvt 2/4 near its zero-TC density: V(nb) - Vgs = 83..115 mV over
+   the corners). r spreads 1.26..1.77 (1.41 against 1.54 with the tails on nb), which keeps the
+   amplitude to 110..159 mV with tau under 1 us everywhere. Still over the window.
+   What would meet it: keep the pair in its small-signal range and set its tail with a slow
+   amplitude loop (rectified bp against a reference, the loop's own integrator), so the amplitude is
+   the reference's and not the pair's knee; the reference needs a voltage steadier than nb's
+   currents give (I_nb R moves 1.9 times over the corners, n Ut 1.53 times from -40 to 85 C, against
+   the window's 1.67): the bias's bandgap, for example its current brought to the cell as a port.
+   That is a change of the cell's ports and of the plan (architecture, "Oscillation").
+4. **The 102.4 ns kick nearly cancels itself at 10 MHz.** A rectangular current of length Tk
+   leaves a resonator of period T with |sin(pi Tk/T)| of its largest start: 0.075 at 10 MHz for
+   16 cycles of 156.25 MHz. At tt on the schematic core (11.08 MHz) the 102.4 ns kick started 10.2 mV
+   and a 51.2 ns kick 21.4 mV (0.2 us in). Fix (for the logic): kick for 8 cycles (51.2 ns, half a
+   period); the cell needs no change.
+
+Cell's switch: the brief's wording puts calb on the pass device; the sheet follows its function
+(cal = 1: tails on nb): m_pass gated by cal, m_off (tg to vss) by calb, and m_pu holds the PMOS
+line pb at vdd when cal = 0.
