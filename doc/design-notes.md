@@ -731,9 +731,9 @@ loads); in normal operation the IP's current with and without the cell agree to 
 low the differential bp stays under 70 nV for 2 us (tt, xf_hi_cold_hv). Met: growth (tau under 1 us
 and r >= 1.26 at every corner), current (8.8 uA at tt against 25), off state, the kick's start
 (8..13 mV of differential bp 0.2 us in). Missed: the amplitude window (30..50 mV) at every corner and
-the 0.5 % frequency line at every corner. The amplitude's part of the frequency error is the cold
-integrators' compression (-1.8 % at ss_cold, -2.8 % at xf_hi_cold_hv beyond the linear part); the
-linear part (-0.26..-0.43 %) is the pair's and the integrators' capacitance and phase in calibration.
+the 0.5 % frequency line at every corner. Beyond the linear part, the error grows with amplitude and is largest
+cold (-1.8 % at ss_cold, -2.8 % at xf_hi_cold_hv; not separated further into the integrators'
+compression and the pair's harmonics); the linear part (-0.26..-0.43 %) is the pair's and the integrators' capacitance and phase in calibration.
 
 1. **A degenerated pair sets the amplitude far over the window.** Split tails from nb with
    res_high_po between the sources (lvt 8/0.5 and 10/0.35, 1..3 units of 4 kOhm, 3.5..8 uA a side):
@@ -751,8 +751,9 @@ linear part (-0.26..-0.43 %) is the pair's and the integrators' capacitance and 
    G1 vd = Il), its currents from Iv = (V(nb) - Vgs(lvt))/R. The describing function put the amplitude
    at 41..52 mV over the eight corners (33 mV in the transient at tt), but the oscillation ran 7.2 %
    under fc at tt (10.40 against 11.21 MHz), 6.4 % of it linear (AC with cal = 1). Cause: the diode
-   nodes at 0.3 uA (nUt/I about 110 kOhm, tens of fF) put a pole near 30 MHz in the loop; 2 uA a
-   diode and 10 uA a stage-1 side would be needed for 3 degrees at 10 MHz, the whole 25 uA budget.
+   nodes at 0.3 uA (nUt/I about 110 kOhm, tens of fF) put a pole near 30 MHz in the loop; by estimate
+   (not run), 2 uA a diode and 10 uA a stage-1 side would be needed for 3 degrees at 10 MHz, about
+   the whole 25 uA budget.
    Not taken.
 3. **The tail from a reference that tracks the loss.** Attempt 3 (the sheet): the crossed lvt pair
    without degeneration (fast: no internal node on the differential path), its tails a copy of
