@@ -7,14 +7,14 @@ E {}
 T {emmtone_negm: negative transconductance on bp for calibration, and the start kick (round 2)
 cal = 1: a crossed nfet_01v8_lvt pair pulls a net negative damping across bp (outp/outn) while gm_q
 stays on, so the filter oscillates near its own fc; cal = 0: every gate line at a rail, leakage only.
-Tails: 6.3 units of Iv/4, Iv = (V(nb) - Vgs(m_ref)) / R_ref with m_ref a weak-inversion nfet_01v8:
-r = -G0/G_loss = 1.28..1.52 over the corners (ss_cold lowest), growth C1/G_net 0.4..0.7 us.
-Amplitude 85..164 mV differential peak (pair's tanh plus the loop's own compression): over 30..50 mV.
-Frequency: linear part (AC, cal-mode resonance against normal-mode sqrt(f1 f2)) -0.10..+0.10 %
-with m_c; the oscillation (transient) -0.40..-0.87 % under fc: the integrators' compression at
-this amplitude, MISSED at five corners (doc/design-notes.md, emmtone_negm).
+Tails: 5.55 units of Iv/4, Iv = (V(nb) - Vgs(m_ref)) / R_ref with m_ref a weak-inversion nfet_01v8:
+r = -G0/G_loss = 1.26..1.52 over the corners (ss_hot lowest), growth C1/G_net 0.3..0.8 us.
+Amplitude 75..145 mV differential peak (the pair's knee, n Ut with n about 1.6): over 30..50 mV.
+Frequency: linear part (AC, cal-mode resonance against normal-mode sqrt(f1 f2)) -0.15..+0.11 %
+with m_c; the oscillation (transient) -0.11..-0.49 % from fc at the eight corners.
+Adds about 0.3 pF a side to C1 in normal mode (m_x's junctions and overlaps, m_c's channel).
 kick = 1: Ck (MIM) onto outp, a charge start independent of the pulse length (design review K1).
-Supply in calibration 2.7 uA from vdd at tt (1.8..4.2 uA) plus the tails (6.9 uA at tt by the mirror
+Supply in calibration 2.7 uA from vdd at tt (1.8..4.2 uA) plus the tails (6.0 uA at tt by the mirror
 ratios) through bp's loads; normal operation: leakage only.} -1000 -760 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -1000 -350 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1000 -320 0 0 {name=p2 lab=vss}
@@ -89,42 +89,43 @@ C {devices/lab_pin.sym} 120 30 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l41 lab=nv}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l42 lab=vss}
 T {m_nd: 2/2 nfet diode, the tails' gate line nv} 160 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=m_x_p L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=m_x_p L=0.35 W=80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l43 lab=outp}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l44 lab=src}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l45 lab=outn}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l46 lab=vss}
-T {m_x: lvt 10/0.35, gates crossed, weak inversion (the least knee, 2 n Ut);
-small gate area: the on/off change of C1 stays small (compensated by m_c)} 660 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -200 0 0 {name=m_x_n L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {m_x: lvt 80/0.35, gates crossed, deep weak inversion (0.01 uA/sq): the least knee;
+wide: the oscillation's amplitude-dependent error -0.36..-0.56 % against
+-0.38..-0.96 % at 10/0.35 (the pair's own capacitance grows with the swing)} 660 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -200 0 0 {name=m_x_n L=0.35 W=80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l47 lab=outn}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l48 lab=src}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l49 lab=outp}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l50 lab=vss}
 T {} 1060 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 50 0 0 {name=m_t_p L=2 W=2.1 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 50 0 0 {name=m_t_p L=2 W=1.85 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 20 0 0 {name=l51 lab=src}
 C {devices/lab_pin.sym} 620 80 0 0 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 580 50 0 0 {name=l53 lab=nv}
 C {devices/lab_pin.sym} 620 50 0 0 {name=l54 lab=vss}
-T {m_t: 6 units of 2.1/2 on nv (6.3 units of Iv/4), 3.4 uA each at tt:
--G0 = 1.25 x G_loss at the lowest corner (ss_cold)} 660 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 50 0 0 {name=m_t_n L=2 W=2.1 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {m_t: 6 units of 1.85/2 on nv (5.55 units of Iv/4), 3.0 uA each at tt:
+-G0 = 1.26 x G_loss at the lowest corner (ss_hot)} 660 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 50 0 0 {name=m_t_n L=2 W=1.85 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 20 0 0 {name=l55 lab=src}
 C {devices/lab_pin.sym} 1020 80 0 0 {name=l56 lab=vss}
 C {devices/lab_pin.sym} 980 50 0 0 {name=l57 lab=nv}
 C {devices/lab_pin.sym} 1020 50 0 0 {name=l58 lab=vss}
 T {} 1060 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=m_c_p L=1.0 W=5.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=m_c_p L=1.0 W=15.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l59 lab=cal}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l60 lab=cal}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l61 lab=outp}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l62 lab=vss}
-T {m_c: nfet 5.3/1 gate on bp, S/D on cal: channel on in normal mode (cal = 0,
-Vgs about 1 V), off in calibration (S/D at vdd): its channel (about 35 fF of change a side)
-leaves bp as the pair's and gm_in's capacitance and phase come in:
-linear f_cal against fc -0.10..+0.10 % over the corners (-0.31..-0.39 % without)} 1460 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=m_c_n L=1.0 W=5.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {m_c: nfet 15.8/1 gate on bp, S/D on cal: channel on in normal mode (cal = 0,
+Vgs about 1 V), off in calibration (S/D at vdd): about 90 fF a side leaves bp
+as the pair's capacitance and phase come in: linear f_cal against fc
+-0.15..+0.11 % over the corners} 1460 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=m_c_n L=1.0 W=15.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -230 0 0 {name=l63 lab=cal}
 C {devices/lab_pin.sym} 1820 -170 0 0 {name=l64 lab=cal}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l65 lab=outn}
@@ -159,4 +160,4 @@ C {devices/lab_pin.sym} 1000 370 0 0 {name=l83 lab=kc}
 C {devices/lab_pin.sym} 1000 430 0 0 {name=l84 lab=vss}
 T {c_k: MIM 11.4 x 11.4 (about 0.26 pF): a charge Ck x V(bp) leaves outp at kick's rise,
 nothing at its fall, whatever the pulse length; Ck/C1 (both MIM) holds over corners
-apart from the code: 38..71 mV differential start (first half-period peak)} 1040 360 0 0 0.2 0.2 {}
+apart from the code: 36..67 mV differential start (first half-period peak)} 1040 360 0 0 0.2 0.2 {}

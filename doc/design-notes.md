@@ -833,51 +833,56 @@ Runs (scratch, build/h_negm/r2): the extracted core (`signoff extract signoff/em
 emmtone_core` after merging main: the drawn cal switch, cal as the core's last port) with the bias
 schematic and the cell's xschem netlist, ip_frame surroundings, codes tt 17, ss 10, ff 27,
 xs_lo_hot_lv 28, xf_* 9. ac3.sp: normal-mode fc = sqrt(f1 f2); in calibration a probe current across
-bp (zero DC), the peak of |v(outp)-v(outn)| with the cell off (G_loss = 1/Z) and on (f_on, G_net).
-osc_x.sp: cal = 1, kick 102.4 ns from 50 ns through 1 kOhm, 10 us at a 1 ns step limit, amplitude
-and frequency from interpolated zero crossings over the last 2 us (19 periods).
+bp (zero DC), the peak of |v(outp)-v(outn)| with the cell off (G_loss = 1/Z) and on (f_on, G_net;
+r = 1 + G_net/G_loss). osc_x.sp: cal = 1, kick 102.4 ns from 50 ns through 1 kOhm, 10 us at a 1 ns
+step limit, amplitude and frequency from interpolated zero crossings over the last 2 us (19 periods).
+The sheet (m_x 80/0.35, m_t 6 x 1.85/2, m_ref nfet 8/1 on 40 kOhm, m_c 15.8/1, c_k 11.4 x 11.4):
 
 | corner | fc (MHz) | f_on/fc - 1, AC | G_loss (uS) | r | start (mV) | amplitude (mV pk diff) | f_osc/fc - 1 | cell from vdd (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 9.681 | +0.036 % | 28.1 | 1.39 | 56.4 | 120 | -0.59 % | 2.72 |
-| ss_hot | 9.519 | +0.102 % | 25.2 | 1.29 | 59.6 | 117 | -0.40 % | 2.57 |
-| ss_cold | 9.599 | +0.080 % | 24.2 | 1.28 | 54.0 | 85 | -0.73 % | 1.81 |
-| ff_hot | 9.776 | -0.038 % | 33.0 | 1.52 | 47.6 | 164 | -0.52 % | 4.10 |
-| ff_cold | 9.893 | +0.012 % | 32.2 | 1.44 | 45.5 | 110 | -0.82 % | 2.76 |
-| xs_lo_hot_lv | 9.768 | -0.102 % | 35.2 | 1.44 | 38.5 | 151 | -0.48 % | 4.18 |
-| xf_hi_cold_hv | 9.879 | +0.088 % | 23.5 | 1.34 | 71.3 | 93 | -0.87 % | 1.81 |
-| xf_hi_hot_lv | 9.725 | -0.042 % | 24.4 | 1.29 | 67.1 | 117 | -0.47 % | 2.50 |
+| tt | 9.450 | -0.024 % | 28.2 | 1.40 | 52.9 | 106 | -0.26 % | 2.72 |
+| ss_hot | 9.263 | +0.022 % | 25.3 | 1.26 | 54.8 | 99 | -0.11 % | 2.57 |
+| ss_cold | 9.340 | +0.010 % | 24.3 | 1.32 | 50.2 | 75 | -0.38 % | 1.81 |
+| ff_hot | 9.568 | -0.056 % | 33.1 | 1.52 | 45.0 | 145 | -0.19 % | 4.10 |
+| ff_cold | 9.685 | -0.076 % | 32.3 | 1.51 | 43.8 | 99 | -0.49 % | 2.76 |
+| xs_lo_hot_lv | 9.566 | -0.154 % | 35.3 | 1.43 | 36.1 | 132 | -0.20 % | 4.18 |
+| xf_hi_cold_hv | 9.601 | +0.024 % | 23.6 | 1.39 | 67.3 | 84 | -0.49 % | 1.81 |
+| xf_hi_hot_lv | 9.447 | +0.112 % | 24.5 | 1.28 | 62.1 | 102 | -0.12 % | 2.50 |
 
-Start: the peak of the first half period after kick's rise; the next zero crossings follow at the
-half period (78, 130, 182 ns at tt), growth normal. With kick held low |vd| stays under 33 nV for
-2.5 us (tt). Met: the kick (>= 38 mV everywhere), the linear frequency part (|error| <= 0.10 %),
-r >= 1.28 everywhere with its spread cut from 1.40 to 1.18 (max/min), current. Missed: the
-oscillation's frequency at five corners (ss_cold, ff_hot, ff_cold, xf_hi_cold_hv, tt: 0.02..0.37 %
-past the 0.5 % line) and the 30..50 mV amplitude.
+Start: the peak of the first half period after kick's rise; the zero crossings that follow come at
+the half period (79, 133, 186 ns at tt), growth normal, and no step at kick's fall. With kick held
+low |vd| stays under 0.1 uV for 2.5 us (tt). The tails' 6.0 uA at tt (mirror ratios, not measured
+apart) come through bp's loads: about 8.7 uA in calibration at tt. Met: the kick (36..67 mV), the
+oscillation within 0.5 % of fc at every corner (-0.11..-0.49 %, ff_cold and xf_hi_cold_hv with
+0.01 % to spare), r >= 1.26 with the spread cut from 1.40 to 1.21 (max/min). Missed: the linear part
+under 0.1 % at two corners (xs_lo_hot_lv -0.154 %, xf_hi_hot_lv +0.112 %), and 30..50 mV.
+Cost: the cell now adds about 0.3 pF a side to C1 in normal mode (fc at tt 9.45 MHz against 9.72
+with the first cut's cell at code 17): about two unit tiles, the codes move down by about two
+unless C0 gives them back.
 
 5. **A charge kick in place of the current kick.** c_k (MIM 11.4 x 11.4, about 0.26 pF) is held at
    vss while kick = 0 and switched onto outp (nfet 1/0.15) while kick = 1: a charge Ck V(bp) leaves
    outp at the rise and nothing at the fall, whatever the pulse length. First try 10 x 10 (0.2 pF)
    gave 31..57 mV: Ck/C1 holds over corners, but C1 does not, the code does (xs_lo_hot_lv and ff
-   at codes 27..28 carry the most C1); 11.4 x 11.4 gives 38..71 mV. Off, the switch adds about 1 fF
-   to outp (a min-length 1 um drain, estimated, not run): no dummy on outn.
+   at codes 27..28 carry the most C1); 11.4 x 11.4 gives 36..67 mV. Off, the switch adds about 1 fF
+   to outp (a min-length 1 um drain; estimated, not run): no dummy on outn.
 6. **The cell's capacitance and phase moved the oscillation -0.31..-0.39 % (linear).** Cause: the
-   pair's channel and its phase come on with cal (the core's own change with gm_in off is +0.02..+0.08
-   % by the probe's peak, small against it). Fix: m_c, an nfet 5.3/1 a side, gate on bp, source and
-   drain on cal: inverted in normal mode, off in calibration, so about the same capacitance leaves bp
-   as comes in. The cell's part grows with its tail current (hot, low R), so a fixed m_c leaves a
-   0.20 % spread; centred, -0.10..+0.10 %. A pair of 14/0.5 (less DIBL, deeper weak inversion) gave
-   the same amplitude (121, 92 mV at tt, xf_hi_cold_hv) and needed more m_c: not taken.
+   pair's channel and its phase come on with cal (the core's own change with gm_in off is +0.01..+0.08
+   % by the probe's peak, small against it). Fix: m_c, an nfet a side, gate on bp, source and drain
+   on cal: inverted in normal mode, off in calibration, so about the capacitance that comes in with
+   the pair leaves bp. The cell's part grows with its tail current (hot, low R), so a fixed m_c
+   leaves a spread: 0.20 % with m_x 10/0.35 and m_c 5.3/1 (-0.10..+0.10 %), 0.27 % with m_x 80/0.35
+   and m_c 15.8/1 (-0.15..+0.11 %, the sheet).
 7. **r spread 1.26..1.77 from the lvt reference's temperature.** The tails as (V(nb) - Vgs)/R with an
    lvt m_ref near its zero TC stay flat with T while the weak-inversion pair's gm is I/(2 n Ut): r
    fell hot. Fix: m_ref a regular nfet_01v8 8/1 at a lower density than nb's devices: V(nb) - Vgs is
-   then a difference of like devices, rising with T, and R_ref 40 kOhm: r 1.28..1.52 (max/min 1.18)
-   with tails of 6 x 2.1/2.
-8. **The oscillation's frequency error is set by the amplitude, and the amplitude is not the pair's
-   knee alone.** At r = 1.28..1.52 a tanh pair would settle at 4 n Ut sqrt(1 - 1/r), 60..80 mV; the
-   transient gives 85..164 mV, and the error beyond the linear part is -0.38..-0.96 % (largest cold,
-   where the integrators' vl is least). Neither a deeper-weak-inversion pair (attempt above) nor the
-   flatter r brought it under 0.5 % at the cold corners: to meet it there the amplitude has to come
-   to about 70 mV at xf_hi_cold_hv (the error falls with its square), which needs the amplitude
-   loop of note 3 (rectified bp against a reference setting the tail) or the loss's own
-   compression found and removed. Not attributed further in this round.
+   then a difference of like devices, rising with T, and R_ref 40 kOhm: r 1.26..1.52 (max/min 1.21).
+8. **The oscillation ran -0.40..-0.87 % from fc with m_x 10/0.35, past 0.5 % at five corners.**
+   The amplitude is the pair's own: the describing function of the cell's DC characteristic against
+   G_loss gives 119 and 91 mV at tt and xf_hi_cold_hv (transient 120, 93): its knee (I_sat/G0) is
+   86 mV, n about 1.65 for the short lvt device, not the 2 n Ut = 67 mV of n = 1.3. Wider (40/0.35,
+   80/0.35) deepens the weak inversion: knee 79 mV at 40/0.35; at 80/0.35 the amplitude is 10..12 % less and the
+   amplitude-dependent error fell more than the amplitude's square (-0.96 to -0.52 % at
+   xf_hi_cold_hv with 80/0.35): the wide pair's capacitance grows with the swing and offsets part of
+   the integrators' compression. 80/0.35 (the sheet) brings all eight corners inside 0.5 %; a regular
+   nfet 20/1 or 20/0.5 pair was no better than 10/0.35 (knee 89 mV).
