@@ -14,8 +14,8 @@ Frequency: linear part (AC, cal-mode resonance against normal-mode sqrt(f1 f2)) 
 with m_c; the oscillation (transient) -0.11..-0.49 % from fc at the eight corners.
 Adds about 0.3 pF a side to C1 in normal mode (m_x's junctions and overlaps, m_c's channel).
 kick = 1: Ck (MIM) onto outp, a charge start independent of the pulse length (design review K1).
-Supply in calibration 2.7 uA from vdd at tt (1.8..4.2 uA) plus the tails (6.0 uA at tt by the mirror
-ratios) through bp's loads; normal operation: leakage only.} -1000 -760 0 0 0.25 0.25 {}
+Supply in calibration 8.6 uA at tt (the IP's .op, cell on against off), 2.7 uA of it from the cell's
+vdd (1.8..4.2 uA over the corners), the tails' part through bp's loads; normal operation: under 1 nA.} -1000 -900 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -1000 -350 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1000 -320 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -1000 -290 0 0 {name=p3 lab=outp}
@@ -52,15 +52,15 @@ C {devices/lab_pin.sym} -280 -180 0 0 {name=l17 lab=pb}
 C {devices/lab_pin.sym} -280 -120 0 0 {name=l18 lab=re}
 C {devices/lab_pin.sym} -320 -150 0 0 {name=l19 lab=tg}
 C {devices/lab_pin.sym} -280 -150 0 0 {name=l20 lab=vss}
-T {m_ref: nfet_01v8 8/1 at about 2.2 uA, weak inversion (lower density than the
+T {m_ref: nfet_01v8 8/1 at about 2.2 uA at tt, weak inversion (lower density than the
 OTA tails on nb): V(nb) - Vgs is a density difference of like devices, PTAT-like,
 so Iv = (V(nb) - Vgs)/R_ref rises with T as n Ut does and the pair's I/(2 n Ut) follows
-the loss (constant-gm, 1/R): r = 1.28..1.52 over the corners (lvt ref: 1.26..1.77)} -240 -200 0 0 0.2 0.2 {}
+the loss (constant-gm, 1/R): r = 1.26..1.52 over the corners (lvt ref: 1.26..1.77)} -240 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -300 0 0 0 {name=r_ref_1 L=40.2 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -300 -30 0 0 {name=l21 lab=re}
 C {devices/lab_pin.sym} -300 30 0 0 {name=l22 lab=re_1}
 C {devices/lab_pin.sym} -320 0 0 0 {name=l23 lab=vss}
-T {r_ref: 2 x 20.2 kOhm res_high_po_0p69 in series} -270 40 0 0 0.2 0.2 {}
+T {r_ref: 2 x 20.2 kOhm res_high_po_0p69 in series (Iv about 2.2 uA at tt)} -270 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -240 0 0 0 {name=r_ref_2 L=40.2 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -240 -30 0 0 {name=l24 lab=re_1}
 C {devices/lab_pin.sym} -240 30 0 0 {name=l25 lab=vss}
@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 620 470 0 0 {name=l79 lab=kc}
 C {devices/lab_pin.sym} 620 530 0 0 {name=l80 lab=vss}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l81 lab=kickb}
 C {devices/lab_pin.sym} 620 500 0 0 {name=l82 lab=vss}
-T {m_kdis: Ck held at vss while kick = 0; opens after m_ksw closes (kickb lags)} 660 450 0 0 0.2 0.2 {}
+T {m_kdis: Ck held at vss while kick = 0; at kick's fall it closes one inverter delay after m_ksw opens} 660 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 400 0 0 {name=c_k model=cap_mim_m3_1 W=11.4 L=11.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 370 0 0 {name=l83 lab=kc}
 C {devices/lab_pin.sym} 1000 430 0 0 {name=l84 lab=vss}

@@ -851,8 +851,9 @@ The sheet (m_x 80/0.35, m_t 6 x 1.85/2, m_ref nfet 8/1 on 40 kOhm, m_c 15.8/1, c
 
 Start: the peak of the first half period after kick's rise; the zero crossings that follow come at
 the half period (79, 133, 186 ns at tt), growth normal, and no step at kick's fall. With kick held
-low |vd| stays under 0.1 uV for 2.5 us (tt). The tails' 6.0 uA at tt (mirror ratios, not measured
-apart) come through bp's loads: about 8.7 uA in calibration at tt. Met: the kick (36..67 mV), the
+low |vd| stays under 0.1 uV for 2.5 us (tt). The cell in calibration at tt: 8.6 uA (the IP's .op, cal = 1,
+the cell on against off; 2.7 uA of it from the cell's vdd, the tails' part through bp's loads); in
+normal mode the IP's current with and without the cell agree to 1 nA. Met: the kick (36..67 mV), the
 oscillation within 0.5 % of fc at every corner (-0.11..-0.49 %, ff_cold and xf_hi_cold_hv with
 0.01 % to spare), r >= 1.26 with the spread cut from 1.40 to 1.21 (max/min). Missed: the linear part
 under 0.1 % at two corners (xs_lo_hot_lv -0.154 %, xf_hi_hot_lv +0.112 %), and 30..50 mV.
