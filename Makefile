@@ -2,7 +2,7 @@
 #   make        netlists and the core's layout;  make run   the whole-IP testbench at tt
 #   make test   the tests, then signoff run on each configuration, then the pending list
 SHELL := /bin/bash
-CELLS := emmtone_bias emmtone_ota emmtone_ota_q emmtone_ota_in emmtone_cmfb emmtone_capbank
+CELLS := emmtone_bias emmtone_ota emmtone_ota_q emmtone_ota_in emmtone_cmfb emmtone_capbank emmtone_cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
