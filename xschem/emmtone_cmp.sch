@@ -11,6 +11,7 @@ Chain: lvt pair on diode loads (gain about 1.4, small swing: little kickback) ->
 Hysteresis: m_h1..4 sink 1/32 of the tail's units (0.22 uA at tt) from side b (o1 high) or side a (o3 high): trip at +-dI/gm, 4.1..7.5 mV over 8 corners.
 Power-up low, no edge: o2 held low and out gated by hold (cal delayed about 130 ns), so the hysteresis current starts on side b.
 Input C 6.2..6.6 fF on, 2.3..2.4 fF off a side (large signal, 30 mV peak, 10 MHz); delay 4.6..11.2 ns at 30 mV.
+Open: random offset sigma 14.6 mV at tt (the kit's mismatch, 16 seeds), mostly the lvt loads and mirrors.
 Reasons and runs: doc/design-notes.md, emmtone_cmp.} -760 -560 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -700 -200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -700 -170 0 0 {name=p2 lab=vss}
@@ -168,7 +169,7 @@ C {devices/lab_pin.sym} 2120 1330 0 0 {name=l93 lab=o1}
 C {devices/lab_pin.sym} 2120 1270 0 0 {name=l94 lab=vdd}
 C {devices/lab_pin.sym} 2080 1300 0 0 {name=l95 lab=o2}
 C {devices/lab_pin.sym} 2120 1300 0 0 {name=l96 lab=vdd}
-T {m_i1_p/n: first inverter, o1 = not o2; threshold about 0.75 V} 2160 1240 0 0 0.2 0.2 {}
+T {m_i1_p/n: first inverter, o1 = not o2; threshold about 0.8 V at tt} 2160 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=m_i1_n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l97 lab=o1}
 C {devices/lab_pin.sym} 20 1590 0 0 {name=l98 lab=vss}

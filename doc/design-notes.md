@@ -700,3 +700,85 @@ product.
    labels); every patch in tests/faults/ is checked with `git apply --check` after any
    change to a sheet or layout script that it touches (deg_narrow's context line took the
    OTA layout script's capitalised section marker the same way).
+
+## emmtone_cmp
+
+The calibration comparator (xschem/emmtone_cmp.sch; ports vdd vss inp inn nb cal out). It
+squares the oscillation on lp (lpp/lpn, 30..50 mV peak differential, CM 0.95..1.05 V, 7..13
+MHz) into out for the logic; out = 1 when inp > inn. An lvt pair (2/0.5) on lvt diode loads
+(4/0.5) gives da/db a gain of about 1.4 and a small swing, so its drains kick little charge
+back into lp; half of each side's current is mirrored to o2, which swings rail to rail, then
+o1 = not o2 and out = nor(o1, hold). The hysteresis is a current of 1/32 of the tail's units
+(four 1/2 units in series against eight in parallel; 0.22 uA at tt), steered by o1 and o3 =
+not o1 into side b while out is low and into side a while it is high, so the trip points sit
+at about +-dI/gm of the pair. cal = 0 ties the local tail line nbl to vss (m_dis), holds o2
+low and out low. hold is cal inverted with a slow fall (m_hd_n 0.42/16 into the 8/4 MOS
+capacitor m_hd_c, about 130 ns at tt, ss_cold and ff_hot): o2 stays low and out gated
+while the tails and mirrors start, so the hysteresis current starts on side b and the
+comparator powers up low. m_o_b is 3 % wider than m_o_a on purpose (about 1 mV towards low at
+zero input, inside the hysteresis). No clock.
+
+Figures (scratch benches in plain ngspice, the kit's models with the res/cap corner files as
+signoff writes them, the bias from build/netlist/emmtone_bias.spice, the cell from
+build/netlist/emmtone_cmp.spice; input through 1 kOhm with 4.85 pF a side; out loaded with 20 fF):
+
+| corner | hysteresis, mV (trip up / down) | supply, uA: zero input / 30 mV sine / off | delay at 30 mV, ns (rise/fall) | at 50 mV | duty at 30 mV, % | out rise/fall, ns | C in, fF, on / off (30 mV, 10 MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 5.6 (5.8 / 0.1) | 16.5 / 17.3 / 0.001 | 9.4 / 6.3 | 7.7 / 5.8 | 46.9 | 0.62 / 0.50 | 6.36 / 2.26 |
+| ss_hot | 6.2 (5.4 / -0.9) | 14.4 / 14.8 / 0.003 | 10.9 / 8.5 | 9.1 / 7.6 | 47.6 | 0.72 / 0.58 | 6.19 / 2.32 |
+| ss_cold | 4.1 (1.9 / -2.2) | 9.0 / 9.2 / 0.0001 | 10.7 / 11.2 | 9.2 / 9.5 | 50.5 | 0.78 / 0.62 | 6.30 / 2.27 |
+| ff_hot | 7.5 (8.3 / 0.8) | 28.8 / 32.9 / 0.15 | 9.1 / 4.6 | 7.1 / 4.4 | 45.5 | 0.63 / 0.53 | 6.53 / 2.43 |
+| ff_cold | 4.7 (5.6 / 0.8) | 17.8 / 19.5 / 0.0003 | 8.0 / 4.8 | 6.5 / 4.5 | 46.8 | 0.58 / 0.50 | 6.56 / 2.31 |
+| xs_lo_hot_lv | 7.2 (4.7 / -2.4) | 24.4 / 24.5 / 0.003 | 8.8 / 7.7 | 7.3 / 6.6 | 48.9 | 0.67 / 0.56 | 6.40 / 2.32 |
+| xf_hi_cold_hv | 4.4 (6.0 / 1.6) | 11.6 / 13.9 / 0.0003 | 9.5 / 5.5 | 7.8 / 5.4 | 46.0 | 0.63 / 0.56 | 6.39 / 2.31 |
+| xf_hi_hot_lv | 6.7 (6.8 / 0.1) | 16.6 / 17.7 / 0.13 | 9.9 / 6.4 | 8.1 / 5.8 | 46.5 | 0.70 / 0.54 | 6.35 / 2.44 |
+
+Hysteresis from slow ramps (-20 to +20 mV differential over 20 us and back), at out =
+vdd/2. Every sine run gave one rising and one falling edge an input period (20 periods from
+2 us), the output period equal to the input's to 0.1 ps. Power-up (cal stepped at 1 us with
+both inputs at 1.0 V): out stays under 0.2 mV at every corner (no edge). The small-signal
+input capacitance (AC at 10 MHz, inputs at 1.0 V) agrees: 6.29 / 2.26 fF at tt, 6.21 / 2.27 at
+ss_cold, 6.42 / 2.43 at ff_hot; on and off differ by at most 4.2 fF a side, the conductance is
+under 0.01 uS. Also run: CM 0.95 V at ss_cold and xs_lo_hot_lv, CM 1.05 V at ff_hot,
+xf_hi_cold_hv and ss_cold, 7 and 13 MHz at tt, 13 MHz at ss_cold (30 mV): one edge a period,
+delay 4.6..11.3 ns.
+
+1. **The cross-coupled (Allstot) load gave no hysteresis, then a corner-bound one, and was
+   slow.** First cut: lvt diode loads 2/0.5 with cross-coupled 2.2/0.5 (ratio 1.1): 0.08 mV
+   of hysteresis at tt. Cause: the hysteresis is 2 n UT ln(a) of the effective ratio, and the
+   loads' output conductance takes about 0.1 off a at L = 0.5. A ratio of 1.15..1.25 gave 3..9
+   mV at tt but 0.1..5.9 mV over the corners (gds over gm moves), and with L = 2 loads for a
+   steady ratio the delay at 30 mV was 28 ns: the latch nodes swing 0.6 V on about 100 fF,
+   and near the trip only the pair's slowly growing differential current charges them. Fix:
+   no latch in the signal path; a linear pair on diode loads, hysteresis by a current steered
+   from the output (its trip point is a current ratio over the pair's gm).
+2. **A narrow hysteresis source spread the hysteresis 3.6..12.4 mV.** A 0.42/2 device
+   against 5 um tail fingers: narrow-width effects move the ratio over the corners. Fix: unit
+   devices, the tail eight 1/2 units in parallel and the source four in series: 4.1..7.5 mV.
+3. **The comparator powered up high at ss_cold.** With hold falling in about 35 ns
+   (m_hd_n 0.42/8 into a 4/4 capacitor) and o2's pull-down 0.42/0.15, o2 rose to 0.68 V while
+   hold was still near 0.8 V (the PMOS mirror to o2 starts before the NMOS mirror's diode
+   charges; the weak pull-down at ss_cold could not hold it), the hysteresis current followed
+   to side a and out went to 1.62 V 40 ns after cal. Fix: hold falls in about 130 ns (0.42/16
+   into 8/4) and o2's pull-down is 1/0.15; out stays under 0.2 mV at every corner.
+4. **o2 idled near the inverter's threshold.** With o2 itself steering side a's hysteresis
+   switch, o2 sat at 0.57 V at zero input (the mirror stage's gain is limited by the L = 0.5
+   loads, and the half-on switch took part of the hysteresis current). Fix: the switches are
+   driven by o1 and o3, full swing.
+5. **Longer loads for accuracy cost 4 ns.** L = 1 loads (8/1, 4/1) held the systematic
+   offset to -0.5..+1.7 mV but put the delay at 30 mV at 10.0..15.8 ns (6.3..11.2 ns now). Back to L = 0.5 with a first
+   inverter of threshold about 0.75 V and m_o_b 3 % wide (systematic centre -0.2..+4.6 mV).
+6. **Regular PMOS loads leave the pair no headroom.** pfet_01v8 loads (2/1, against the lvt's
+   larger mismatch) put da at 0.36 V at ss_cold (tail 0.30 V: the pair in triode) and the delay
+   at 22 ns. Not taken.
+7. **Random offset is too large (open).** With the kit's mismatch (tt, MC_MM_SWITCH = 1,
+   .option seed 1..16, the ramp bench at +-40 mV) the trip centres spread -31.0..+22.5 mV,
+   sigma 14.6 mV (mean -1.0 mV); the hysteresis itself held 5.4..5.9 mV. By the kit's
+   coefficients (lvt NMOS 5.5 mV um, lvt PMOS 10.9 mV um) the pair gives about 7.7 mV and the
+   lvt loads and mirrors about 13 mV at the input. The offset moves only the duty cycle while
+   both trip points stay inside the peak amplitude: seed 3 trips down at -33.8 mV, so at 30 mV
+   peak it would stay high (no edge, cal_fail); 7 of 16 seeds powered up high (the offset, not
+   the hold, sets the state once it exceeds half the hysteresis: one edge at power-up). The
+   pair cannot grow much: its gate area sets the on/off capacitance step (4 fF at 1 um^2, 10 fF
+   allowed). Candidates: longer lvt loads and mirrors with a lower gm_p/gm_n (area against
+   delay, note 5), and a slow duty-cycle loop that trims the offset.
