@@ -60,14 +60,16 @@ test: netlists layout pytest
 	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; \
 	exit $$status
 
-# The design review's records (F1, F4, F5, C1): benches that no row judges, each at the
-# corner and codes the review names; their figures go into doc/design_review.rst.
+# The design review's records (F1, F4, F5, C1; the settling after calibration): benches that
+# no row judges, each at the corner and codes the review names; their figures go into
+# doc/design_review.rst.
 review: netlists
 	signoff sim signoff/emmtone.toml ota_im3 --corner ss_cold,tt,xf_hi_cold_hv
 	signoff sim signoff/emmtone.toml pole_code --corner tt --at code=0,31
 	signoff sim signoff/emmtone.toml tune_code --corner ss_hot,ss_cold,ff_hot,ff_cold --at code=0,31
 	signoff sim signoff/emmtone.toml margins --schematic --corner ss_cold,xs_lo_hot_lv
 	signoff sim signoff/emmtone.toml capbank_rc --corner tt,ss_hot,ff_cold
+	signoff sim signoff/emmtone.toml cal_exit --corner tt
 
 # Every row's testbench once at each crossing beyond the locked corners (doc/crossings.md).
 CROSSING_BENCHES := tune startup step im3 function cmfb pole tune_load noise

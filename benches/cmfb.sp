@@ -9,7 +9,11 @@ vsn src_n 0 1.0
 rsp src_p inp 1k
 rsn src_n inn 1k
 x_bias vdd 0 nb vcm emmtone_bias
-x_core vdd 0 inp inn bpp bpn 0 0 0 0 0 nb vcm lpp lpn amp_bp cmc_bp amp_lp cmc_lp emmtone_core
+x_core vdd 0 inp inn bpp bpn 0 0 0 0 0 nb vcm lpp lpn amp_bp cmc_bp amp_lp cmc_lp 0 emmtone_core
+* the calibration's cells, off (normal mode), as the level above joins them
+x_negm vdd 0 bpp bpn nb 0 0 emmtone_negm
+x_cmp vdd 0 lpp lpn nb 0 osc emmtone_cmp
+cl_osc osc 0 20f
 cl_p bpp 0 0.2p
 cl_n bpn 0 0.2p
 * the probes: + on the gate side

@@ -498,7 +498,7 @@ def loop_params(d):
 
 # ---------------------------------------------------------------- COMMAND LINE
 FIT_TOP_HZ = 1e9     # the fit spans 10 kHz..1 GHz: ten times the 99 MHz bound
-OSC_WINDOW = (4e-6, 10e-6)   # the osc testbench's measurement window, after the kick
+OSC_WINDOW = (4e-6, 9e-6)   # the osc testbench's measurement window, after the kick
 def _dir():
     d = os.environ.get("SIGNOFF_DIR", ".")
     if not os.path.isdir(d):

@@ -12,7 +12,11 @@ vsn src_n 0 1.0
 rsp src_p inp 1k
 rsn src_n inn 1k
 x_bias vdd 0 nb vcm emmtone_bias
-x_core vdd 0 inp inn outp outn 0 0 0 0 0 nb vcm lpp lpn cmc_bp cmc_bp cmc_lp cmc_lp emmtone_core
+x_core vdd 0 inp inn outp outn 0 0 0 0 0 nb vcm lpp lpn cmc_bp cmc_bp cmc_lp cmc_lp 0 emmtone_core
+* the calibration's cells, off (normal mode), as the level above joins them
+x_negm vdd 0 outp outn nb 0 0 emmtone_negm
+x_cmp vdd 0 lpp lpn nb 0 osc emmtone_cmp
+cl_osc osc 0 20f
 cl_p outp 0 0.2p
 cl_n outn 0 0.2p
 x_iref dref nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

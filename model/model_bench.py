@@ -87,7 +87,7 @@ def deck(header, netlist):
             + "vdd vdd 0 {vdd}\n"
             "vsp src_p 0 dc 1.0 ac 0.5\nvsn src_n 0 dc 1.0 ac -0.5\n"
             + "".join(frame) + inc("benches/trim_search.inc") + IP_AC
-            + inc("benches/pole_frame.inc")
+            + inc("benches/pole_frame.inc") + inc("benches/pole_cal_cells.inc")
             + "x_pbias vdd 0 pnb pvcm emmtone_bias\n" + RAMPS + ".end\n")
 
 

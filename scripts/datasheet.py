@@ -36,6 +36,8 @@ CONFIG = "signoff/emmtone.toml"
 FC_TARGET_HZ = 10.08e6          # the trim search's target (benches/trim_search.inc)
 CURVE_BAND_HZ = (3e6, 40e6)     # the AC sweep of bp_ac.inc and bp_curve.sp
 F_BOUND_MHZ = routh.p_min_ideal(10.0, 5.0)     # Routh-Hurwitz p_min at 10 MHz, Q = 5: 99 MHz
+CLK_REF_HZ = 156.25e6           # the link's reference clock (architecture, pins added)
+CAL_WAIT_CYCLES = 1024          # the calibration logic's power-up wait (architecture, Power-up)
 
 
 class DatasheetError(Exception):
@@ -1035,6 +1037,20 @@ def main(argv=None):
             raise DatasheetError("the report's startup run at %s prints idd_ua %d times" % (n, len(v)))
         idd_rows.append((n, v[0]))
     idd_max = max(idd_rows, key=lambda x: x[1])
+
+    # power-up (design review L1, L7): the common modes' readiness at every corner, the
+    # 100 us ramp's CM error 2 us after 1.62 V, the supply step's and the 1 us ramp's time
+    # from 1.62 V to both CMs within 20 mV for good, against the logic's wait
+    ready_rows = []
+    function = report.printed("function")
+    for n in names:
+        got = [startup.get(n, {}).get("cm_err_mv", []), startup.get(n, {}).get("t_ready_us", []),
+               function.get(n, {}).get("t_ready_us", [])]
+        if any(len(v) != 1 for v in got):
+            raise DatasheetError("the report's startup and function runs at %s print cm_err_mv, "
+                                 "t_ready_us %s times, not once each" % (n, [len(v) for v in got]))
+        ready_rows.append((n, got[0][0], got[1][0], got[2][0]))
+    ready_max = max(max(r[2], r[3]) for r in ready_rows)
     idd_s = [f["idd_ua"] for _, f in idd_mm]
     cm_s = [f["psr_cm_db"] for _, f in psrr_mm]
     dm_s = [f["psr_dm_db"] for _, f in psrr_mm]
@@ -1211,6 +1227,28 @@ def main(argv=None):
                                   md_table(["corner", "idd (uA)"],
                                            [[n, ("**%.1f** (max)" if (n, v) == idd_max else "%.1f") % v]
                                             for n, v in idd_rows]))})
+    figures.append({"title": "Power-up: when the filter is biased",
+                    "link": None,
+                    "caption": "Both common modes (bp and lp) against their DC operating point at the "
+                               "corner, inputs at 1.0 V: the largest error 2 us after vdd passes "
+                               "1.62 V on the specification's 100 us ramp (startup testbench, code 0; "
+                               "row cm_start_ramp, 20 mV), and the time after vdd passes 1.62 V from "
+                               "which both stay within 20 mV for good on a supply step from zero in "
+                               "10 ns (startup testbench) and on the 1 us ramp with the tones on "
+                               "(function testbench, the searched code, each CM a mean over 0.2 us). "
+                               "The calibration logic waits %d clk_ref cycles after rst_n is released "
+                               "(released only once vdd has reached 1.62 V), %.2f us at %.2f MHz, "
+                               "before it enters calibration: %.2f us more than the longest time "
+                               "here (%.2f us). The 1 us ramp's row cm_start_fast (2 us) is missed "
+                               "and pending. %s; run `%s`, %s.\n\n%s"
+                               % (CAL_WAIT_CYCLES, 1e6 * CAL_WAIT_CYCLES / CLK_REF_HZ, CLK_REF_HZ / 1e6,
+                                  1e6 * CAL_WAIT_CYCLES / CLK_REF_HZ - ready_max, ready_max, src_cap,
+                                  cmd["report"], rep_time,
+                                  md_table(["corner", "CM error 2 us after 1.62 V, 100 us ramp (mV)",
+                                            "ready after 1.62 V, supply step (us)",
+                                            "ready after 1.62 V, 1 us ramp (us)"],
+                                           [[n, "%.2f" % a, "%.2f" % b, "%.2f" % c]
+                                            for n, a, b, c in ready_rows]))})
     figures.append({"title": "Supply rejection at 10 MHz, tt",
                     "link": None,
                     "caption": "Gain from a small signal on vdd to the output at 10 MHz, at the trimmed "

@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {emmtone_negm: negative transconductance on bp for calibration, and the start kick (round 2)
+T {emmtone_negm: negative transconductance on bp for calibration, and the start kick
 cal = 1: a crossed nfet_01v8_lvt pair pulls a net negative damping across bp (outp/outn) while gm_q
 stays on, so the filter oscillates near its own fc; cal = 0: every gate line at a rail, leakage only.
 Tails: 5.55 units of Iv/4, Iv = (V(nb) - Vgs(m_ref)) / R_ref with m_ref a weak-inversion nfet_01v8:
 r = -G0/G_loss = 1.26..1.52 over the corners (ss_hot lowest), growth C1/G_net 0.3..0.8 us.
 Amplitude 75..145 mV differential peak (the pair's knee, n Ut with n about 1.6): over 30..50 mV.
-Frequency: linear part (AC, cal-mode resonance against normal-mode sqrt(f1 f2)) -0.15..+0.11 %
-with m_c; the oscillation (transient) -0.11..-0.49 % from fc at the eight corners.
+Frequency: with m_c 19/1 the oscillation lies 0.02..0.33 % under the normal-mode fc (osc
+testbench, the eight corners, extracted core; the reasons in doc/design-notes.md, emmtone_negm).
 Adds about 0.3 pF a side to C1 in normal mode (m_x's junctions and overlaps, m_c's channel).
 kick = 1: Ck (MIM) onto outp, a charge start independent of the pulse length (design review K1).
 Supply in calibration 8.6 uA at tt (the IP's .op, cell on against off), 2.7 uA of it from the cell's
@@ -116,16 +116,16 @@ C {devices/lab_pin.sym} 1020 80 0 0 {name=l56 lab=vss}
 C {devices/lab_pin.sym} 980 50 0 0 {name=l57 lab=nv}
 C {devices/lab_pin.sym} 1020 50 0 0 {name=l58 lab=vss}
 T {} 1060 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=m_c_p L=1.0 W=15.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=m_c_p L=1.0 W=19.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l59 lab=cal}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l60 lab=cal}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l61 lab=outp}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l62 lab=vss}
-T {m_c: nfet 15.8/1 gate on bp, S/D on cal: channel on in normal mode (cal = 0,
-Vgs about 1 V), off in calibration (S/D at vdd): about 90 fF a side leaves bp
-as the pair's capacitance and phase come in: linear f_cal against fc
--0.15..+0.11 % over the corners} 1460 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=m_c_n L=1.0 W=15.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {m_c: nfet 19/1 gate on bp, S/D on cal: channel on in normal mode (cal = 0,
+Vgs about 1 V), off in calibration (S/D at vdd): about 110 fF a side leaves bp
+as the pair's capacitance and phase come in; 19 um (15.8 cancelled the linear
+part alone) also centres the amplitude's -0.1..-0.4 %: osc_fc 0.02..0.33 %} 1460 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=m_c_n L=1.0 W=19.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -230 0 0 {name=l63 lab=cal}
 C {devices/lab_pin.sym} 1820 -170 0 0 {name=l64 lab=cal}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l65 lab=outn}

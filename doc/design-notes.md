@@ -536,6 +536,16 @@ PMOS loads of every OTA on the node: CM up -> cmc up -> less load current. Suppl
    supplies, `signoff sim ... tune --corner tt --samples 0`) took 76 core-seconds before
    and 28 after.
 
+10. **The calibration testbenches read vdd from the search's plot.** osc.sp, osc_start.sp and
+    cal_exit.sp took the supply for cal's and kick's high level with `$&v(vdd)` after the trim
+    search, whose last plot is const (or an AC plot, where v(vdd) is zero): ngspice refused the
+    vector or the level came out 0. Fix: an `op` first, then the level read from it.
+11. **The in-place fits did not see the calibration's cells.** The pole frame's second core
+    carried no negm or comparator, whose capacitance (about 0.3 pF a side on bp with m_c, a few fF
+    on lp) the whole IP has: the model's fc came out 0.48 % over the transistors' at tt with the
+    first cut of negm, more with the second. Fix: benches/pole_cal_cells.inc puts both cells, off,
+    on the second core (pole, pole_code, the model testbench); core_pole (the core alone) has none.
+
 ## Layout (emmtone_core and its blocks, layout/)
 
 Core floorplan (layout/emmtone_core.tcl; x to the right, y up, um, the caparray's corner
@@ -547,7 +557,8 @@ vcm in met3, with vss and vdd over the big OTAs; the two CMFBs stacked on their 
 edges, bias pins facing the channel, x_cmfb_lp below (turned 180) and x_cmfb_bp above
 (mirrored), so each one's outp/outn tabs face a met4 channel along the bottom (lp) or top
 (bp) edge. Ports: outp outn inp inn trim0..4 vdd vss nb vcm cmg_bp cmc_bp on the top
-edge, lpp lpn cmg_lp cmc_lp on the bottom edge.
+edge, lpp lpn cmg_lp cmc_lp on the bottom edge; cal (the calibration switch on gm_in's
+tails, emmtone_cal_switch beside gm_in) on the top edge, the last port.
 
 Each failure met while drawing, with its cause and fix; the checks are sign-off's DRC
 (the PDK's KLayout deck, Magic's full rules) and LVS, `signoff run ... --only drc,lvs`.
@@ -887,6 +898,14 @@ unless C0 gives them back.
    xf_hi_cold_hv with 80/0.35): the wide pair's capacitance grows with the swing and offsets part of
    the integrators' compression. 80/0.35 (the sheet) brings all eight corners inside 0.5 %; a regular
    nfet 20/1 or 20/0.5 pair was no better than 10/0.35 (knee 89 mV).
+
+9. **In the project's osc testbench the oscillation ran 0.19..0.51 % under fc, ff_cold past
+   0.5 %.** The osc testbench (benches/osc.sp: trim search, comparator edges over 4..9 us at a 2 ns
+   step, the schematic comparator on lp) with m_c 15.8/1: f_osc/fc - 1 from -0.19 % (ss_hot) to
+   -0.51 % (ff_cold), -0.49 % at xf_hi_cold_hv, every corner negative: the amplitude's part is one
+   sign, and m_c 15.8 cancelled only the linear part. Fix: m_c 19/1 (about 25 fF more a side leaves
+   bp in calibration, +0.25 % by its share of C1), which centres the two parts: 0.02..0.33 % (osc
+   testbench, the eight corners, extracted core).
 
 ## emmtone_cmp
 
