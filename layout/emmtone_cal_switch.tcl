@@ -88,13 +88,7 @@ proc emmtone_cal_switch_draw {cellname {sizes ""}} {
     # ---- RINGS AND STRAPS -----------------------------------------------------------------
     # p+ tap ring (vss) round the NMOS, n-well with an n+ tap ring (vdd) round the PMOS, the
     # OTAs' convention; straps in met2 stitched to the rings' met1 by a row of via1.
-    ${ns}::ptap_ring $xL $yP0 $xR $yP1
-    ${ns}::nwell_ring $xL $yN0 $xR $yN1
-    ${ns}::paint_box via1 [expr {$xL + 0.3}] [expr {$yP0 - 0.13}] [expr {$xR - 0.3}] [expr {$yP0 + 0.13}]
-    ${ns}::paint_box via1 [expr {$xL + 0.3}] [expr {$yN1 - 0.13}] [expr {$xR - 0.3}] [expr {$yN1 + 0.13}]
-    set pins [dict create]
-    dict set pins vdd [${ns}::pin vdd 1 0 [expr {$yE - 1.0}] $xE $yE]
-    dict set pins vss [${ns}::pin vss 2 0 0 $xE 1.0]
+    set pins [${ns}::rings_and_straps $xL $xR $yP0 $yP1 $yN0 $yN1 $xE $yE]
 
     # ---- NMOS ROW: m_cal_pass, m_cal_off, m_cal_invn ----------------------------------------
     # Gates on top. Stripes, left to right: pass nb | nb_sw, off nb_sw | vss, invn vss | calb.

@@ -314,6 +314,18 @@ proc ::emmtone_ota::nwell_ring {x0 y0 x1 y1} {
     ring_metal $x0 $y0 $x1 $y1
 }
 
+# A cell's rings and supply straps: the p+ tap ring (vss) round the NMOS region y0..y1, the
+# n-well with its n+ tap ring (vdd) round the PMOS region yn0..yn1, and met2 straps 1 um wide
+# along the bottom (vss) and the top (vdd), full width xE, stitched to the rings' met1 by a
+# row of via1. Returns the straps' pins {vdd {..} vss {..}}.
+proc ::emmtone_ota::rings_and_straps {xL xR y0 y1 yn0 yn1 xE yE} {
+    ptap_ring $xL $y0 $xR $y1
+    nwell_ring $xL $yn0 $xR $yn1
+    paint_box via1 [expr {$xL + 0.3}] [expr {$y0 - 0.13}] [expr {$xR - 0.3}] [expr {$y0 + 0.13}]
+    paint_box via1 [expr {$xL + 0.3}] [expr {$yn1 - 0.13}] [expr {$xR - 0.3}] [expr {$yn1 + 0.13}]
+    return [dict create vdd [pin vdd 1 0 [expr {$yE - 1.0}] $xE $yE] vss [pin vss 2 0 0 $xE 1.0]]
+}
+
 # Draw one OTA cell. params: {load {W L nf} pair {W L nf split} tail {W L nf} deg {L units}};
 # by default read from emmtone_ota_sizes.
 proc emmtone_ota_draw {cellname {params ""}} {
@@ -439,15 +451,7 @@ proc emmtone_ota_draw {cellname {params ""}} {
     # p+ substrate-tap ring round the NMOS and the degeneration, tied to vss; n-well with an
     # n+ tap ring round the loads, tied to vdd. They catch substrate current from the
     # neighbours (switches of the capacitor banks) before it reaches the pair and sources.
-    ${ns}::ptap_ring $xL $yP0 $xR $yP1
-    ${ns}::nwell_ring $xL $yN0 $xR $yN1
-    # Straps: met2 1 um wide along the bottom (vss) and top (vdd), full width, stitched to
-    # the rings' met1 by a row of via1.
-    ${ns}::paint_box via1 [expr {$xL + 0.3}] [expr {$yP0 - 0.13}] [expr {$xR - 0.3}] [expr {$yP0 + 0.13}]
-    ${ns}::paint_box via1 [expr {$xL + 0.3}] [expr {$yN1 - 0.13}] [expr {$xR - 0.3}] [expr {$yN1 + 0.13}]
-    set pins [dict create]
-    dict set pins vdd [${ns}::pin vdd 1 0 [expr {$yE - 1.0}] $xE $yE]
-    dict set pins vss [${ns}::pin vss 2 0 0 $xE 1.0]
+    set pins [${ns}::rings_and_straps $xL $xR $yP0 $yP1 $yN0 $yN1 $xE $yE]
 
     # ---- LOADS --------------------------------------------------------------------------
     set lrowlist {}
