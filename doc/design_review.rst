@@ -2,11 +2,12 @@ emmtone design review table
 ===========================
 
 One row for each case of the plan's review (F1..F6), of the second review of the plan
-(R2-1), of the review of the first whole-IP cut (C1..C6) and of the review of the
-signed-off IP (H1..H11): its severity, the fix (or the reason for none) and the test or
+(R2-1), of the review of the first whole-IP cut (C1..C6), of the review of the
+signed-off IP (H1..H11), of the review of the calibration plan (K1..K5) and of the review
+of the repaired IP (L1..L9): its severity, the fix (or the reason for none) and the test or
 run that shows it, with its result now. Unless a
 row says otherwise the netlist is emmtone_core extracted from its layout (capacitance
-only) with emmtone_bias from its schematic. "signoff run" is
+only) with emmtone_bias, emmtone_negm and emmtone_cmp from their schematics. "signoff run" is
 ``signoff run signoff/emmtone.toml`` (the five locked corners and the crossings
 xs_lo_hot_lv, xf_hi_cold_hv, xf_hi_hot_lv; both supplies where the row says so);
 "make review" runs the records that no row judges; "make crossings" runs every testbench
@@ -233,3 +234,101 @@ mismatch samples at xs_lo_hot_lv).
        the output CM -6.8..-6.4 dB, to the differential output -46.6..-33.2 dB; reading
        benches/trim_search.inc,
        xschem/emmtone_capbank.sch, xschem/emmtone_ota.sch; tests/cases/routh_h1.txt.
+   * - K1
+     - high
+     - A deliberate start kick inside the IP: emmtone_negm's charge kick, a MIM Ck (0.26 pF)
+       held at vss while kick = 0 and switched onto outp while kick = 1, so a charge Ck V(bp)
+       leaves bp at kick's rise whatever the pulse's length. The plan's 2 uA current for 16
+       clk_ref cycles (102.4 ns) was built first and nearly cancels itself near 10 MHz (a
+       rectangular current one oscillation period long adds almost nothing: 8..13 mV start,
+       first edge 1.73 us at tt; doc/design-notes.md, emmtone_negm 4 and 5).
+     - Row osc_start (osc_start testbench, code 16, inputs at DC, cal and kick rising
+       together through real edges, no testbench source on the filter), every corner:
+       0.06..0.22 us (ss_hot 0.22 us; signoff run). Fault kick_off (Ck left off its switch, a patch on a copy) fails it
+       (no edge within the 2 us run).
+   * - K2
+     - high
+     - The oscillation's amplitude set by the negm cell, not by the integrators, and its
+       frequency error cancelled: a crossed lvt 80/0.35 pair in deep weak inversion on a
+       tail that tracks the loop's loss (growth margin r 1.26..1.52), and m_c (an nfet a
+       side, channel on in normal mode, off in calibration) that takes the pair's capacitance
+       and the amplitude's part back off bp. The 30..50 mV window is out of reach for a
+       crossed pair with r >= 1.25 (its knee is n Ut, n about 1.6: 79..86 mV); four recorded
+       attempts (emmtone_negm 1-3, 8).
+     - osc testbench, every corner: row osc_fc (oscillation from the comparator's edges
+       against the small-signal fc at the same code) 0.02..0.33 % (ff_cold; the oscillation under fc at every corner); row osc_amp
+       76 (ss_cold) .. 147 mV (ff_hot) (missed after four recorded attempts, pending); row osc_growth 0.31..0.60 us (ss_hot), net damping 0.27..0.53 of normal mode's;
+       row osc_tone (a 9.6 MHz tone of 50 mVpp at the input, gm_in off) 0.0001..0.0012 % (gm_in's path from inp to bp is -50.8..-57.6 dB with cal = 1 at three MOS corners, doc/design-notes.md, calibration switch).
+       The drift line (supply and temperature from the calibration's conditions) is judged
+       with the calibrated fc (calibration part 4).
+   * - K3
+     - medium
+     - The calibration phase runs at a 2 ns step limit (osc testbench); the calibrating
+       whole IP is timed before it enters CI (calibration part 4).
+     - osc testbench: about 3.3 core-minutes a corner (two 9 us runs). The calibrating whole IP
+       (logic in d_cosim) is not built yet (calibration part 4).
+   * - K4
+     - medium
+     - The request flop set asynchronously by cal_start and its two-flop synchroniser are
+       part of the calibration logic (calibration part 3).
+     - Not built yet (signoff/pending, cell-emmtone_cal).
+   * - K5
+     - high
+     - The watchdog clocked by the comparator output is part of the calibration logic
+       (calibration part 3); the comparator's output is a clean 1.8 V CMOS edge, held low
+       with cal = 0.
+     - Not built yet (signoff/pending, cell-emmtone_cal). The comparator alone:
+       doc/design-notes.md, emmtone_cmp (scratch testbenches at the eight corners: one
+       rising and one falling edge a period, 0.5..0.8 ns edges, held low when off).
+   * - L1
+     - high
+     - The function testbench prints t_ready_us (both common modes within 20 mV of their
+       operating point for good, each a mean over 0.2 us, after vdd passes 1.62 V on the 1 us
+       ramp); the startup testbench prints it for its supply step; the datasheet gives both
+       at every corner beside the 100 us ramp's figure and against the logic's 1024-cycle
+       wait (6.55 us). The start of the common-mode reference stays open (cm_start_fast,
+       the power-down work).
+     - function testbench, 1 us ramp: 2.29 (xs_lo_hot_lv) .. 4.50 us (xf_hi_cold_hv), tt 3.45 us; startup testbench, supply step: 2.30..3.95 us (signoff run); both under the 6.55 us wait by 2.05 us or more (doc/datasheet.md, power-up). cm_start_fast 69..920 mV, pending.
+   * - L2
+     - medium
+     - The dip row and the reference's start at its cause: the power-down work.
+     - Not built yet.
+   * - L3
+     - medium
+     - C0 up by two units a side and the code row (3..28): calibration part 2.
+     - Today's codes (osc testbench's searches, extracted core): tt 15, ss_hot and ss_cold 9, ff_hot and ff_cold 26, xs_lo_hot_lv 27, xf_hi_cold_hv and xf_hi_hot_lv 8 (tune testbench, signoff run); with negm's
+       0.3 pF a side on bp they fell by one or two (signoff/pending, review-trim-centre).
+   * - L4
+     - medium
+     - benches/trim_search.inc bisects: five AC sweeps leave two neighbouring codes about
+       10.08 MHz, one more only where an end was never swept, the nearer kept (the lower on
+       a tie).
+     - One scratch deck ran the exhaustive and the bisecting search on the same run: the
+       same code at the eight corners and the 16 tt samples, each after 5 sweeps
+       (doc/design-notes.md, testbenches 9); tune at tt 76 -> 28 core-seconds. CI's wall
+       and CPU time: the closing note and the README.
+   * - L5
+     - low
+     - make crossings and the xs_lo_hot_lv samples on the finished core: calibration part 2.
+     - Not run in this pass; doc/crossings.md still carries figures from before H.
+   * - L6
+     - high
+     - The wait after every rst_n release and pd fall, cal_start during it: calibration
+       part 3 (Icarus cases).
+     - Not built yet.
+   * - L7
+     - medium
+     - rst_n released only after vdd reaches 1.62 V (the pin table, calibration parts 3 and
+       4); the settling measured on the supply step too (startup testbench, t_ready_us).
+     - startup testbench's supply step: 2.30..3.95 us after 1.62 V (ss_cold 3.95 us, tt 2.81 us; signoff run).
+   * - L8
+     - medium
+     - negm, the comparator and the kick drawn in the column between gm_q and gm_in:
+       calibration part 2. The drawn column is 18.0 um tall (y 152.1..170.1), not the
+       plan's 21.8 um; the calibration switch on gm_in's tails is drawn beside gm_in and
+       uses none of it (no area added: 57,408 um^2).
+     - signoff run signoff/emmtone_core.toml: core_area 57,408 um^2 (limit 60,000).
+   * - L9
+     - medium
+     - The fine bits' half step at each corner's code: calibration part 2 (trim table).
+     - Not built yet (signoff/pending, cell-fine-bits).

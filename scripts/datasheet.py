@@ -159,16 +159,23 @@ def read_printed(path):
 
 def netlist_of(run_dir):
     """What a run simulated, from the header lines of its cells.spice, and the
-    text of its cells (without the first line, which names the testbench)."""
+    text of its cells (without the first line, which names the testbench), each
+    cell's block (from its '* NAME' header) in name order: signoff writes the
+    cells in the order a deck first uses them, which differs between decks."""
     path = os.path.join(run_dir, "cells.spice")
     if not os.path.isfile(path):
         raise DatasheetError("missing %s" % path)
     lines = open(path).read().split("\n")
-    body = "\n".join(lines[1:])
+    blocks = []
+    for line in lines[1:]:
+        if line.startswith("* ") or not blocks:
+            blocks.append([])
+        blocks[-1].append(line)
+    body = "\n".join("\n".join(b).rstrip("\n") for b in sorted(blocks, key=lambda b: b[0]))
     extracted = "* emmtone_core, extracted by Magic" in lines
     if not extracted:
         return "schematic", body
-    return "extracted core (Magic, C only) with the bias schematic", body
+    return "extracted core (Magic, C only) with the bias, negm and comparator schematics", body
 
 
 def corner_dirs(bench_dir):
@@ -285,7 +292,7 @@ def same_cells(runs, what):
 def trim_line(log_path):
     """The trim search's report in a run's log: (code, temp, vdd) it put back."""
     text = open(log_path, errors="replace").read() if os.path.isfile(log_path) else ""
-    m = re.search(r"^trim search: code (\d+), centre \S+ Hz at 27 C, 1\.8 V; corner back at "
+    m = re.search(r"^trim search: code (\d+) after \d sweeps, centre \S+ Hz at 27 C, 1\.8 V; corner back at "
                   r"([-+0-9.eE]+) C, ([-+0-9.eE]+) V", text, re.M)
     if not m:
         raise DatasheetError("no trim search line in %s" % log_path)
@@ -709,7 +716,15 @@ integrating nodes and cap_mim_m3_1 integrating capacitors. Its loop is stability
 each integrator's parasitic pole p must satisfy the Routh-Hurwitz bound
 2p/wn > 4Q - 1/Q, p > 99 MHz at Q = 5 (section 3 gives each corner's margin). The centre
 frequency is set once per process corner at test by a 5-bit capacitor
-trim on static pins and then held over supply and temperature; Q has no trim."""
+trim on static pins and then held over supply and temperature; Q has no trim.
+
+An on-chip calibration against the link's reference clock is being added: its analog
+half is built (section 4, calibration mode). With pin cal high the input OTA is off, a
+negative-transconductance cell makes the filter oscillate near its own centre frequency
+after a charge kick (pin kick), and a comparator on the second integrator's node gives
+the oscillation as a 1.8 V CMOS signal (pin osc) for a counter. The calibration logic
+that drives cal and kick and sets the code is not built yet; in normal operation cal and
+kick are held low."""
 
 BLOCK_DIAGRAM = """\
 ```
@@ -726,11 +741,17 @@ BLOCK_DIAGRAM = """\
  [emmtone_cmfb] on bp and on lp: resistive sense (MIM bypass) -> error amp -> cmc,
                 the PMOS load gates of every OTA on that node
  [emmtone_bias]: constant-gm beta multiplier + start-up -> nb (tails), vcm = 1.0 V
+
+ Calibration mode (cal = 1; normal mode: cal = 0, kick = 0):
+   cal --> [emmtone_cal_switch] in the core: gm_in's tails to vss (no input reaches bp)
+   cal --> [emmtone_negm] on bp: crossed weak-inversion pair, net damping negative, the
+           filter oscillates near its own fc; kick --> its charge kick (Ck onto outp)
+   cal --> [emmtone_cmp] on lp: continuous-time comparator, ~5 mV hysteresis --> osc
 ```
 
 H_bp(s) = (gm_in/C1) s / (s^2 + (gm_q/C1) s + gm1 gm2/(C1 C2)); wn = gm/C, Q = gm/gm_q,
-peak gain gm_in/gm_q. The core (four OTAs, two CMFBs, both capacitor banks) is drawn;
-the bias is not."""
+peak gain gm_in/gm_q. The core (four OTAs, two CMFBs, both capacitor banks, the switch on
+gm_in's tails) is drawn; the bias, the negative-gm cell and the comparator are not."""
 
 PINS = """\
 | pin | kind | function |
@@ -739,7 +760,10 @@ PINS = """\
 | vss | ground | 0 V, substrate |
 | inp, inn | analog input | differential input; CM 1.0 V +- 50 mV, source <= 1 kOhm a side, up to 50 mVpp differential a tone |
 | outp, outn | analog output | the bp integrating node itself, CM %(out_cm)s; its load is part of C1 (below) |
-| trim0..trim4 | static digital input | capacitor trim code 0..31, trim4 the MSB, each tied to vdd or vss; never left floating (a floating pin leaves its unit's switch, and so C1, C2 and fc, undefined) |"""
+| trim0..trim4 | static digital input | capacitor trim code 0..31, trim4 the MSB, each tied to vdd or vss; never left floating (a floating pin leaves its unit's switch, and so C1, C2 and fc, undefined) |
+| cal | digital input, 1.8 V CMOS | 1: calibration mode (gm_in off, the negative-gm cell and the comparator on, the filter oscillates); 0: normal operation. Driven by the calibration logic (not built yet); held low otherwise, never floating |
+| kick | digital input, 1.8 V CMOS | the start kick: its rising edge takes a charge off outp (a MIM switched onto it), whatever the pulse's length; driven for the first 16 clk_ref cycles of a calibration; held low otherwise |
+| osc | digital output, 1.8 V CMOS | the comparator's output, high while lp's differential voltage is positive (with about 5 mV of hysteresis); low while cal = 0; drives the logic's synchroniser (about 20 fF) |"""
 
 CONDITIONS = """\
 | condition | min | typ | max | unit | note |
@@ -754,7 +778,9 @@ CONDITIONS = """\
 
 NOT_SIMULATED = """\
 - The bias (emmtone_bias) is not drawn: it is simulated from its schematic, with
-  estimated wire loads of 20 fF on nb and vcm (spice/emmtone.spice). The start-up row
+  estimated wire loads of 20 fF on nb and vcm (spice/emmtone.spice). The calibration's
+  negative-gm cell (emmtone_negm) and comparator (emmtone_cmp) are schematics too, with
+  estimated wire loads of 5 fF a side on bp and lp and 10 fF on cal. The start-up row
   is on the schematic bias, as the specification asks.
 - The core's extraction is capacitance only: no wire resistance, no inductance. Magic
   gives resistor bodies no wiring capacitance (doc/layout.md).
@@ -814,12 +840,12 @@ def write_page(d):
         add("- `%s`, %s." % (d["cmd"][key], d["time"][key]))
     add("")
     add("Every figure on this page comes from transistors, the drawn core extracted by Magic "
-        "(capacitance only) with the bias from its schematic (%s), except the plot of IM3 "
-        "against tone level, which comes from the real-number model (its caption names the "
+        "(capacitance only) with the bias, the negative-gm cell and the comparator from their "
+        "schematics (%s), except the plot of IM3 against tone level, which comes from the real-number model (its caption names the "
         "run), and the model rows, which compare the model with the same transistors. "
         "scripts/datasheet.py checks that every run above simulated the same cells, and reads "
         "that they are the extraction from each run's cells.spice; signoff's own tables call "
-        "these runs \"schematic\" because the bias is one." % d["lvs"])
+        "these runs \"schematic\" because those cells are." % d["lvs"])
     add("")
     add("## 1. Description")
     add("")
@@ -1051,6 +1077,19 @@ def main(argv=None):
                                  "t_ready_us %s times, not once each" % (n, [len(v) for v in got]))
         ready_rows.append((n, got[0][0], got[1][0], got[2][0]))
     ready_max = max(max(r[2], r[3]) for r in ready_rows)
+
+    # calibration mode at every corner (the report's osc and osc_start runs)
+    osc_rows = []
+    osc, osc_start = report.printed("osc"), report.printed("osc_start")
+    keys = ("fc_ss_mhz", "f_osc_mhz", "osc_err_pct", "amp_mv", "tau_us", "ical_ua", "tone_shift_pct")
+    for n in names:
+        got = [osc.get(n, {}).get(k, []) for k in keys] + [osc_start.get(n, {}).get("t_first_us", [])]
+        if any(len(v) != 1 for v in got):
+            raise DatasheetError("the report's osc and osc_start runs at %s print %s %s times, not once "
+                                 "each" % (n, list(keys) + ["t_first_us"], [len(v) for v in got]))
+        osc_rows.append([n] + ["%.3f" % got[0][0], "%.3f" % got[1][0], "%.2f" % got[2][0],
+                               "%.0f" % got[3][0], "%.2f" % got[4][0], "%.1f" % got[5][0],
+                               "%.4f" % got[6][0], "%.3f" % got[7][0]])
     idd_s = [f["idd_ua"] for _, f in idd_mm]
     cm_s = [f["psr_cm_db"] for _, f in psrr_mm]
     dm_s = [f["psr_dm_db"] for _, f in psrr_mm]
@@ -1134,7 +1173,7 @@ def main(argv=None):
     final_dir = outdir
     outdir = os.path.join(a.doc, ".datasheet.tmp")   # the plots land here until the page is made
     os.makedirs(outdir, exist_ok=True)
-    src = "transistors: extracted core (Magic, C only) + bias schematic"
+    src = "transistors: extracted core (Magic, C only) + bias, negm and comparator schematics"
     src_cap = "T" + src[1:]
     t = {"bp": utc(max(os.path.getmtime(os.path.join(x, "bp_curve.txt")) for _, x in bp_dirs)),
          "trim": utc(max(os.path.getmtime(os.path.join(x, "trim_table.txt")) for _, x in trim_dirs)),
@@ -1249,6 +1288,26 @@ def main(argv=None):
                                             "ready after 1.62 V, 1 us ramp (us)"],
                                            [[n, "%.2f" % a, "%.2f" % b, "%.2f" % c]
                                             for n, a, b, c in ready_rows]))})
+    figures.append({"title": "Calibration mode: the filter as an oscillator",
+                    "link": None,
+                    "caption": "At each corner's searched code (27 C, 1.8 V), then at the corner's "
+                               "conditions: the small-signal fc in normal mode (AC, sqrt(f1 f2)); in "
+                               "calibration mode (cal high from DC, the kick for 16 cycles of 156.25 "
+                               "MHz, inputs at 1.0 V) the oscillation frequency from the comparator's "
+                               "rising edges over 4..9 us, its error against fc (row osc_fc, 0.5 %%), "
+                               "the settled amplitude on bp (row osc_amp, 30..50 mV: missed, pending), "
+                               "the growth time constant of the envelope from the calibration-mode "
+                               "AC (row osc_growth, 1 us), the supply current added in calibration "
+                               "(gm_in's tails off, the negative-gm cell and the comparator on; row "
+                               "osc_idd, 60 uA at tt) and the shift with a 9.6 MHz tone of 50 mVpp "
+                               "at the input (row osc_tone, 0.1 %%) (osc testbench); the time from cal "
+                               "rising to the first comparator edge at code 16, started by the kick "
+                               "alone (row osc_start, 1 us; osc_start testbench). %s; run `%s`, %s."
+                               "\n\n%s"
+                               % (src_cap, cmd["report"], rep_time,
+                                  md_table(["corner", "fc (MHz)", "f_osc (MHz)", "error (%)",
+                                            "amplitude (mV)", "growth (us)", "added current (uA)",
+                                            "tone shift (%)", "first edge (us)"], osc_rows))})
     figures.append({"title": "Supply rejection at 10 MHz, tt",
                     "link": None,
                     "caption": "Gain from a small signal on vdd to the output at 10 MHz, at the trimmed "

@@ -170,7 +170,7 @@ def test_parse_where():
 
 def test_read_printed_and_trim_line(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("trim search: code 13, centre 9.93192E+06 Hz at 27 C, 1.8 V; corner back at -40 C, 1.62 V\n"
+    log.write_text("trim search: code 13 after 5 sweeps, centre 9.93192E+06 Hz at 27 C, 1.8 V; corner back at -40 C, 1.62 V\n"
                    "bp_f1               =  8.988000e+06\nfc_mhz = 9.9319\nrh_margin_gm1 = 39.53\n")
     assert ds.read_printed(str(log)) == {"fc_mhz": [9.9319], "rh_margin_gm1": [39.53]}
     assert ds.trim_line(str(log)) == (13, -40.0, 1.62)
@@ -323,3 +323,24 @@ def test_sample_points_refuses_a_figure_printed_twice_or_too_few_samples():
                                 "xf_hi_cold_hv_sample_2": {"im3_dbc": [-44.0]}})
     with pytest.raises(ds.DatasheetError):
         ds.sample_points(IREF, {"xf_hi_cold_hv_sample_1": {"iref_ua": [5.8]}, "tt_sample_2": {"iref_ua": [6.0]}})
+
+
+def test_netlist_of_reads_the_cells_whatever_their_order(tmp_path):
+    core = "* emmtone_core, extracted by Magic\n.subckt emmtone_core a b\n.ends\n"
+    bias = "* emmtone_bias\n.subckt emmtone_bias a b\n.ends\n"
+    negm = "* emmtone_negm\n.subckt emmtone_negm a b\n.ends\n"
+    runs = []
+    for name, text in (("pole", core + negm + bias), ("tune", core + bias + negm),
+                       ("other", core + bias + negm.replace("a b", "a c"))):
+        d = tmp_path / name
+        d.mkdir()
+        (d / "cells.spice").write_text("* The cells of bench %s\n" % name + text)
+        runs.append((name, str(d)))
+    kind, body = ds.netlist_of(runs[0][1])
+    assert kind.startswith("extracted core")
+    assert ds.netlist_of(runs[1][1])[1] == body
+    assert ds.same_cells(runs[:2], "runs")[1] == body
+    with pytest.raises(ds.DatasheetError):
+        ds.same_cells(runs, "runs")
+    with pytest.raises(ds.DatasheetError):
+        ds.netlist_of(str(tmp_path / "none"))

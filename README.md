@@ -15,8 +15,17 @@ real-number SystemVerilog model of the loop (model/emmtone_filter.sv, run in Ica
 carries each integrator's fitted gain, lag pole and lead, and model/routh.py gives the
 loop's Routh-Hurwitz margin; the datasheet is doc/datasheet.md.
 
-The IP has no logic (the trim is on static pins), so it has no logic testbench, no digital
-flow and no logic fault.
+The IP is gaining an on-chip calibration against the link's reference clock (156.25
+MHz): in calibration mode (pin `cal` high) the filter oscillates near its own centre
+frequency, a comparator squares the oscillation for a counter, and a search will set the
+capacitor code. Built so far (calibration part 1): the analog half. gm_in's tails switch
+off inside the drawn core (emmtone_cal_switch), a negative-transconductance cell
+(emmtone_negm) goes onto bp with a charge kick that starts the oscillation (pin `kick`),
+and a continuous-time comparator (emmtone_cmp) on lp drives pin `osc`; negm and the
+comparator are schematic leaves beside the drawn core, drawn into it in part 2. The
+calibration logic (rtl/, part 3) is not built yet: today the pins cal and kick come from
+the testbench, and in normal operation both are held low. Until then the IP has no logic
+testbench, digital flow or logic fault.
 
 ## Block diagram
 
@@ -34,6 +43,12 @@ flow and no logic fault.
  [emmtone_cmfb] on bp and on lp: resistive sense (MIM bypass) -> error amp -> cmc,
                 the PMOS load gates of every OTA on that node
  [emmtone_bias]: constant-gm beta multiplier + start-up -> nb (tails); bandgap -> vcm = 1.0 V
+
+ Calibration mode (cal = 1; normal mode: cal = 0, kick = 0):
+   cal --> [emmtone_cal_switch] in the core: gm_in's tails to vss (no input reaches bp)
+   cal --> [emmtone_negm] on bp: crossed weak-inversion pair, net damping negative, the
+           filter oscillates near its own fc; kick --> its charge kick (Ck onto outp)
+   cal --> [emmtone_cmp] on lp: continuous-time comparator, ~5 mV hysteresis --> osc
 ```
 
 H_bp(s) = (gm_in/C1) s / (s^2 + (gm_q/C1) s + gm1 gm2/(C1 C2)); wn = gm/C,
@@ -42,50 +57,66 @@ Q = gm/gm_q, peak gain gm_in/gm_q (gm_q taken with the loop's losses).
 ## Results
 
 Run: `signoff run signoff/emmtone.toml` (the whole of CI's run; the figures below are
-from that run on 2026-12-24, the one the datasheet names), netlist: emmtone_core
-extracted from build/layout/emmtone_core.gds (capacitance only, Magic) with emmtone_bias
-from its schematic. signoff labels such a mixed netlist "schematic" in its table; the
-decks' cells.spice hold the extracted core. Corners: the five locked (tt; ss and ff,
-each at 85 and -40 C, with resistors and capacitors at the same extreme; ss at 1.62 V,
-ff at 1.98 V) and three crossings kept as corners (design review C1, C3, C4):
-xs_lo_hot_lv (ss, R and C low, 85 C, 1.62 V), xf_hi_cold_hv (ff, R and C high, -40 C,
-1.98 V), xf_hi_hot_lv (ff, R and C high, 85 C, 1.62 V). Every testbench that needs a
-trimmed filter first searches the code at 27 C and 1.8 V.
+from that run on 2026-12-25, the one the datasheet names), netlist: emmtone_core
+extracted from build/layout/emmtone_core.gds (capacitance only, Magic) with emmtone_bias,
+emmtone_negm and emmtone_cmp from their schematics. signoff labels such a mixed netlist
+"schematic" in its table; the decks' cells.spice hold the extracted core. Corners: the
+five locked (tt; ss and ff, each at 85 and -40 C, with resistors and capacitors at the
+same extreme; ss at 1.62 V, ff at 1.98 V) and three crossings kept as corners (design
+review C1, C3, C4): xs_lo_hot_lv (ss, R and C low, 85 C, 1.62 V), xf_hi_cold_hv (ff, R
+and C high, -40 C, 1.98 V), xf_hi_hot_lv (ff, R and C high, 85 C, 1.62 V). Every
+testbench that needs a trimmed filter first searches the code at 27 C and 1.8 V (a
+bisection: five AC sweeps, design review L4).
 
 | row | limit | result, worst (where) | testbench | corners | netlist |
 |---|---|---|---|---|---|
-| fc | 9.5..10.5 MHz | 9.76..10.26 MHz (ss_hot 1.62 V, xf_hi_cold_hv 1.98 V) | tune | all eight, 1.62 and 1.98 V | extracted core |
-| q | 4.0..6.0 | 4.66..5.14 (xs_lo_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
-| gain | -1.5..+1.5 dB | -0.60..+0.31 dB (xs_lo_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
-| im3 | <= -40 dBc | -43.6 dBc (xf_hi_cold_hv) | im3 | all eight | extracted core |
-| pole | >= 200 MHz | 2415 MHz (xf_hi_cold_hv); Routh-Hurwitz margin (routh.py, fitted A, p, z) 25.1..117.5 | pole | all eight | extracted core |
-| ring | <= 1 % | 2.5e-6 % (xf_hi_hot_lv) | step | all eight | extracted core |
-| startup | <= 2 us | 0.82 us (xf_hi_hot_lv) | startup | all eight | extracted core, schematic bias |
-| idd | <= 600 uA | 327 uA at tt; 203..525 uA over the corners (max xs_lo_hot_lv, datasheet) | startup | tt (row); all eight | extracted core |
-| fc, q, gain under mismatch | as above | 9.94..10.22 MHz, 4.92..5.01, -0.04..+0.10 dB | tune | tt, 16 samples | extracted core |
-| function_tt | >= 16 dB | 20.5 dB | function | tt | extracted core |
-| function | >= 16 dB | 19.9 dB (xs_lo_hot_lv) | function | all eight | extracted core |
-| cmfb_pm | >= 45 deg | 62.4 deg (ss_cold) | cmfb | all eight, both loops | extracted core |
-| fc_load (project row) | 9.5..10.5 MHz | 9.74..10.28 MHz | tune_load | all eight | extracted core |
+| fc | 9.5..10.5 MHz | 9.75..10.25 MHz (ss_hot 1.62 V, xf_hi_cold_hv 1.98 V) | tune | all eight, 1.62 and 1.98 V | extracted core |
+| q | 4.0..6.0 | 4.78..5.33 (xs_lo_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
+| gain | -1.5..+1.5 dB | -0.65..+0.26 dB (xs_lo_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
+| im3 | <= -40 dBc | -43.1 dBc (xf_hi_cold_hv); -51.8 dBc at tt | im3 | all eight | extracted core |
+| pole | >= 200 MHz | 2461 MHz (xf_hi_cold_hv); Routh-Hurwitz margin (routh.py, fitted A, p, z) 24.2..115.6 | pole | all eight | extracted core |
+| ring | <= 1 % | 2.9e-6 % (xf_hi_hot_lv) | step | all eight | extracted core |
+| startup | <= 2 us | 0.81 us (xf_hi_hot_lv) | startup | all eight | extracted core, schematic bias |
+| idd | <= 600 uA | 327 uA at tt; 203..525 uA over the corners (max xs_lo_hot_lv) | startup | tt (row); all eight | extracted core |
+| fc, q, gain under mismatch | as above | 9.94..10.22 MHz, 5.07..5.21, -0.10..+0.07 dB | tune | tt, 16 samples | extracted core |
+| function_tt | >= 16 dB | 20.3 dB | function | tt | extracted core |
+| function | >= 16 dB | 20.2 dB (xs_lo_hot_lv) | function | all eight | extracted core |
+| cmfb_pm | >= 45 deg | 62.7 deg (ss_cold) | cmfb | all eight, both loops | extracted core |
+| fc_load (project row) | 9.5..10.5 MHz | 9.73..10.28 MHz | tune_load | all eight | extracted core |
 | cm_start_ramp (project row, H2, H7) | <= 20 mV | 2.91 mV (ff_hot) | startup, 100 us ramp | all eight | extracted core |
-| cm_start_fast (project row, H2, H7) | <= 20 mV | 919 mV (xf_hi_cold_hv), 75..919 mV, 179 mV at tt, **missed** (pending, two rounds of recorded attempts) | function, 1 us ramp | all eight | extracted core |
+| cm_start_fast (project row, H2, H7) | <= 20 mV | 920 mV (xf_hi_cold_hv), 69..920 mV, **missed** (pending, two rounds of recorded attempts) | function, 1 us ramp | all eight | extracted core |
+| power-up readiness, t_ready_us (no row, L1, L7) | the logic's wait, 6.55 us | 2.29..4.50 us after 1.62 V on the 1 us ramp (max xf_hi_cold_hv, tt 3.45); 2.30..3.95 us on the supply step (max ss_cold, tt 2.81) | function; startup | all eight | extracted core |
 | out_cm (project row, H8) | 0.95..1.05 V | 0.971..0.981 V (ss_cold 1.62 V) | tune | all eight, both supplies | extracted core |
-| im3_mismatch (project row, H6) | <= -40 dBc | -43.3 dBc; -44.4..-43.3 dBc over 16 samples (samples 1..8, as CI runs them: -44.3..-43.4) | im3 | xf_hi_cold_hv, 16 samples here, 8 in CI | extracted core |
-| iref_mismatch (project row, H6) | sigma/mean <= 3.3 % | 2.4 % over 16 samples (5.82..6.34 uA); 2.6 % over samples 1..8 | im3 | xf_hi_cold_hv, 16 samples here, 8 in CI | schematic bias |
-| fc_drift (stretch) | <= 3 % | 2.04 % (xf_hi_hot_lv 1.98 V) | tune | all eight, both supplies | extracted core |
-| noise (stretch) | <= 300 uV | 378 uV (xf_hi_hot_lv), missed | noise | all eight | extracted core |
-| model_fc | <= 5 % | 0.105 % (xf_hi_cold_hv); 0.077..0.105 % | model | all eight | extracted core against the model |
-| model_q | <= 5 % | 0.45 % (tt); 0.36..0.45 % | model | all eight | extracted core against the model |
-| trim code chosen (C2) | 2..29 | 9 (xf_hi_*) .. 28 (xs_lo_hot_lv); tt 17, ss 10, ff 27 | tune | all eight | extracted core |
+| im3_mismatch (project row, H6) | <= -40 dBc | -42.5 dBc; -43.9..-42.5 dBc over samples 1..8 | im3 | xf_hi_cold_hv, 8 samples | extracted core |
+| iref_mismatch (project row, H6) | sigma/mean <= 3.3 % | 3.1 % over samples 1..8 | im3 | xf_hi_cold_hv, 8 samples | schematic bias |
+| osc_fc (project row, K2) | <= 0.5 % | 0.33 % (ff_cold); 0.02..0.33 %, the oscillation under fc at every corner | osc | all eight | extracted core, schematic negm and comparator |
+| osc_amp (project row, K2) | 30..50 mV | 76 (ss_cold) .. 147 mV (ff_hot), **missed** (pending, four recorded attempts) | osc | all eight | as above |
+| osc_growth (project row, K1) | <= 1 us | 0.31..0.60 us (ss_hot) | osc (calibration-mode AC) | all eight | as above |
+| osc_idd (project row) | <= 60 uA | 4.3 uA at tt; 2.2..8.4 uA over the corners (gm_in's 19 uA off, negm and comparator on) | osc | tt (row); all eight | as above |
+| osc_tone (project row) | <= 0.1 % | 0.0012 % (xf_hi_hot_lv) | osc, 9.6 MHz tone of 50 mVpp | all eight | as above |
+| osc_start (project row, K1) | <= 1 us | 0.22 us (ss_hot); 0.06..0.22 us | osc_start, code 16 | all eight | as above |
+| cal_off (project row) | <= 1 uA | 0.15 uA (ff_hot) | cal_off | all eight | schematic negm and comparator |
+| fc_drift (stretch) | <= 3 % | 2.09 % (xf_hi_hot_lv 1.98 V) | tune | all eight, both supplies | extracted core |
+| noise (stretch) | <= 300 uV | 377 uV (xf_hi_hot_lv), missed | noise | all eight | extracted core |
+| model_fc | <= 5 % | 0.24 % (xf_hi_cold_hv); 0.17..0.24 % | model | all eight | extracted core against the model |
+| model_q | <= 5 % | 0.51 % (ff_cold); 0.34..0.51 % | model | all eight | extracted core against the model |
+| trim code chosen (C2, L3) | 2..29 | 8 (xf_hi_*) .. 27 (xs_lo_hot_lv); tt 15, ss 9, ff 26 | tune | all eight | extracted core |
 
 The two mismatch rows run 8 fixed-seed samples in CI, not the 16 that design review H6
 asks for: with 16, `.ci/run` took 32 min on 8 cores and 210 core-minutes, over its 30
-minute aim; the 16-sample figures above are from the datasheet's run (signoff/emmtone.toml
-says so beside the rows).
+minute aim (signoff/emmtone.toml says so beside the rows). With the calibration's cells in
+the netlist the samples draw other values for the same devices: the reference current's
+sigma over mean over samples 1..8 is 3.1 % in this run against 2.6 % before them.
+
+The calibration mode, whole IP at tt (cal_exit testbench, `make review`, extracted core,
+schematic negm and comparator): oscillating until cal falls at 3 us, then normal mode with
+the function testbench's two tones: the output stays within 1 % of its own peak of its
+settled waveform from 2.18 us after cal falls; the calibration logic waits that long
+before cal_done (calibration part 3).
 
 Supply rejection at 10 MHz (psrr testbench, tt, 8 fixed-seed mismatch samples, `make
-datasheet`): -6.8..-6.4 dB to the output's common mode (the CM loops' bandwidth is a few
-MHz), -46.6..-33.2 dB to its differential voltage (from mismatch alone).
+datasheet`): -7.0..-6.6 dB to the output's common mode (the CM loops' bandwidth is a few
+MHz), -45.8..-36.9 dB to its differential voltage (from mismatch alone).
 
 The core alone, `signoff run signoff/emmtone_core.toml` (kind analog; corners tt, ss_hot,
 ff_cold): SIGNOFF PASS. DRC: zero errors in the PDK's KLayout deck and in Magic's full
@@ -100,32 +131,37 @@ once outside CI on the extracted core before the H2, H6 and H8 changes: doc/cros
 (`make crossings`).
 
 The stability-margined loop, at tt (pole testbench, extracted core): each integrator's
-lag pole, fitted from its OTA's transconductance in place, is 3886 MHz (gm1) and
-4276 MHz (gm2); with ideal integrators, wn = 2 pi 10 MHz and Q = 5 the Routh-Hurwitz
+lag pole, fitted from its OTA's transconductance in place, is 4056 MHz (gm1) and
+4086 MHz (gm2); with ideal integrators, wn = 2 pi 10 MHz and Q = 5 the Routh-Hurwitz
 bound is p_min = wn (4Q - 1/Q)/2 = 99 MHz. With each integrator's fitted gain, pole
-and lead, model/routh.py puts the loop's margin p/p_min at 42.4 at tt and 25.1
-(xf_hi_cold_hv) .. 117.5 (xs_lo_hot_lv) over the corners (pole testbench, rh_margin).
+and lead, model/routh.py puts the loop's margin p/p_min at 40.1 at tt and 24.2
+(xf_hi_cold_hv) .. 115.6 over the corners (pole testbench, rh_margin).
 
 The real-number model (model testbench, every corner: the in-place fits set its
 parameters, then Icarus runs it and its fc and Q are measured as the transistors'
-are) agrees with the extracted core within 0.11 % in fc and 0.45 % in Q. Records too
+are) agrees with the extracted core within 0.24 % in fc and 0.51 % in Q (the in-place fits
+see the calibration's cells, off, on the integrating nodes). Records too
 long for CI use it (`make model-records`, doc/model-records.md): IM3 against tone
 level, a 32 us output spectrum, and fc and Q against each integrator's gain and pole.
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 `signoff run signoff/emmtone.toml` ends SIGNOFF OPEN: every row above is met except
 cm_start_fast (the 1 us ramp, missed after seven recorded attempts: the common-mode
-reference's start overshoots, doc/design-notes.md, emmtone_bias 6) and the five rows of
-the calibration logic, which is not built yet (cal_bench, cal_reset, cal_route,
-cal_setup, cal_hold); all six stand in signoff/pending. The lock is compared and the
-three planted circuit faults are caught: the damping OTA's outputs uncrossed fails
-function_tt, the bias without its start-up fails startup, the integrator OTA's
-degeneration drawn at the narrow width fails q (Q about 3). signoff/pending also holds
-the stretch row missed (noise, one recorded attempt), the plan's targets that no row
-judges and that are not met yet (design review F1, F4, F5, the trim range's centre) and
-the cells, rows and fault of the specification not built yet (the calibration). The
-design review's cases and their runs are in doc/design_review.rst; each design failure
-met, with cause and fix, in doc/design-notes.md. The datasheet is doc/datasheet.md
+reference's start overshoots, doc/design-notes.md, emmtone_bias 6), osc_amp (the
+oscillation's amplitude, missed after four recorded attempts: a crossed pair with the
+growth margin settles at about 1.4 times its knee, doc/design-notes.md, emmtone_negm)
+and the five rows of the calibration logic, which is not built yet (cal_bench,
+cal_reset, cal_route, cal_setup, cal_hold); all seven stand in signoff/pending. The lock
+is compared and the four planted circuit faults are caught: the damping OTA's outputs
+uncrossed fails function_tt, the bias without its start-up fails startup, the integrator
+OTA's degeneration drawn at the narrow width fails q (Q about 3), the kick's capacitor
+left off its switch fails osc_start (no edge within the 2 us run). signoff/pending also
+holds the stretch row missed (noise, one recorded attempt), the plan's targets that no
+row judges and that are not met yet (design review F1, F4, F5, the trim range's centre,
+the comparator's offset) and the cells, rows and fault of the specification not built
+yet (the calibration's later parts, the macro). The design review's cases and their runs
+are in doc/design_review.rst; each design failure met, with cause and fix, in
+doc/design-notes.md. The datasheet is doc/datasheet.md
 (`make datasheet`), made from the same run.
 
 ## Commands
@@ -153,16 +189,23 @@ judges (per-OTA IM3, pole and fc at held codes, capbank R C, operating-point mar
 
 | cell | file | what |
 |---|---|---|
-| `emmtone` | spice/emmtone.spice | top: bias + core; ports vdd vss inp inn outp outn trim0..trim4 |
-| `emmtone_core` | spice/emmtone_core.spice, layout/emmtone_core.tcl | 4 OTAs, 2 CMFBs, 2 capbanks; drawn |
+| `emmtone` | spice/emmtone.spice | top: bias + core + the calibration's cells; ports vdd vss inp inn outp outn trim0..trim4 cal kick osc |
+| `emmtone_core` | spice/emmtone_core.spice, layout/emmtone_core.tcl | 4 OTAs, 2 CMFBs, 2 capbanks, the switch on gm_in's tails (emmtone_cal_switch, layout/emmtone_cal_switch.tcl); drawn |
+| `emmtone_negm` | xschem/emmtone_negm.sch | calibration: crossed weak-inversion lvt pair on bp, its tails on with cal; m_c that keeps fc in calibration; the charge kick (a MIM switched onto outp by kick); schematic |
+| `emmtone_cmp` | xschem/emmtone_cmp.sch | calibration: continuous-time comparator on lp with about 5 mV hysteresis, powered with cal, output osc held low without it; schematic |
 | `emmtone_bias` | xschem/emmtone_bias.sch | constant-gm bias on res_high_po (nb), start-up, vcm from a current-mode bandgap on the vertical PNP; schematic |
 | `emmtone_ota` | xschem/emmtone_ota.sch, layout/emmtone_ota.tcl | integrator OTA (gm1, gm2): lvt pair, split-tail res_high_po degeneration, PMOS loads |
-| `emmtone_ota_q`, `emmtone_ota_in` | xschem/, layout/emmtone_ota.tcl | damping and input OTAs, the same circuit at 1/5 current |
+| `emmtone_ota_q`, `emmtone_ota_in` | xschem/, layout/emmtone_ota.tcl | damping and input OTAs, the same circuit at 1/5 current; emmtone_ota_in's tails switch off with cal (its port) |
 | `emmtone_cmfb` | xschem/emmtone_cmfb.sch, layout/emmtone_cmfb.tcl | resistive-sense CMFB, one per node |
 | `emmtone_capbank` | xschem/emmtone_capbank.sch, layout/emmtone_caparray.tcl | cap_mim_m3_1 unit tiles, 5-bit binary trim, one switch a unit (C0's always on); both banks drawn as one interleaved array |
 
 The bias, CMFB and capbank sheets are generated by scripts/gen_*.py (`make
 schematics`); each sheet says so.
+
+Calibration pins (1.8 V CMOS): cal (1: calibration mode; 0: normal operation), kick
+(its rising edge starts the oscillation; driven for the first 16 clk_ref cycles of a
+calibration), osc (the comparator's output, low while cal = 0). Until the calibration
+logic is built, cal and kick are held low in normal operation, never left floating.
 
 The core has test ports that the level above joins (spice/emmtone.spice): cmc_bp/cmg_bp
 and cmc_lp/cmg_lp, each CM loop's two ends (the CMFB output and the load gates), where
@@ -205,7 +248,9 @@ kit (sky130A) under $PDK_ROOT; and, for the layout PNG alone, KLayout's Python m
 - spice/: the hand-written levels above the leaves
 - layout/: the Magic scripts: one per block, and emmtone_core.tcl, which places and wires them
 - benches/: plain ngspice decks, their includes, and emmtone_meas.py (the
-  measurements the decks leave to Python: IM3, selection, ringing, start-up, pole fit)
+  measurements the decks leave to Python: IM3, selection, ringing, start-up, power-up
+  readiness, pole fit, and in calibration mode the oscillation's frequency, amplitude,
+  first edge and the settling after it)
 - model/: the real-number model (emmtone_filter.sv) and its Icarus testbench
   (tb_emmtone_filter.sv), emmtone_model.py (runs and measures it), model_bench.py (the
   model testbench), routh.py (the Routh-Hurwitz script), records.py (the long records)
@@ -217,7 +262,8 @@ kit (sky130A) under $PDK_ROOT; and, for the layout PNG alone, KLayout's Python m
   tests), fixtures/ (figures typed in from a published table), faults/ (planted faults:
   patches applied to a copy by signoff; each [[fault]] names the row that must catch it:
   damping_uncrossed, function_tt; bias_no_startup, startup; deg_narrow, the integrator
-  OTA's degeneration at the narrow width, q; core_gm1_inputs_crossed, the core's LVS)
+  OTA's degeneration at the narrow width, q; kick_off, the kick's capacitor left off its
+  switch, osc_start; core_gm1_inputs_crossed, the core's LVS)
 - doc/: datasheet.md and its plots in datasheet/ (generated by `make datasheet`),
   model-records.md and model/ (generated by `make model-records`), design_review.rst,
   design-notes.md, layout.md, crossings.md, the layout PNG
