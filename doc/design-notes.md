@@ -834,8 +834,7 @@ compression and the pair's harmonics); the linear part (-0.26..-0.43 %) is the p
    and a 51.2 ns kick 21.4 mV (0.2 us in). Fix (for the logic): kick for 8 cycles (51.2 ns, half a
    period); the cell needs no change.
 
-Cell's switch: the brief's wording puts calb on the pass device; the sheet follows its function
-(cal = 1: tails on nb): m_pass gated by cal, m_off (tg to vss) by calb, and m_pu holds the PMOS
+Cell's switch (cal = 1: tails on nb): m_pass gated by cal, m_off (tg to vss) by calb, and m_pu holds the PMOS
 line pb at vdd when cal = 0.
 
 ### emmtone_negm, round 2 (charge kick, frequency error, least amplitude)
