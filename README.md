@@ -176,7 +176,10 @@ configuration in signoff/, then the pending list):
 
     make test
 
-CI runs `bash .ci/run`, which installs what is missing and then runs `make test`.
+CI runs `bash .ci/run`, which installs what is missing and then runs `make test`. On a
+clean clone of 6341fa8 with an empty HOME it took 25 min wall time on 8 cores and 169
+core-minutes (emmtone.toml SIGNOFF OPEN on its pending rows alone, emmtone_core.toml
+SIGNOFF PASS).
 `make model-records` makes the model's long records (doc/model-records.md).
 `make datasheet` writes doc/datasheet.md and its plots (doc/datasheet/) from a whole
 `signoff run` of signoff/emmtone.toml (REPORT=DIR names its --out folder; without it the
