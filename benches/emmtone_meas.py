@@ -183,6 +183,12 @@ def startup_us(t, i, v, v_on, i_design, band=0.05):
 
 
 # ---------------------------------------------------------------- COMMON MODES AFTER POWER-UP
+def _grid_mean(t, x, t0, t1):
+    """The mean of x over [t0, t1] on a uniform grid of 2000 points (the caller checks
+    that the window lies inside the data)."""
+    return float(np.mean(np.interp(t0 + (t1 - t0) * (np.arange(2000) + 0.5) / 2000, t, x)))
+
+
 def cm_error_mv(t, cms, finals, t_at, window=0.0):
     """The larger CM error in mV at t_at (design review H2, H7): for each node,
     |CM(t_at) - final|, CM the value at t_at or, with a window, its mean over
@@ -199,8 +205,7 @@ def cm_error_mv(t, cms, finals, t_at, window=0.0):
         if t_at < tt[0] or t_end > tt[-1] * (1 + 1e-9):
             raise MeasureError("%g..%g s is not inside the data %g..%g s" % (t_at, t_end, tt[0], tt[-1]))
         if window > 0:
-            tu = t_at + window * (np.arange(2000) + 0.5) / 2000
-            v = float(np.mean(np.interp(tu, tt, x)))
+            v = _grid_mean(tt, x, t_at, t_end)
         else:
             v = float(np.interp(t_at, tt, x))
         worst = max(worst, abs(v - final))
@@ -302,7 +307,17 @@ def window_mean(t, x, t0, t1):
     t, x = _check_series(t, x)
     if not (t[0] <= t0 < t1 <= t[-1] * (1 + 1e-12)):
         raise MeasureError("window %g..%g s outside the data %g..%g s" % (t0, t1, t[0], t[-1]))
-    return float(np.mean(np.interp(t0 + (t1 - t0) * (np.arange(2000) + 0.5) / 2000, t, x)))
+    return _grid_mean(t, x, t0, t1)
+
+
+def one_edge(t, x, falling=False):
+    """The one time at which x (a control signal: cal) crosses half its maximum,
+    rising or falling, and that half; any other number of crossings fails."""
+    half = 0.5 * float(np.max(x))
+    e = rising_edges(t, -x, -half) if falling else rising_edges(t, x, half)
+    if e.size != 1:
+        raise MeasureError("the signal %s %d times, expected once" % ("falls" if falling else "rises", e.size))
+    return float(e[0]), half
 
 
 def first_edge_us(t, x, t_cal, vth):
@@ -575,19 +590,13 @@ def main(argv):
     elif what == "osc_start":
         # columns: time, v(osc), v(cal)
         a = read_wrdata(os.path.join(d, "osc_start.txt"), 2)
-        vhi = float(np.max(a[:, 3]))
-        up = rising_edges(a[:, 0], a[:, 3], 0.5 * vhi)
-        if up.size != 1:
-            raise MeasureError("cal rises %d times, expected once" % up.size)
-        print("t_first_us = %.4f" % first_edge_us(a[:, 0], a[:, 1], up[0], 0.5 * vhi))
+        t_cal, half = one_edge(a[:, 0], a[:, 3])
+        print("t_first_us = %.4f" % first_edge_us(a[:, 0], a[:, 1], t_cal, half))
     elif what == "cal_exit":
         # columns: time, v(outp)-v(outn), v(cal); the tones' common period is 0.2 us
         a = read_wrdata(os.path.join(d, "cal_exit.txt"), 2)
-        vhi = float(np.max(a[:, 3]))
-        down = rising_edges(a[:, 0], -a[:, 3], -0.5 * vhi)
-        if down.size != 1:
-            raise MeasureError("cal falls %d times, expected once" % down.size)
-        print("t_settle_us = %.3f" % settle_us(a[:, 0], a[:, 1], down[0], 0.2e-6))
+        t_cal, _ = one_edge(a[:, 0], a[:, 3], falling=True)
+        print("t_settle_us = %.3f" % settle_us(a[:, 0], a[:, 1], t_cal, 0.2e-6))
     elif what == "pole":
         for tag in ("gm1", "gm2"):
             fit = fit_in_place(d, tag)

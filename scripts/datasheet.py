@@ -276,6 +276,19 @@ class Report:
         return out
 
 
+def figures_once(names, wanted, what):
+    """Each corner's figures, [(printed, key), ...] with printed a Report.printed()
+    dict: (corner, value, ...) rows; a figure printed other than once fails."""
+    rows = []
+    for n in names:
+        got = [printed.get(n, {}).get(key, []) for printed, key in wanted]
+        if any(len(v) != 1 for v in got):
+            raise DatasheetError("the report's %s runs at %s print %s %s times, not once each"
+                                 % (what, n, [k for _, k in wanted], [len(v) for v in got]))
+        rows.append(tuple([n] + [v[0] for v in got]))
+    return rows
+
+
 # ---------------------------------------------------------------- THE DATASHEET'S RUNS
 def same_cells(runs, what):
     """Every run's cells.spice (bench line aside) must be one text: one netlist."""
@@ -1055,41 +1068,25 @@ def main(argv=None):
     tt_steps = (100 * (trim[0][1] / trim[1][1] - 1), 100 * (trim[-2][1] / trim[-1][1] - 1))
 
     # supply current at every corner (the report's startup runs, each ramp's settled idd)
-    idd_rows = []
     startup = report.printed("startup")
-    for n in names:
-        v = startup.get(n, {}).get("idd_ua", [])
-        if len(v) != 1:
-            raise DatasheetError("the report's startup run at %s prints idd_ua %d times" % (n, len(v)))
-        idd_rows.append((n, v[0]))
+    idd_rows = figures_once(names, [(startup, "idd_ua")], "startup")
     idd_max = max(idd_rows, key=lambda x: x[1])
 
     # power-up (design review L1, L7): the common modes' readiness at every corner, the
     # 100 us ramp's CM error 2 us after 1.62 V, the supply step's and the 1 us ramp's time
     # from 1.62 V to both CMs within 20 mV for good, against the logic's wait
-    ready_rows = []
     function = report.printed("function")
-    for n in names:
-        got = [startup.get(n, {}).get("cm_err_mv", []), startup.get(n, {}).get("t_ready_us", []),
-               function.get(n, {}).get("t_ready_us", [])]
-        if any(len(v) != 1 for v in got):
-            raise DatasheetError("the report's startup and function runs at %s print cm_err_mv, "
-                                 "t_ready_us %s times, not once each" % (n, [len(v) for v in got]))
-        ready_rows.append((n, got[0][0], got[1][0], got[2][0]))
+    ready_rows = figures_once(names, [(startup, "cm_err_mv"), (startup, "t_ready_us"),
+                                      (function, "t_ready_us")], "startup and function")
     ready_max = max(max(r[2], r[3]) for r in ready_rows)
 
     # calibration mode at every corner (the report's osc and osc_start runs)
-    osc_rows = []
-    osc, osc_start = report.printed("osc"), report.printed("osc_start")
+    osc = report.printed("osc")
     keys = ("fc_ss_mhz", "f_osc_mhz", "osc_err_pct", "amp_mv", "tau_us", "ical_ua", "tone_shift_pct")
-    for n in names:
-        got = [osc.get(n, {}).get(k, []) for k in keys] + [osc_start.get(n, {}).get("t_first_us", [])]
-        if any(len(v) != 1 for v in got):
-            raise DatasheetError("the report's osc and osc_start runs at %s print %s %s times, not once "
-                                 "each" % (n, list(keys) + ["t_first_us"], [len(v) for v in got]))
-        osc_rows.append([n] + ["%.3f" % got[0][0], "%.3f" % got[1][0], "%.2f" % got[2][0],
-                               "%.0f" % got[3][0], "%.2f" % got[4][0], "%.1f" % got[5][0],
-                               "%.4f" % got[6][0], "%.3f" % got[7][0]])
+    formats = ("%.3f", "%.3f", "%.2f", "%.0f", "%.2f", "%.1f", "%.4f", "%.3f")
+    osc_rows = [[r[0]] + [f % v for f, v in zip(formats, r[1:])]
+                for r in figures_once(names, [(osc, k) for k in keys]
+                                      + [(report.printed("osc_start"), "t_first_us")], "osc and osc_start")]
     idd_s = [f["idd_ua"] for _, f in idd_mm]
     cm_s = [f["psr_cm_db"] for _, f in psrr_mm]
     dm_s = [f["psr_dm_db"] for _, f in psrr_mm]

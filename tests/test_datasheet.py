@@ -344,3 +344,14 @@ def test_netlist_of_reads_the_cells_whatever_their_order(tmp_path):
         ds.same_cells(runs, "runs")
     with pytest.raises(ds.DatasheetError):
         ds.netlist_of(str(tmp_path / "none"))
+
+
+def test_figures_once_reads_each_corner_and_refuses_a_missing_or_repeated_figure():
+    a = {"tt": {"x": [1.0], "y": [2.0]}, "ss": {"x": [3.0], "y": [4.0]}}
+    b = {"tt": {"z": [5.0]}, "ss": {"z": [6.0]}}
+    got = ds.figures_once(["ss", "tt"], [(a, "y"), (b, "z"), (a, "x")], "a and b")
+    assert got == [("ss", 4.0, 6.0, 3.0), ("tt", 2.0, 5.0, 1.0)]
+    with pytest.raises(ds.DatasheetError):
+        ds.figures_once(["tt", "ff"], [(a, "x")], "a")
+    with pytest.raises(ds.DatasheetError):
+        ds.figures_once(["tt"], [({"tt": {"x": [1.0, 1.0]}}, "x")], "a")

@@ -482,3 +482,17 @@ def test_settle_refuses_a_span_of_broken_periods_and_reports_a_lower_bound():
         m.settle_us(t, x, 3e-6, 0.3e-6)
     with pytest.raises(m.MeasureError):
         m.settle_us(t, x, 7.5e-6, 0.2e-6)
+
+
+def test_one_edge_of_cal_rising_and_falling():
+    t = uneven_time(3e-6, 20000)
+    cal = np.where(t < 1e-6, 0.0, 1.8)
+    got, half = m.one_edge(t, cal)
+    assert half == pytest.approx(0.9)
+    assert abs(got - 1e-6) < 1e-9
+    back = np.where((t >= 1e-6) & (t < 2e-6), 1.8, 0.0)
+    assert abs(m.one_edge(t, back, falling=True)[0] - 2e-6) < 1e-9
+    with pytest.raises(m.MeasureError):
+        m.one_edge(t, cal, falling=True)
+    with pytest.raises(m.MeasureError):
+        m.one_edge(t, np.where((t % 1e-6) < 0.5e-6, 0.0, 1.8))
