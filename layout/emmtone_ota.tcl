@@ -11,20 +11,16 @@
 #
 # Cell frame (um, lower-left corner at 0 0), as drawn from the sizes in the table below
 # (a size change moves these; the proc's return value has them exactly):
-#   emmtone_ota     32.705 x 50.05
-#   emmtone_ota_q   23.545 x 35.56
+#   emmtone_ota     36.065 x 50.05
+#   emmtone_ota_q   23.545 x 39.41
 #   emmtone_ota_in  23.545 x 39.41
 # Pins, each a labelled met2 rectangle on the cell edge (x1 y1 x2 y2, um):
-#   emmtone_ota     vdd  0 49.05 32.705 50.05     vss  0 0 32.705 1.0
+#   emmtone_ota     vdd  0 49.05 36.065 50.05     vss  0 0 36.065 1.0
 #                   inp  0 22.33 0.6 22.83        inn  0 23.13 0.6 23.63
 #                   outp 0 18.44 0.6 18.94        outn 0 19.24 0.6 19.74
-#                   cmc  32.105 37.64 32.705 38.14  nb 32.105 3.19 32.705 3.69
-#   emmtone_ota_q   vdd  0 34.56 23.545 35.56     vss  0 0 23.545 1.0
-#                   inp  0 20.35 0.6 20.85        inn  0 21.15 0.6 21.65
-#                   outp 0 17.96 0.6 18.46        outn 0 18.76 0.6 19.26
-#                   cmc  22.945 24.85 23.545 25.35  nb 22.945 10.21 23.545 10.71
-#   emmtone_ota_in  vdd  0 38.41 23.545 39.41     vss  0 0 23.545 1.0
-#                   inp  0 24.2 0.6 24.7          inn  0 25.0 0.6 25.5
+#                   cmc  35.465 37.64 36.065 38.14  nb 35.465 3.19 36.065 3.69
+#   emmtone_ota_q   vdd  0 38.41 23.545 39.41     vss  0 0 23.545 1.0
+#   and _in         inp  0 24.2 0.6 24.7          inn  0 25.0 0.6 25.5
 #                   outp 0 21.81 0.6 22.31        outn 0 22.61 0.6 23.11
 #                   cmc  22.945 28.7 23.545 29.2  nb 22.945 14.06 23.545 14.56
 # Signal pins inp inn outp outn on the left edge, cmc and nb on the right edge, vdd along the
@@ -33,7 +29,8 @@
 # Floorplan of each cell (bottom to top): vss strap; p+ tap ring round the NMOS and the
 # degeneration (resistor block, tail row, src_p/src_n tracks, input-pair row, inp/inn
 # tracks); n-well with n+ tap ring round the PMOS loads; vdd strap. outp/outn run down the
-# left side, outside both rings, from the load rows to the pair row.
+# left side, outside both rings, from the load rows to the pair row (in emmtone_ota on to
+# the tail row, whose ends hold the bypass devices m_by_p and m_by_n).
 # Layers inside the cells: li, met1 (device stripes and short vertical links), met2
 # (horizontal tracks, pins, straps). Nothing above met2.
 
@@ -44,8 +41,10 @@
 #   can be interleaved ABBA; W=2 L=1 lvt has a model bin)
 # tail {W L nf}: tails m_tail_p/m_tail_n, nfet_01v8
 # deg {L units}: degeneration, res_high_po_0p69 units of this L in series from src_p to src_n
+# by {W L}: optional, emmtone_ota only: the bypass m_by_p/m_by_n, nfet_01v8 nf 1, gate on nb,
+#   each in parallel with one side of the pair (drain out, source src)
 set emmtone_ota_sizes {
-    emmtone_ota    {load {80 2 8} pair {30 1 6 1} tail {40 2 4} deg {7.4 1}}
+    emmtone_ota    {load {80 2 8} pair {30 1 6 1} tail {40 2 4} deg {7.4 1} by {10 0.5}}
     emmtone_ota_q  {load {16 2 2} pair {4 1 1 2}  tail {8 2 2}  deg {7.4 6}}
     emmtone_ota_in {load {16 2 2} pair {4 1 1 2}  tail {8 2 2}  deg {7.4 4}}
 }
@@ -326,8 +325,8 @@ proc ::emmtone_ota::rings_and_straps {xL xR y0 y1 yn0 yn1 xE yE} {
     return [dict create vdd [pin vdd 1 0 [expr {$yE - 1.0}] $xE $yE] vss [pin vss 2 0 0 $xE 1.0]]
 }
 
-# Draw one OTA cell. params: {load {W L nf} pair {W L nf split} tail {W L nf} deg {L units}};
-# by default read from emmtone_ota_sizes.
+# Draw one OTA cell. params: {load {W L nf} pair {W L nf split} tail {W L nf} deg {L units}
+# ?by {W L}?}; by default read from emmtone_ota_sizes.
 proc emmtone_ota_draw {cellname {params ""}} {
     set ns ::emmtone_ota
     if {$params eq ""} { set params [dict get $::emmtone_ota_sizes $cellname] }
@@ -377,6 +376,18 @@ proc emmtone_ota_draw {cellname {params ""}} {
     set hw_l [expr {[${ns}::row_width $pdev $lfw $lL $lunf $lpat_up] / 2}]
     set hw_i [expr {[${ns}::row_width $ldev $ifw $iL $iunf $ipat] / 2}]
     set hw_t [expr {[${ns}::row_width $ndev $tfw $tL $tunf $tpat] / 2}]
+    # Bypass devices (emmtone_ota only): one at each end of the tail row, a gap beyond its
+    # dummy. They share the tails' gate net (nb) and their 10 um finger is the tails' own
+    # height, so the row only grows wider; hw_tb is the row's half width with them.
+    set hw_tb $hw_t
+    if {[dict exists $params by]} {
+        lassign [dict get $params by] bW bL
+        set bgeo0 [${ns}::mos_geom $ndev $bW $bL 1 bot]
+        if {abs([dict get $bgeo0 height] - [dict get [${ns}::mos_geom $ndev $tfw $tL 1 bot] height]) > 0.001} {
+            error "emmtone_ota_draw: the bypass W $bW is not the tail finger's $tfw"
+        }
+        set hw_tb [expr {$hw_t + [set ${ns}::gap] + [dict get $bgeo0 width]}]
+    }
     # Degeneration: an odd count is a stack of horizontal units (src_p at the top unit's
     # left head, src_n at the bottom unit's right head); an even count stands upright side
     # by side (src_p and src_n at the top heads of the outer units). Either way src_p leaves
@@ -402,8 +413,9 @@ proc emmtone_ota_draw {cellname {params ""}} {
         if {$clear} { set dxt $d; break }
     }
     if {$dxt eq ""} { error "emmtone_ota_draw: no tail-row offset within 1 um clears the src band" }
-    # src_p / src_n verticals (met1) beside the tail row and the resistor block.
-    set hv [expr {max($hw_t + abs($dxt), $hw_r) + 0.65}]
+    # src_p / src_n verticals (met1) beside the tail row (with its bypass devices) and the
+    # resistor block.
+    set hv [expr {max($hw_tb + abs($dxt), $hw_r) + 0.65}]
     # Ring half width (centre line): the widest of the rows and the verticals.
     set hr [expr {max($hw_l + $cring, max($hw_i + $cring, $hv + 0.65))}]
     # Left of the rings: outn and outp verticals, then the left pins.
@@ -627,7 +639,8 @@ proc emmtone_ota_draw {cellname {params ""}} {
     ${ns}::via1 $xL $y_vss
     ${ns}::via1 $xR $y_vss
     # nb: met1 bar over the tail gate contacts, a tab down, met2 to the right edge.
-    dict set pins nb [${ns}::gate_to_edge $tu [expr {$ytail - 0.55}] $xE nb 7]
+    set y_nb [expr {$ytail - 0.55}]
+    dict set pins nb [${ns}::gate_to_edge $tu $y_nb $xE nb 7]
 
     # ---- SRC BAND AND DEGENERATION ----------------------------------------------------------
     # src_p and src_n tracks span the same x (each crosses the other's vertical without a via):
@@ -700,6 +713,51 @@ proc emmtone_ota_draw {cellname {params ""}} {
     set yvb [expr {[tcl::mathfunc::min {*}$ystub] - 0.16}]
     ${ns}::vwire $xvl $yvb [expr {$y_srcp + 0.16}]
     ${ns}::vwire $xvr $yvb [expr {$y_srcn + 0.16}]
+
+    # ---- BYPASS (emmtone_ota only) ---------------------------------------------------------
+    # m_by_p at the tail row's left end, m_by_n at its right end, mirror images about the
+    # row's centre: the outer stripe is the source, joined on met1 to its own side's src
+    # vertical right beside it (src_p left, src_n right); the inner stripe is the drain.
+    if {[dict exists $params by]} {
+        set gap [set ${ns}::gap]
+        set bwd [dict get $bgeo0 width]
+        set xby_p [expr {[dict get [lindex $tu 0 1] x0] - $gap - $bwd}]
+        set xby_n [expr {[dict get [lindex $tu end 1] x1] + $gap}]
+        set gby_p [${ns}::place_mos m_by_p $ndev $bW $bL 1 bot $xby_p $ytail]
+        set gby_n [${ns}::place_mos m_by_n $ndev $bW $bL 1 bot $xby_n $ytail]
+        # Drains: outn (m_by_p) and outp (m_by_n) on two met2 tracks across the tail row,
+        # the same length from the outn vertical to the right device's drain, so both
+        # outputs cross the same stripes; one below and one above the row's vss track,
+        # which shields them from each other (0.8 um apart on one side of it, they put 3.4 fF between outp and outn; 1.5 fF so).
+        set y_bn [expr {$y_vss - 1.0}]
+        set y_bp [expr {$y_vss + 1.0}]
+        set dby_p [lindex [dict get $gby_p stripes] 1]
+        set dby_n [lindex [dict get $gby_n stripes] 0]
+        ${ns}::track [expr {$x_on - 0.16}] [expr {$dby_n + 0.16}] $y_bn
+        ${ns}::track [expr {$x_on - 0.16}] [expr {$dby_n + 0.16}] $y_bp
+        ${ns}::via1 $dby_p $y_bn
+        ${ns}::via1 $dby_n $y_bp
+        # The outn and outp verticals left of the ring come down from the pair's tracks.
+        ${ns}::via1 $x_on $y_bn
+        ${ns}::via1 $x_op $y_bp
+        ${ns}::vwire $x_on [expr {$y_bn - 0.16}] [expr {$y_pn + 0.16}]
+        ${ns}::vwire $x_op [expr {$y_bp - 0.16}] [expr {$y_pp + 0.16}]
+        foreach {geo sx xv} [list $gby_p [lindex [dict get $gby_p stripes] 0] $xvl \
+                                 $gby_n [lindex [dict get $gby_n stripes] 1] $xvr] {
+            # Source to its src vertical: one met1 jumper at the vss track's height, between
+            # the output tracks (0.8 um centre to centre on the left, 1.2 um on the right:
+            # the tail row sits dxt off the pair's axis, the verticals do not).
+            ${ns}::paint_box m1 $xv [expr {$y_vss - 0.15}] $sx [expr {$y_vss + 0.15}]
+            # Gate: the pad, a met1 tab down to the nb track, which runs on from the tails'
+            # tab to the left device (the right one lies on its way to the pin).
+            set pd [lindex [dict get $geo pads] 0]
+            set gx [expr {([lindex $pd 0] + [lindex $pd 1]) / 2}]
+            ${ns}::paint_box m1 [lindex $pd 0] [expr {$y_nb - 0.16}] [lindex $pd 1] [dict get $geo py1]
+            ${ns}::via1 $gx $y_nb
+        }
+        set pd [lindex [dict get $gby_p pads] 0]
+        ${ns}::track [expr {([lindex $pd 0] + [lindex $pd 1]) / 2 - 0.16}] [lindex [dict get $pins nb] 0] $y_nb
+    }
 
     select top cell
     return [dict create width $xE height $yE pins $pins]
