@@ -58,17 +58,17 @@ C {devices/lab_pin.sym} 420 170 0 0 {name=l24 lab=src_n}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l25 lab=nb}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=m_by_p L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=m_by_p L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l28 lab=outn}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l29 lab=nb}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l30 lab=src_p}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l31 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=m_by_n L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=m_by_n L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l32 lab=outp}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l33 lab=nb}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l34 lab=src_n}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l35 lab=vss}
-T {m_by: 10/0.5, nb on the gate, in parallel with m_in (drain out, source src):
-off in use (src 0.29..0.40 V, <= 28 nA); when the input CM falls so far that
-src nears a tail's Vdsat, it carries the tail's current from the same output, so the
-output's CM current never starves (the CM loops' rail limit cycle, design review M1)} 60 440 0 0 0.2 0.2 {}
+T {m_by: 20/0.5 (2 x 10), gate nb, beside m_in (same drain, same source):
+off in use (src 0.29..0.40 V); when the input CM falls until src nears the
+tail's Vdsat, it takes the tail's current from the same output, so the node
+on the outputs keeps its pull-down (design review M1; 10/0.5 was too weak)} 60 440 0 0 0.2 0.2 {}
