@@ -11,14 +11,14 @@
 #
 # Cell frame (um, lower-left corner at 0 0), as drawn from the sizes in the table below
 # (a size change moves these; the proc's return value has them exactly):
-#   emmtone_ota     36.065 x 50.05
+#   emmtone_ota     37.645 x 50.05
 #   emmtone_ota_q   23.545 x 39.41
 #   emmtone_ota_in  23.545 x 39.41
 # Pins, each a labelled met2 rectangle on the cell edge (x1 y1 x2 y2, um):
-#   emmtone_ota     vdd  0 49.05 36.065 50.05     vss  0 0 36.065 1.0
+#   emmtone_ota     vdd  0 49.05 37.645 50.05     vss  0 0 37.645 1.0
 #                   inp  0 22.33 0.6 22.83        inn  0 23.13 0.6 23.63
 #                   outp 0 18.44 0.6 18.94        outn 0 19.24 0.6 19.74
-#                   cmc  35.465 37.64 36.065 38.14  nb 35.465 3.19 36.065 3.69
+#                   cmc  37.045 37.64 37.645 38.14  nb 37.045 3.19 37.645 3.69
 #   emmtone_ota_q   vdd  0 38.41 23.545 39.41     vss  0 0 23.545 1.0
 #   and _in         inp  0 24.2 0.6 24.7          inn  0 25.0 0.6 25.5
 #                   outp 0 21.81 0.6 22.31        outn 0 22.61 0.6 23.11
@@ -41,10 +41,11 @@
 #   can be interleaved ABBA; W=2 L=1 lvt has a model bin)
 # tail {W L nf}: tails m_tail_p/m_tail_n, nfet_01v8
 # deg {L units}: degeneration, res_high_po_0p69 units of this L in series from src_p to src_n
-# by {W L}: optional, emmtone_ota only: the bypass m_by_p/m_by_n, nfet_01v8 nf 1, gate on nb,
-#   each in parallel with one side of the pair (drain out, source src)
+# by {W L nf}: optional, emmtone_ota only: the bypass m_by_p/m_by_n, nfet_01v8, gate on nb,
+#   each in parallel with one side of the pair (drain out, source src); nf even, each finger
+#   the tails' finger width (S D S for nf 2: the drain in the middle, both outer stripes src)
 set emmtone_ota_sizes {
-    emmtone_ota    {load {80 2 8} pair {30 1 6 1} tail {40 2 4} deg {7.4 1} by {10 0.5}}
+    emmtone_ota    {load {80 2 8} pair {30 1 6 1} tail {40 2 4} deg {7.4 1} by {20 0.5 2}}
     emmtone_ota_q  {load {16 2 2} pair {4 1 1 2}  tail {8 2 2}  deg {7.4 6}}
     emmtone_ota_in {load {16 2 2} pair {4 1 1 2}  tail {8 2 2}  deg {7.4 4}}
 }
@@ -326,7 +327,7 @@ proc ::emmtone_ota::rings_and_straps {xL xR y0 y1 yn0 yn1 xE yE} {
 }
 
 # Draw one OTA cell. params: {load {W L nf} pair {W L nf split} tail {W L nf} deg {L units}
-# ?by {W L}?}; by default read from emmtone_ota_sizes.
+# ?by {W L nf}?}; by default read from emmtone_ota_sizes.
 proc emmtone_ota_draw {cellname {params ""}} {
     set ns ::emmtone_ota
     if {$params eq ""} { set params [dict get $::emmtone_ota_sizes $cellname] }
@@ -377,14 +378,18 @@ proc emmtone_ota_draw {cellname {params ""}} {
     set hw_i [expr {[${ns}::row_width $ldev $ifw $iL $iunf $ipat] / 2}]
     set hw_t [expr {[${ns}::row_width $ndev $tfw $tL $tunf $tpat] / 2}]
     # Bypass devices (emmtone_ota only): one at each end of the tail row, a gap beyond its
-    # dummy. They share the tails' gate net (nb) and their 10 um finger is the tails' own
+    # dummy. They share the tails' gate net (nb) and their 10 um fingers are the tails' own
     # height, so the row only grows wider; hw_tb is the row's half width with them.
     set hw_tb $hw_t
     if {[dict exists $params by]} {
-        lassign [dict get $params by] bW bL
-        set bgeo0 [${ns}::mos_geom $ndev $bW $bL 1 bot]
+        lassign [dict get $params by] bW bL bnf
+        if {$bnf % 2} {
+            error "emmtone_ota_draw: the bypass nf $bnf is odd: its outer stripes would not both be src"
+        }
+        set bfw [expr {double($bW) / $bnf}]
+        set bgeo0 [${ns}::mos_geom $ndev $bfw $bL $bnf bot]
         if {abs([dict get $bgeo0 height] - [dict get [${ns}::mos_geom $ndev $tfw $tL 1 bot] height]) > 0.001} {
-            error "emmtone_ota_draw: the bypass W $bW is not the tail finger's $tfw"
+            error "emmtone_ota_draw: the bypass finger W $bfw is not the tail finger's $tfw"
         }
         set hw_tb [expr {$hw_t + [set ${ns}::gap] + [dict get $bgeo0 width]}]
     }
@@ -716,46 +721,61 @@ proc emmtone_ota_draw {cellname {params ""}} {
 
     # ---- BYPASS (emmtone_ota only) ---------------------------------------------------------
     # m_by_p at the tail row's left end, m_by_n at its right end, mirror images about the
-    # row's centre: the outer stripe is the source, joined on met1 to its own side's src
-    # vertical right beside it (src_p left, src_n right); the inner stripe is the drain.
+    # row's centre. Each is S D S (nf 2): the drain in the middle, on one output track; both
+    # outer stripes are the source: the outermost joined on met1 to its own side's src
+    # vertical right beside it (src_p left, src_n right), and every source stripe up on met1
+    # to its side's src track, as the tail drains go (one output stripe a device, the least
+    # drain area on the output).
     if {[dict exists $params by]} {
         set gap [set ${ns}::gap]
         set bwd [dict get $bgeo0 width]
         set xby_p [expr {[dict get [lindex $tu 0 1] x0] - $gap - $bwd}]
         set xby_n [expr {[dict get [lindex $tu end 1] x1] + $gap}]
-        set gby_p [${ns}::place_mos m_by_p $ndev $bW $bL 1 bot $xby_p $ytail]
-        set gby_n [${ns}::place_mos m_by_n $ndev $bW $bL 1 bot $xby_n $ytail]
+        set gby_p [${ns}::place_mos m_by_p $ndev $bfw $bL $bnf bot $xby_p $ytail]
+        set gby_n [${ns}::place_mos m_by_n $ndev $bfw $bL $bnf bot $xby_n $ytail]
         # Drains: outn (m_by_p) and outp (m_by_n) on two met2 tracks across the tail row,
-        # the same length from the outn vertical to the right device's drain, so both
+        # the same length from the outn vertical to the right device's last drain, so both
         # outputs cross the same stripes; one below and one above the row's vss track,
         # which shields them from each other (0.8 um apart on one side of it, they put 3.4 fF between outp and outn; 1.5 fF so).
         set y_bn [expr {$y_vss - 1.0}]
         set y_bp [expr {$y_vss + 1.0}]
-        set dby_p [lindex [dict get $gby_p stripes] 1]
-        set dby_n [lindex [dict get $gby_n stripes] 0]
-        ${ns}::track [expr {$x_on - 0.16}] [expr {$dby_n + 0.16}] $y_bn
-        ${ns}::track [expr {$x_on - 0.16}] [expr {$dby_n + 0.16}] $y_bp
-        ${ns}::via1 $dby_p $y_bn
-        ${ns}::via1 $dby_n $y_bp
+        set dby_p [${ns}::drn_stripes $gby_p $bnf]
+        set dby_n [${ns}::drn_stripes $gby_n $bnf]
+        set xbt1 [expr {[lindex $dby_n end] + 0.16}]
+        ${ns}::track [expr {$x_on - 0.16}] $xbt1 $y_bn
+        ${ns}::track [expr {$x_on - 0.16}] $xbt1 $y_bp
+        foreach dx $dby_p { ${ns}::via1 $dx $y_bn }
+        foreach dx $dby_n { ${ns}::via1 $dx $y_bp }
         # The outn and outp verticals left of the ring come down from the pair's tracks.
         ${ns}::via1 $x_on $y_bn
         ${ns}::via1 $x_op $y_bp
         ${ns}::vwire $x_on [expr {$y_bn - 0.16}] [expr {$y_pn + 0.16}]
         ${ns}::vwire $x_op [expr {$y_bp - 0.16}] [expr {$y_pp + 0.16}]
-        foreach {geo sx xv} [list $gby_p [lindex [dict get $gby_p stripes] 0] $xvl \
-                                 $gby_n [lindex [dict get $gby_n stripes] 1] $xvr] {
-            # Source to its src vertical: one met1 jumper at the vss track's height, between
-            # the output tracks (0.8 um centre to centre on the left, 1.2 um on the right:
-            # the tail row sits dxt off the pair's axis, the verticals do not).
+        foreach {geo outer xv yt inner} [list \
+                $gby_p 0 $xvl $y_srcp end \
+                $gby_n end $xvr $y_srcn 0] {
+            set ss [${ns}::src_stripes $geo $bnf]
+            # Outermost source to its src vertical: one met1 jumper at the vss track's height,
+            # between the output tracks (0.8 um centre to centre on the left, 1.2 um on the
+            # right: the tail row sits dxt off the pair's axis, the verticals do not).
+            set sx [lindex $ss $outer]
             ${ns}::paint_box m1 $xv [expr {$y_vss - 0.15}] $sx [expr {$y_vss + 0.15}]
-            # Gate: the pad, a met1 tab down to the nb track, which runs on from the tails'
-            # tab to the left device (the right one lies on its way to the pin).
-            set pd [lindex [dict get $geo pads] 0]
+            # Every source stripe up to the src track (the inner one has no other way out).
+            foreach sx $ss {
+                ${ns}::paint_box m1 [expr {$sx - 0.115}] [dict get $geo dy1] [expr {$sx + 0.115}] [expr {$yt + 0.16}]
+                ${ns}::via1 $sx $yt
+            }
+            # Gate: the pads joined on met1, a tab down from the inner pad to the nb track,
+            # which runs on from the tails' tab to the left device (the right one lies on its
+            # way to the pin).
+            set pds [dict get $geo pads]
+            ${ns}::paint_box m1 [lindex $pds 0 0] [dict get $geo py0] [lindex $pds end 1] [dict get $geo py1]
+            set pd [lindex $pds $inner]
             set gx [expr {([lindex $pd 0] + [lindex $pd 1]) / 2}]
             ${ns}::paint_box m1 [lindex $pd 0] [expr {$y_nb - 0.16}] [lindex $pd 1] [dict get $geo py1]
             ${ns}::via1 $gx $y_nb
         }
-        set pd [lindex [dict get $gby_p pads] 0]
+        set pd [lindex [dict get $gby_p pads] end]
         ${ns}::track [expr {([lindex $pd 0] + [lindex $pd 1]) / 2 - 0.16}] [lindex [dict get $pins nb] 0] $y_nb
     }
 
