@@ -19,6 +19,12 @@ Sizes and their reasons, from the sheets (xschem/emmtone_ota*.sch carry the size
   res_high_po as the bias.
 - m_tail 40/2, five times the nb diode (8/2 at 10 uA): Vdsat about 0.2 V, Vds >= 0.3 V
   at every corner and crossing.
+- m_by 20/0.5 (2 x 10), nfet_01v8, gate on nb, drain and source those of m_in on its
+  side (gm1 and gm2 only, emmtone_ota): off in use (src 0.29..0.40 V against nb 0.64..0.73
+  V); when the input common mode falls until src nears the tails' Vdsat, it carries the
+  tail's current from the same output, so the node that the OTA drives keeps its
+  pull-down (note 6). gm_q has none: its inputs and outputs are on the same node, where a
+  starving tail lets bp rise, the way its CM loop already pulls.
 - Gain in place is 33..35 dB (pole testbench, extracted core), under the plan's 40 dB:
   the CMFB sense resistors and the other OTAs load the node; gm_q and gm_in are set with
   that loss (Filter core 1).
@@ -69,6 +75,38 @@ Sizes and their reasons, from the sheets (xschem/emmtone_ota*.sch carry the size
    bin is taken from the total width while the 2 um fingers' size parameters
    extrapolate, as in emmtone_capbank 1. The 1/5 OTAs' pairs are single 4/1 fingers;
    the layout may split each into two 2/1 fingers (a bin that works).
+6. **The two common-mode loops held a rail-to-rail limit cycle at 1.96..1.98 V (design
+   review M1).** Released from cmc_bp and cmc_lp held at opposite rails (cm_release
+   testbench, searched code, 1.98 V, 60 us), the bp and lp common modes swung in antiphase
+   near 2.5 MHz: 1866 mV peak-to-peak at tt, 1672 (xs_lo_hot_lv) .. 1877 mV (xf_hi_cold_hv)
+   over 50..60 us (signoff sim, extracted core, nine of the ten runs). Read at tt: cmc moved
+   0.55..1.0 V, y 1.1..1.88 V, the sense nodes 0.7..1.45 V (the clamps on). Cause: a common
+   mode near vss starves the tails of the OTAs whose inputs sit on it (gm2 on bp, gm1 on
+   lp), which takes the other node's pull-down away: bp low drives lp high, which holds bp
+   low through gm1's full tail, and the mirror state is as stable. Each CMFB breaks its
+   state but overshoots into the other: a relaxation cycle that the small-signal margins
+   (45..73 deg) do not show. Attempts (scratch decks of the whole IP at the corner's code,
+   schematic core, 20..30 us, unless said):
+   - 6a. An lvt follower m_f (cmc's top 145 mV higher): 1874 mV at tt. The loads are already
+     nearly off at cmc = 1.0 V (80/2 at |Vgs| 0.98 V: 1.8 uA against 50 uA), so the range
+     was not the limit.
+   - 6b. 5 uA into y while sns > vcm + 50 mV (an ideal source, against the slow pull-up of y
+     through the replica m_dc): cmc reached 1.7 V; 1940 mV at tt.
+   - 6c. A clamp on each output, lvt nfet from vdd with its gate on vcm, in the CMFB: 1/0.5
+     settled tt, ff_hot and xf_hi_cold_hv, not ss_hot (1803 mV) or xs_lo_hot_lv (1615 mV);
+     10/0.5 left xs_lo_hot_lv at 1523 mV. Ideal clamps showed what level is needed: 0.3 V
+     at tt, above 0.45 V (1461 mV) and at most 0.6 V (settled) at xs_lo_hot_lv. The clamp's
+     level, vcm - Vgs, falls at ss while the level where the tails starve rises: no clamp
+     from a fixed gate tracks it.
+   - 6d. Fix at the starving tail (m_by above). In all three OTAs: lvt 10/1 settled every
+     corner but leaks in use; nfet_01v8 10/1 left xs_lo_hot_lv at 1359 mV; 20/1 settled
+     every corner; 10/0.5 in gm1 and gm2 alone settled every corner on the schematic, but
+     on the extracted core (signoff sim cm_release) xs_lo_hot_lv at code 27 still held
+     1334 mV, a slower cycle (1.2 MHz, common modes 0.44..1.77 V): there the tails carry
+     83 uA and the bypass's Vgs sits near its Vth, so it saves only part of the tail. On that
+     extraction with the bypass doubled or quadrupled (scratch, both releases, 60 us) the
+     loops settle in about 5 and 3 us. Taken: 20/0.5 (2 x 10 um, drawn at the tail row's
+     ends).
 
 ## Benches and measurements
 
