@@ -29,7 +29,7 @@
 #   - the sense resistor field (100 strips of 0.35 um poly at 0.83 um pitch) in a p+ guard
 #     ring, with c_s (28 x 28) over the top of its middle (an 80 x 80 slot kept for it);
 #   - a wiring channel above the resistor heads (chain links in metal2);
-#   - c_bp (6 x 6) at the top-left corner and c_bn at the top-right corner, mirror images
+#   - c_bp (7 x 7) at the top-left corner and c_bn at the top-right corner, mirror images
 #     about the cell's vertical axis, each at the bottom of a 17 x 17 slot, with the
 #     transistors between them: an NMOS row in a p+ guard ring, then the PMOS m_dc in an
 #     n-well with an n+ tap ring, and c_y beside it.
@@ -42,7 +42,7 @@ namespace eval emmtone_cmfb {
     variable r_ofs 2.73        ;# Magic extracts nx*l - 2.73 um for a 12-strip snake (measured)
     variable r_dummy 2         ;# dummy strips at each end of the field (a 2-strip snake, vss)
     variable cs_w 28.0         ;# c_s, sns to vcm (80 until the CM start fix)
-    variable cb_w 6.0          ;# c_bp, c_bn, sns to outp/outn (17 until the CM start fix)
+    variable cb_w 7.0          ;# c_bp, c_bn, sns to outp/outn (17 until the CM start fix, 6 until M1)
     variable cs_slot 80.0      ;# the square over the field that c_s may fill (top aligned)
     variable cb_slot 17.0      ;# the corner squares that c_bp, c_bn may fill (bottom aligned)
     variable cy_w 11.0         ;# c_y, y to vdd

@@ -48,11 +48,11 @@ for i in range(4):
     b = "sns" if i == 3 else f"rn{i+1}"
     res(-300+200*i, -400, f"r_n{i+1}", 1000, a, b)
 text(-320, -800, """r_p1..4, r_n1..4: 4 x 1000 um a side = 3.98 MOhm: 10 x node R (Q).""")
-mim(600, -700, "c_bp", 6, "sns", "outp")
-mim(600, -400, "c_bn", 6, "sns", "outn")
-text(640, -760, """c_bp, c_bn: 6 x 6 = 72 fF: R Cb = 0.3 us, the CM tail after power-up.""")
+mim(600, -700, "c_bp", 7, "sns", "outp")
+mim(600, -400, "c_bn", 7, "sns", "outn")
+text(640, -760, """c_bp, c_bn: 7 x 7 = 98 fF: R Cb = 0.39 us; the zero under the CM loop's crossover.""")
 mim(600, -100, "c_s", 28, "sns", "vcm")
-text(640, -160, """c_s: 28 x 28 = 1.57 pF to vcm: k = 2Cb/(2Cb+Cs) = 0.084 sets the UGF.""")
+text(640, -160, """c_s: 28 x 28 = 1.57 pF to vcm: k = 2Cb/(2Cb+Cs) = 0.11 sets the UGF.""")
 # power-up clamps
 mos("nfet_01v8_lvt", -300, -100, "m_kp1", 1, 0.5, "outp", "outp", "sns", "vss")
 mos("nfet_01v8_lvt", -100, -100, "m_kp2", 1, 0.5, "sns", "sns", "outp", "vss")

@@ -16,14 +16,14 @@ C {devices/opin.sym} -700 -80 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} -700 -50 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} -700 -20 0 0 {name=p7 lab=nb}
 C {devices/ipin.sym} -700 10 0 0 {name=p8 lab=cmc}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=m_load_n L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=m_load_n L=2 W=80 nf=8 mult=1 ad="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+2)/2) * (W/nf + 0.29)'" as="'int((nf+1)/2) * W/nf * 0.29'" ps="'2*int((nf+1)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=cmc}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=outn}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
 T {m_load: 80/2 (8 x 10), 50 uA, |Vgs| 1.21 V
 matched: ABBA, dummies} 60 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=m_load_p L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=m_load_p L=2 W=80 nf=8 mult=1 ad="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+2)/2) * (W/nf + 0.29)'" as="'int((nf+1)/2) * W/nf * 0.29'" ps="'2*int((nf+1)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l6 lab=cmc}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l7 lab=outp}
@@ -58,17 +58,18 @@ C {devices/lab_pin.sym} 420 170 0 0 {name=l24 lab=src_n}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l25 lab=nb}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=m_by_p L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=m_by_p L=0.5 W=4 nf=2 mult=1 ad="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+2)/2) * (W/nf + 0.29)'" as="'int((nf+1)/2) * W/nf * 0.29'" ps="'2*int((nf+1)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l28 lab=outn}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l29 lab=nb}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l30 lab=src_p}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l31 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=m_by_n L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=m_by_n L=0.5 W=4 nf=2 mult=1 ad="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+2)/2) * (W/nf + 0.29)'" as="'int((nf+1)/2) * W/nf * 0.29'" ps="'2*int((nf+1)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l32 lab=outp}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l33 lab=nb}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l34 lab=src_n}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l35 lab=vss}
-T {m_by: 20/0.5 (2 x 10), gate nb, beside m_in (same drain, same source):
-off in use (src 0.29..0.40 V); when the input CM falls until src nears the
-tail's Vdsat, it takes the tail's current from the same output, so the node
-on the outputs keeps its pull-down (design review M1; 10/0.5 was too weak)} 60 440 0 0 0.2 0.2 {}
+T {m_by: lvt 4/0.5 (2 x 2), gate nb, beside m_in (same drain, same source):
+off in use (src 0.29..0.40 V, <= 0.12 uA); when the input CM falls until src
+nears the tail's Vdsat, it takes the tail's current from the same output, so the
+node on the outputs keeps its pull-down (design review M1). Small, for src's
+capacitance (a lead) and nb's coupling to the CM (the CM loops' margin)} 60 440 0 0 0.2 0.2 {}
