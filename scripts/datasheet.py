@@ -568,7 +568,7 @@ def plot_vdd(sweep, lim, path, footer):
 # Where a corner gives a row more than one figure and its where does not say which
 # (the testbench prints them in this order).
 SEVERAL = {"pole": ("gm1", "gm2"), "startup": ("ramp", "step from zero"),
-           "cmfb_pm": ("bp loop", "lp loop"), "fc_load": ("0.18 pF", "0.22 pF")}
+           "cmfb_pm": ("bp loop", "lp loop"), "cmfb_pm_code": ("bp loop", "lp loop"), "fc_load": ("0.18 pF", "0.22 pF")}
 
 
 def fmt(v):
@@ -593,7 +593,9 @@ def label_points(row, points):
         elif "samples" in cond:
             lab = "sigma/mean of %d samples" % cond["samples"]
         elif "vdd" in cond:
-            lab = "%g V" % cond["vdd"]
+            # a row's own parameters (cm_release's rel) follow the supply
+            lab = ", ".join(["%g V" % cond["vdd"]]
+                            + ["%s %g" % (k, cond[k]) for k in sorted(cond) if k not in ("vdd", "temp")])
         else:
             n = seen.get(corner, 0)
             seen[corner] = n + 1

@@ -108,6 +108,15 @@ def test_row_summary_two_supplies_and_two_poles():
     assert p["typ"] == "3913 / 4419"
 
 
+def test_row_summary_names_a_rows_own_parameter_beside_the_supply():
+    # cm_release: two releases a corner at one supply; the larger figure comes first here
+    s = ds.row_summary("cm_release", [("tt rel=0.0 vdd=1.98", 0.0011), ("tt rel=1.0 vdd=1.98", 0.0003),
+                                      ("xs_lo_hot_lv rel=1.0 vdd=1.98", 0.0006)])
+    assert (s["min_at"], s["max_at"]) == ("tt 1.98 V, rel 1", "tt 1.98 V, rel 0")
+    r = ds.row_summary("cm_release", [("tt rel=1.0 vdd=1.98", 0.0003), ("tt rel=0.0 vdd=1.98", 0.0011)])
+    assert (r["min_at"], r["max_at"]) == ("tt 1.98 V, rel 1", "tt 1.98 V, rel 0")
+
+
 def test_row_summary_samples_mean_and_unnamed_pairs_fail():
     s = ds.row_summary("fc_mismatch", [("tt sample 1", 10.0), ("tt sample 2", 10.2), ("tt sample 3", 10.1)])
     assert s["typ"] == "10.1 (mean)"

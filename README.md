@@ -197,7 +197,7 @@ judges (per-OTA IM3, pole and fc at held codes, capbank R C, operating-point mar
 | `emmtone_negm` | xschem/emmtone_negm.sch | calibration: crossed weak-inversion lvt pair on bp, its tails on with cal; m_c that keeps fc in calibration; the charge kick (a MIM switched onto outp by kick); schematic |
 | `emmtone_cmp` | xschem/emmtone_cmp.sch | calibration: continuous-time comparator on lp with about 5 mV hysteresis, powered with cal, output osc held low without it; schematic |
 | `emmtone_bias` | xschem/emmtone_bias.sch | constant-gm bias on res_high_po (nb), start-up, vcm from a current-mode bandgap on the vertical PNP; schematic |
-| `emmtone_ota` | xschem/emmtone_ota.sch, layout/emmtone_ota.tcl | integrator OTA (gm1, gm2): lvt pair, split-tail res_high_po degeneration, PMOS loads |
+| `emmtone_ota` | xschem/emmtone_ota.sch, layout/emmtone_ota.tcl | integrator OTA (gm1, gm2): lvt pair, split-tail res_high_po degeneration, PMOS loads; a tail bypass beside each input device (nfet 20/0.5, gate on nb, off in use) that keeps the tail's current on its output when the input common mode falls near vss (design review M1) |
 | `emmtone_ota_q`, `emmtone_ota_in` | xschem/, layout/emmtone_ota.tcl | damping and input OTAs, the same circuit at 1/5 current; emmtone_ota_in's tails switch off with cal (its port) |
 | `emmtone_cmfb` | xschem/emmtone_cmfb.sch, layout/emmtone_cmfb.tcl | resistive-sense CMFB, one per node |
 | `emmtone_capbank` | xschem/emmtone_capbank.sch, layout/emmtone_caparray.tcl | cap_mim_m3_1 unit tiles, 5-bit binary trim, one switch a unit (C0's always on); both banks drawn as one interleaved array |

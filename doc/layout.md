@@ -3,11 +3,19 @@
 ![emmtone_core layout](emmtone_core_layout.png)
 
 The core as `make layout` draws it (layout/emmtone_core.tcl with the blocks' procs in
-layout/), rendered by scripts/layout_png.py: 261.7 x 219.4 um, 57,408 um^2 by sign-off's
+layout/), rendered by scripts/layout_png.py: 266.2 x 219.4 um, 58,404 um^2 by sign-off's
 LVS figure (the plan's budget is 60,000). Left, the capacitor array (C1 and C2); the node
 bundle in met3; the OTA column (gm2, gm1, gm_q, gm_in from the bottom); right, the two
 CMFBs, whose 28 x 28 um sense capacitors lie over their resistor fields. Every device is
 the PDK's Magic generator's; each script places the devices and draws every wire itself.
+
+gm1's and gm2's tail bypass devices (m_by_p, m_by_n: two 10/0.5 fingers each, gate on nb,
+xschem/emmtone_ota.sch) sit at the two ends of the tail row, one gap beyond its dummies,
+mirror images of each other: their 10 um fingers are the tails' height, so the cell grew
+only in width (33.1 -> 37.6 um) and the core with it (261.7 -> 266.2 um). Each device's
+drain is its middle stripe, on a met2 track across the tail row (outn below the row's vss
+track, outp above it, equal lengths, the vss track between them); its two source stripes
+go on met1 to its side's src track, its gate contacts to the nb track.
 
 gm_in's calibration switch (the four devices that xschem/emmtone_ota_in.sch adds on the
 tails' gates: pass, pull-down and the inverter making calb) is its own small block,
@@ -32,6 +40,7 @@ not run by sign-off for this cell (its notes say so).
 |---|---|---|
 | input pairs (every OTA) | ABBA, shorted dummies at both ends; 1/5 OTAs' 4/1 drawn as two 2/1 fingers a side | differential offset and its CM-to-differential conversion; gm1 = gm2 for wn; Q (gm/gm_q) |
 | tails (every OTA) | ABBA with dummies, row shifted by the least 0.1 um step that clears the src band | equal tail currents, so no DC across the degeneration (the split tail's premise, F1 IM3) |
+| tail bypass (gm1, gm2) | m_by_p and m_by_n mirror images at the tail row's two ends; their drain tracks equal in length with vss between them | outp and outn loaded alike (no CM-to-differential conversion from the added wiring) |
 | loads (emmtone_ota) | ABBA over BAAB (two-row common centroid) with dummies | output CM balance and the integrator's gain A (Q, gain rows) |
 | gm1 and gm2 | one cell placed twice, same orientation | gm1 = gm2, hence wn and the equal lag poles that the Routh-Hurwitz margin assumes (pole row) |
 | guard rings | p+ ring (vss) round each OTA's NMOS and resistor, n-well ring (vdd) round its loads | substrate noise and current from the capacitor switches kept off the pairs and sources (noise, IM3) |
@@ -50,6 +59,9 @@ not run by sign-off for this cell (its notes say so).
   (about 6 fF a unit), which the plate itself screens: the extracted C is a few percent
   high. The trim absorbs it; C0 was cut from 13 to 9 units so that the extracted codes
   stay 5..25 (doc/design-notes.md, emmtone_capbank 6).
+- The tail bypass adds 10.8..11.3 fF to each node (outp 507.1 -> 518.4 fF, lpp 474.9 ->
+  485.8 fF, the sum of the extracted capacitors on the net) and 14.4 fF to nb (`signoff
+  extract` of the core before and after it). The search's codes absorb it.
 - The switch adds little to the nodes it touches (`signoff extract`): nb_sw (the tails'
   gates) couples 1.04 fF to src_n and 0.69 fF to src_p, cal 1.0 fF to calb; cal, static,
   crosses the bp channel's met4 lines at the top edge: 0.11 fF to outp, 0.08 fF to outn.
