@@ -11,14 +11,14 @@
 #
 # Cell frame (um, lower-left corner at 0 0), as drawn from the sizes in the table below
 # (a size change moves these; the proc's return value has them exactly):
-#   emmtone_ota     37.645 x 50.05
+#   emmtone_ota     38.245 x 50.05
 #   emmtone_ota_q   23.545 x 39.41
 #   emmtone_ota_in  23.545 x 39.41
 # Pins, each a labelled met2 rectangle on the cell edge (x1 y1 x2 y2, um):
-#   emmtone_ota     vdd  0 49.05 37.645 50.05     vss  0 0 37.645 1.0
+#   emmtone_ota     vdd  0 49.05 38.245 50.05     vss  0 0 38.245 1.0
 #                   inp  0 22.33 0.6 22.83        inn  0 23.13 0.6 23.63
 #                   outp 0 18.44 0.6 18.94        outn 0 19.24 0.6 19.74
-#                   cmc  37.045 37.64 37.645 38.14  nb 37.045 3.19 37.645 3.69
+#                   cmc  37.645 37.64 38.245 38.14  nb 37.645 3.19 38.245 3.69
 #   emmtone_ota_q   vdd  0 38.41 23.545 39.41     vss  0 0 23.545 1.0
 #   and _in         inp  0 24.2 0.6 24.7          inn  0 25.0 0.6 25.5
 #                   outp 0 21.81 0.6 22.31        outn 0 22.61 0.6 23.11
@@ -29,8 +29,9 @@
 # Floorplan of each cell (bottom to top): vss strap; p+ tap ring round the NMOS and the
 # degeneration (resistor block, tail row, src_p/src_n tracks, input-pair row, inp/inn
 # tracks); n-well with n+ tap ring round the PMOS loads; vdd strap. outp/outn run down the
-# left side, outside both rings, from the load rows to the pair row (in emmtone_ota on to
-# the tail row, whose ends hold the bypass devices m_by_p and m_by_n).
+# left side, outside both rings, from the load rows to the pair row. In emmtone_ota the
+# bypass devices m_by_p and m_by_n sit outside the src verticals, at the top of the tail
+# row's height, their drains up to the pair's output tracks.
 # Layers inside the cells: li, met1 (device stripes and short vertical links), met2
 # (horizontal tracks, pins, straps). Nothing above met2.
 
@@ -41,11 +42,11 @@
 #   can be interleaved ABBA; W=2 L=1 lvt has a model bin)
 # tail {W L nf}: tails m_tail_p/m_tail_n, nfet_01v8
 # deg {L units}: degeneration, res_high_po_0p69 units of this L in series from src_p to src_n
-# by {W L nf}: optional, emmtone_ota only: the bypass m_by_p/m_by_n, nfet_01v8, gate on nb,
-#   each in parallel with one side of the pair (drain out, source src); nf even, each finger
-#   the tails' finger width (S D S for nf 2: the drain in the middle, both outer stripes src)
+# by {W L nf}: optional, emmtone_ota only: the bypass m_by_p/m_by_n, nfet_01v8_lvt, gate on
+#   nb, each in parallel with one side of the pair (drain out, source src); nf 2, drawn
+#   D S D: the source the middle stripe, the least source area and wiring on src
 set emmtone_ota_sizes {
-    emmtone_ota    {load {80 2 8} pair {30 1 6 1} tail {40 2 4} deg {7.4 1} by {20 0.5 2}}
+    emmtone_ota    {load {80 2 8} pair {30 1 6 1} tail {40 2 4} deg {7.4 1} by {4 0.5 2}}
     emmtone_ota_q  {load {16 2 2} pair {4 1 1 2}  tail {8 2 2}  deg {7.4 6}}
     emmtone_ota_in {load {16 2 2} pair {4 1 1 2}  tail {8 2 2}  deg {7.4 4}}
 }
@@ -377,21 +378,18 @@ proc emmtone_ota_draw {cellname {params ""}} {
     set hw_l [expr {[${ns}::row_width $pdev $lfw $lL $lunf $lpat_up] / 2}]
     set hw_i [expr {[${ns}::row_width $ldev $ifw $iL $iunf $ipat] / 2}]
     set hw_t [expr {[${ns}::row_width $ndev $tfw $tL $tunf $tpat] / 2}]
-    # Bypass devices (emmtone_ota only): one at each end of the tail row, a gap beyond its
-    # dummy. They share the tails' gate net (nb) and their 10 um fingers are the tails' own
-    # height, so the row only grows wider; hw_tb is the row's half width with them.
-    set hw_tb $hw_t
+    # Bypass devices (emmtone_ota only): lvt, nf 2 drawn D S D (the source the middle
+    # stripe), one outside each src vertical, at the top of the tail row's height.
     if {[dict exists $params by]} {
         lassign [dict get $params by] bW bL bnf
-        if {$bnf % 2} {
-            error "emmtone_ota_draw: the bypass nf $bnf is odd: its outer stripes would not both be src"
+        if {$bnf != 2} {
+            error "emmtone_ota_draw: the bypass nf is $bnf: it is drawn as nf 2 (D S D) only"
         }
         set bfw [expr {double($bW) / $bnf}]
-        set bgeo0 [${ns}::mos_geom $ndev $bfw $bL $bnf bot]
-        if {abs([dict get $bgeo0 height] - [dict get [${ns}::mos_geom $ndev $tfw $tL 1 bot] height]) > 0.001} {
-            error "emmtone_ota_draw: the bypass finger W $bfw is not the tail finger's $tfw"
+        set bgeo0 [${ns}::mos_geom $ldev $bfw $bL $bnf bot]
+        if {[dict get $bgeo0 height] > [dict get [${ns}::mos_geom $ndev $tfw $tL 1 bot] height]} {
+            error "emmtone_ota_draw: the bypass finger W $bfw is taller than the tail row"
         }
-        set hw_tb [expr {$hw_t + [set ${ns}::gap] + [dict get $bgeo0 width]}]
     }
     # Degeneration: an odd count is a stack of horizontal units (src_p at the top unit's
     # left head, src_n at the bottom unit's right head); an even count stands upright side
@@ -418,11 +416,14 @@ proc emmtone_ota_draw {cellname {params ""}} {
         if {$clear} { set dxt $d; break }
     }
     if {$dxt eq ""} { error "emmtone_ota_draw: no tail-row offset within 1 um clears the src band" }
-    # src_p / src_n verticals (met1) beside the tail row (with its bypass devices) and the
-    # resistor block.
-    set hv [expr {max($hw_tb + abs($dxt), $hw_r) + 0.65}]
-    # Ring half width (centre line): the widest of the rows and the verticals.
+    # src_p / src_n verticals (met1) beside the tail row and the resistor block.
+    set hv [expr {max($hw_t + abs($dxt), $hw_r) + 0.65}]
+    # Ring half width (centre line): the widest of the rows and the verticals, or the bypass
+    # devices outside the verticals (their bounding box 0.65 from a vertical's centre).
     set hr [expr {max($hw_l + $cring, max($hw_i + $cring, $hv + 0.65))}]
+    if {[dict exists $params by]} {
+        set hr [expr {max($hr, $hv + 0.65 + [dict get $bgeo0 width] + $cring)}]
+    }
     # Left of the rings: outn and outp verticals, then the left pins.
     set x_on 0.95
     set x_op 1.65
@@ -556,12 +557,17 @@ proc emmtone_ota_draw {cellname {params ""}} {
         lassign $un role geo n
         if {$role eq "D"} {
             lassign [${ns}::dummy_blob $geo] b0 b1
-            # Dummy to the ring's side (vss) on met1.
+            # Dummy to the ring's side (vss) on met1; above the output tracks' height where
+            # the bypass devices' drain risers pass between the dummy and the ring.
             set s [dict get $geo stripes]
+            set yd [expr {[dict exists $params by] ? $ymid + 1.5 : $ymid}]
+            if {$yd + 0.3 > [dict get $geo dy1]} {
+                error "emmtone_ota_draw: the pair dummy's strap at $yd leaves the dummy"
+            }
             if {[dict get $geo x0] < $xc} {
-                ${ns}::paint_box m1 $xL [expr {$ymid - 0.3}] [lindex $s 0] [expr {$ymid + 0.3}]
+                ${ns}::paint_box m1 $xL [expr {$yd - 0.3}] [lindex $s 0] [expr {$yd + 0.3}]
             } else {
-                ${ns}::paint_box m1 [lindex $s end] [expr {$ymid - 0.3}] $xR [expr {$ymid + 0.3}]
+                ${ns}::paint_box m1 [lindex $s end] [expr {$yd - 0.3}] $xR [expr {$yd + 0.3}]
             }
             continue
         }
@@ -586,8 +592,13 @@ proc emmtone_ota_draw {cellname {params ""}} {
         ${ns}::via1 $gx $yt
         if {$role eq "A"} { lappend gx_a $gx } else { lappend gx_b $gx }
     }
-    # Output tracks of the pair: the same length, from the left edge (pins) to the last drain.
+    # Output tracks of the pair: the same length, from the left edge (pins) to the last drain
+    # (or to the right bypass device's drain riser, beyond the pair row).
     set xt1 [expr {$xmax + 0.16}]
+    if {[dict exists $params by]} {
+        set xby_n [expr {$xc + $hv + 0.65}]
+        set xt1 [expr {max($xt1, $xby_n + [lindex [dict get $bgeo0 stripes] end] + 0.16)}]
+    }
     ${ns}::track 0 $xt1 $y_pn
     ${ns}::track 0 $xt1 $y_pp
     ${ns}::via1 $x_on $y_pn
@@ -720,63 +731,62 @@ proc emmtone_ota_draw {cellname {params ""}} {
     ${ns}::vwire $xvr $yvb [expr {$y_srcn + 0.16}]
 
     # ---- BYPASS (emmtone_ota only) ---------------------------------------------------------
-    # m_by_p at the tail row's left end, m_by_n at its right end, mirror images about the
-    # row's centre. Each is S D S (nf 2): the drain in the middle, on one output track; both
-    # outer stripes are the source: the outermost joined on met1 to its own side's src
-    # vertical right beside it (src_p left, src_n right), and every source stripe up on met1
-    # to its side's src track, as the tail drains go (one output stripe a device, the least
-    # drain area on the output).
+    # m_by_p left of the src_p vertical, m_by_n right of the src_n vertical, mirror images
+    # about the cell's axis, each between its vertical and the ring, bounding box top level
+    # with the tail row's. Each is D S D (nf 2) with the gate contacts below:
+    #  - source, the middle stripe: up over the inner drain stripe's end and across to its
+    #    own side's src vertical right beside it, one short met1 jumper (the only src metal
+    #    the device adds);
+    #  - drains, the outer stripes: joined on met2 across the device, then the outermost one
+    #    up on met1 between the pair row and the ring to the pair's output track (outn left,
+    #    outp right), away from every src wire: it crosses no src track and runs along none;
+    #  - gate: the pads joined, the outer pad's tab down on met1 beside the ring to the tail
+    #    gate bar's height, met2 across to the bar's end (nb).
     if {[dict exists $params by]} {
-        set gap [set ${ns}::gap]
         set bwd [dict get $bgeo0 width]
-        set xby_p [expr {[dict get [lindex $tu 0 1] x0] - $gap - $bwd}]
-        set xby_n [expr {[dict get [lindex $tu end 1] x1] + $gap}]
-        set gby_p [${ns}::place_mos m_by_p $ndev $bfw $bL $bnf bot $xby_p $ytail]
-        set gby_n [${ns}::place_mos m_by_n $ndev $bfw $bL $bnf bot $xby_n $ytail]
-        # Drains: outn (m_by_p) and outp (m_by_n) on two met2 tracks across the tail row,
-        # the same length from the outn vertical to the right device's last drain, so both
-        # outputs cross the same stripes; one below and one above the row's vss track,
-        # which shields them from each other (0.8 um apart on one side of it, they put 3.4 fF between outp and outn; 1.5 fF so).
-        set y_bn [expr {$y_vss - 1.0}]
-        set y_bp [expr {$y_vss + 1.0}]
-        set dby_p [${ns}::drn_stripes $gby_p $bnf]
-        set dby_n [${ns}::drn_stripes $gby_n $bnf]
-        set xbt1 [expr {[lindex $dby_n end] + 0.16}]
-        ${ns}::track [expr {$x_on - 0.16}] $xbt1 $y_bn
-        ${ns}::track [expr {$x_on - 0.16}] $xbt1 $y_bp
-        foreach dx $dby_p { ${ns}::via1 $dx $y_bn }
-        foreach dx $dby_n { ${ns}::via1 $dx $y_bp }
-        # The outn and outp verticals left of the ring come down from the pair's tracks.
-        ${ns}::via1 $x_on $y_bn
-        ${ns}::via1 $x_op $y_bp
-        ${ns}::vwire $x_on [expr {$y_bn - 0.16}] [expr {$y_pn + 0.16}]
-        ${ns}::vwire $x_op [expr {$y_bp - 0.16}] [expr {$y_pp + 0.16}]
-        foreach {geo outer xv yt inner} [list \
-                $gby_p 0 $xvl $y_srcp end \
-                $gby_n end $xvr $y_srcn 0] {
-            set ss [${ns}::src_stripes $geo $bnf]
-            # Outermost source to its src vertical: one met1 jumper at the vss track's height,
-            # between the output tracks (0.8 um centre to centre on the left, 1.2 um on the
-            # right: the tail row sits dxt off the pair's axis, the verticals do not).
-            set sx [lindex $ss $outer]
-            ${ns}::paint_box m1 $xv [expr {$y_vss - 0.15}] $sx [expr {$y_vss + 0.15}]
-            # Every source stripe up to the src track (the inner one has no other way out).
-            foreach sx $ss {
-                ${ns}::paint_box m1 [expr {$sx - 0.115}] [dict get $geo dy1] [expr {$sx + 0.115}] [expr {$yt + 0.16}]
-                ${ns}::via1 $sx $yt
-            }
-            # Gate: the pads joined on met1, a tab down from the inner pad to the nb track,
-            # which runs on from the tails' tab to the left device (the right one lies on its
-            # way to the pin).
+        set yby [expr {$ytail_top - [dict get $bgeo0 height]}]
+        set gby_p [${ns}::place_mos m_by_p $ldev $bfw $bL $bnf bot [expr {$xvl - 0.65 - $bwd}] $yby]
+        set gby_n [${ns}::place_mos m_by_n $ldev $bfw $bL $bnf bot [expr {$xvr + 0.65}] $yby]
+        # The tail gate bar's ends (the first and the last non-dummy pad) and its height.
+        set tpads {}
+        foreach un $tu {
+            lassign $un role geo
+            if {$role ne "D"} { lappend tpads {*}[dict get $geo pads] }
+        }
+        set tgeo1 [lindex $tu 1 1]
+        set yg [expr {([dict get $tgeo1 py0] + [dict get $tgeo1 py1]) / 2}]
+        set xg_l [expr {([lindex $tpads 0 0] + [lindex $tpads 0 1]) / 2}]
+        set xg_r [expr {([lindex $tpads end 0] + [lindex $tpads end 1]) / 2}]
+        foreach {geo out in xv yt xg} [list \
+                $gby_p 0 end $xvl $y_pn $xg_l \
+                $gby_n end 0 $xvr $y_pp $xg_r] {
+            set s [dict get $geo stripes]
+            set dy0 [dict get $geo dy0]; set dy1 [dict get $geo dy1]
+            # Source jumper, 0.2 wide, 0.14 above the drain stripes' ends (and 0.18 under the
+            # src_n via on the right vertical).
+            set sx [lindex $s 1]
+            set yj [expr {$dy1 + 0.14}]
+            ${ns}::paint_box m1 [expr {$sx - 0.115}] $dy1 [expr {$sx + 0.115}] [expr {$yj + 0.2}]
+            ${ns}::paint_box m1 $sx $yj $xv [expr {$yj + 0.2}]
+            # Drains: met2 across the device at mid height, the outer stripe up to the track.
+            set ym [expr {($dy0 + $dy1) / 2}]
+            set xo [lindex $s $out]
+            set xi [lindex $s $in]
+            ${ns}::via1 $xo $ym
+            ${ns}::via1 $xi $ym
+            ${ns}::track [expr {min($xo, $xi)}] [expr {max($xo, $xi)}] $ym
+            ${ns}::paint_box m1 [expr {$xo - 0.115}] $dy1 [expr {$xo + 0.115}] [expr {$yt + 0.16}]
+            ${ns}::via1 $xo $yt
+            # Gate: pads joined, the outer pad's tab down, met2 to the tail gate bar's end.
             set pds [dict get $geo pads]
             ${ns}::paint_box m1 [lindex $pds 0 0] [dict get $geo py0] [lindex $pds end 1] [dict get $geo py1]
-            set pd [lindex $pds $inner]
+            set pd [lindex $pds $out]
             set gx [expr {([lindex $pd 0] + [lindex $pd 1]) / 2}]
-            ${ns}::paint_box m1 [lindex $pd 0] [expr {$y_nb - 0.16}] [lindex $pd 1] [dict get $geo py1]
-            ${ns}::via1 $gx $y_nb
+            ${ns}::vwire $gx [expr {$yg - 0.16}] [dict get $geo py1]
+            ${ns}::via1 $gx $yg
+            ${ns}::via1 $xg $yg
+            ${ns}::track [expr {min($gx, $xg) - 0.16}] [expr {max($gx, $xg) + 0.16}] $yg
         }
-        set pd [lindex [dict get $gby_p pads] end]
-        ${ns}::track [expr {([lindex $pd 0] + [lindex $pd 1]) / 2 - 0.16}] [lindex [dict get $pins nb] 0] $y_nb
     }
 
     select top cell

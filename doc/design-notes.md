@@ -19,11 +19,12 @@ Sizes and their reasons, from the sheets (xschem/emmtone_ota*.sch carry the size
   res_high_po as the bias.
 - m_tail 40/2, five times the nb diode (8/2 at 10 uA): Vdsat about 0.2 V, Vds >= 0.3 V
   at every corner and crossing.
-- m_by 20/0.5 (2 x 10), nfet_01v8, gate on nb, drain and source those of m_in on its
-  side (gm1 and gm2 only, emmtone_ota): off in use (src 0.29..0.40 V against nb 0.64..0.73
-  V); when the input common mode falls until src nears the tails' Vdsat, it carries the
-  tail's current from the same output, so the node that the OTA drives keeps its
-  pull-down (note 6). gm_q has none: its inputs and outputs are on the same node, where a
+- m_by lvt 4/0.5 (2 x 2), gate on nb, drain and source those of m_in on its side (gm1
+  and gm2 only, emmtone_ota): small for src's capacitance and nb's coupling to the CM
+  (20/0.5 nfet_01v8 until then; Layout 13); off in use (src 0.29..0.40 V against nb
+  0.64..0.73 V); when the input common mode falls until src nears the tails' Vdsat, it
+  carries the tail's current from the same output, so the node that the OTA drives keeps
+  its pull-down (note 6). gm_q has none: its inputs and outputs are on the same node, where a
   starving tail lets bp rise, the way its CM loop already pulls.
 - Gain in place is 33..35 dB (pole testbench, extracted core), under the plan's 40 dB:
   the CMFB sense resistors and the other OTAs load the node; gm_q and gm_in are set with
@@ -647,6 +648,15 @@ Each failure met while drawing, with its cause and fix; the checks are sign-off'
     columns A BB CC DD A mirrored, in which those couplings cancel in the differential
     mode: p 2294..9314 MHz, gm1 and gm2 within 14 % of each other at each corner (pole
     bench, signoff run, extracted core).
+13. **The tail bypass put 5.4 fF of wiring on each src node** (m_by 20/0.5 as two 10 um
+    fingers S D S at the tail row's ends: src 21.0 -> 26.4 fF extracted; its drain tracks
+    crossed the tails' src drain stripes). With the bypass lvt 4/0.5, fix: D S D with the
+    source the middle stripe, each device outside its own src vertical at the top of the
+    tail row's height, the source one met1 jumper to the vertical beside it, the drains up
+    beside the ring to the pair's output tracks (no src track crossed), the
+    gate's tab down beside the ring to the tail gate bar. Extracted (signoff extract, the
+    same build with and without the bypass): src 21.15..21.48 fF against 21.04..21.27,
+    outputs +4.1..4.8 fF, nb +10.6 fF (7.3 of it to vss); emmtone_ota 38.245 x 50.05 um.
 
 ## Real-number model (model/emmtone_filter.sv, model/model_bench.py)
 

@@ -3,7 +3,7 @@
 ![emmtone_core layout](emmtone_core_layout.png)
 
 The core as `make layout` draws it (layout/emmtone_core.tcl with the blocks' procs in
-layout/), rendered by scripts/layout_png.py: 261.7 x 219.4 um, 57,408 um^2 by sign-off's
+layout/), rendered by scripts/layout_png.py: 266.8 x 219.4 um, 58,536 um^2 by sign-off's
 LVS figure (the plan's budget is 60,000). Left, the capacitor array (C1 and C2); the node
 bundle in met3; the OTA column (gm2, gm1, gm_q, gm_in from the bottom); right, the two
 CMFBs, whose 28 x 28 um sense capacitors lie over their resistor fields. Every device is
@@ -32,6 +32,7 @@ not run by sign-off for this cell (its notes say so).
 |---|---|---|
 | input pairs (every OTA) | ABBA, shorted dummies at both ends; 1/5 OTAs' 4/1 drawn as two 2/1 fingers a side | differential offset and its CM-to-differential conversion; gm1 = gm2 for wn; Q (gm/gm_q) |
 | tails (every OTA) | ABBA with dummies, row shifted by the least 0.1 um step that clears the src band | equal tail currents, so no DC across the degeneration (the split tail's premise, F1 IM3) |
+| tail bypass (gm1, gm2) | m_by_p and m_by_n mirror images about the OTA's axis, each outside its own src vertical; D S D, the source the middle stripe with one short jumper to the vertical; drains up beside the ring to the pair's output tracks, crossing no src track | src_p = src_n and the least wiring on them (the lag pole, the degeneration at GHz: 21.15..21.48 fF a src node, 21.04..21.27 without the bypass); no output-to-src feedforward |
 | loads (emmtone_ota) | ABBA over BAAB (two-row common centroid) with dummies | output CM balance and the integrator's gain A (Q, gain rows) |
 | gm1 and gm2 | one cell placed twice, same orientation | gm1 = gm2, hence wn and the equal lag poles that the Routh-Hurwitz margin assumes (pole row) |
 | guard rings | p+ ring (vss) round each OTA's NMOS and resistor, n-well ring (vdd) round its loads | substrate noise and current from the capacitor switches kept off the pairs and sources (noise, IM3) |
