@@ -106,8 +106,20 @@ Sizes and their reasons, from the sheets (xschem/emmtone_ota*.sch carry the size
      1334 mV, a slower cycle (1.2 MHz, common modes 0.44..1.77 V): there the tails carry
      83 uA and the bypass's Vgs sits near its Vth, so it saves only part of the tail. On that
      extraction with the bypass doubled or quadrupled (scratch, both releases, 60 us) the
-     loops settle in about 5 and 3 us. Taken: 20/0.5 (2 x 10 um, drawn at the tail row's
-     ends).
+     loops settle in about 5 and 3 us. Taken first: 20/0.5 (2 x 10 um, drawn at the tail
+     row's ends).
+   - 6e. 20/0.5 on the extracted core (signoff run): cm_release met, but the pole testbench
+     found a net lead at xs_lo_hot_lv (no lag pole to fit: the bypass's source junctions,
+     gate overlap and wiring put about 18 fF on each src node, which shortens the
+     degeneration at GHz), and cmfb_code fell 2..3 deg at every corner, to 44.4 deg at
+     ff_cold (lp loop, code 26). That run's netlist with the bypass removed gave 46.1 deg;
+     with its gates on an ideal copy of nb, 46.1 deg too: the gates' overlap couples the
+     output CM into nb, which feeds every tail. Scratch edits of that extraction: nfet_01v8
+     6/0.15 (its higher short-channel Vth) left xs_lo_hot_lv cycling at 1319 mV; lvt 2/0.5 at
+     1505 mV; lvt 4/0.5 settled it, the pole fitted at every corner, and the leakage in use
+     is at most 0.12 uA (xs_lo_hot_lv, 1.62 V; schematic op). Taken: lvt 4/0.5, source in
+     the middle stripe (Layout 13), and c_bp, c_bn 7 x 7 for the CM loops' margin
+     (emmtone_cmfb 5).
 
 ## Benches and measurements
 
