@@ -571,6 +571,10 @@ SEVERAL = {"pole": ("gm1", "gm2"), "startup": ("ramp", "step from zero"),
            "cmfb_pm": ("bp loop", "lp loop"), "cmfb_pm_code": ("bp loop", "lp loop"), "fc_load": ("0.18 pF", "0.22 pF")}
 
 
+# What a row's own words leave out and a reader needs beside its figures.
+ABOUT_MORE = {"cmfb_pm": " (at trim code 0; the margin falls as the code rises: cmfb_pm_code)"}
+
+
 def fmt(v):
     if v == 0:
         return "0"
@@ -1113,7 +1117,7 @@ def main(argv=None):
     for sp in specs:
         pts = report.points(sp["name"])
         unit = sp.get("unit", "")
-        about = sp.get("about", "")
+        about = sp.get("about", "") + ABOUT_MORE.get(sp["name"], "")
         status = status_text(sp, report, pts)
         if not pts:
             char_rows.append([sp["name"], about, "-", "-", "-", limit_text(sp), unit,
