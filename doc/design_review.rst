@@ -3,8 +3,8 @@ emmtone design review table
 
 One row for each case of the plan's review (F1..F6), of the second review of the plan
 (R2-1), of the review of the first whole-IP cut (C1..C6), of the review of the
-signed-off IP (H1..H11), of the review of the calibration plan (K1..K5) and of the review
-of the repaired IP (L1..L9): its severity, the fix (or the reason for none) and the test or
+signed-off IP (H1..H11), of the review of the calibration plan (K1..K5), of the review
+of the repaired IP (L1..L9) and of the common-mode loops' limit cycle (M1): its severity, the fix (or the reason for none) and the test or
 run that shows it, with its result now. Unless a
 row says otherwise the netlist is emmtone_core extracted from its layout (capacitance
 only) with emmtone_bias, emmtone_negm and emmtone_cmp from their schematics. "signoff run" is
@@ -29,7 +29,7 @@ mismatch samples at xs_lo_hot_lv).
      - The loop carries gm1's and gm2's distortion Q-fold: both are split-tail
        source-degenerated pairs (res_high_po Rs, gm Rs/2 about 1) at twice the
        current; the pairs' width (30/1) is the compromise of C3 and C4.
-     - im3 testbench, every corner (signoff run): -62.4..-43.6 dBc, worst xf_hi_cold_hv
+     - im3 testbench, every corner (signoff run): -61.1..-43.6 dBc, worst xf_hi_cold_hv
        (row <= -40); 16 mismatch samples there -44.3..-43.3 dBc (H6). ota_im3 (make
        review, schematic leaves): per-OTA -65.0 dBc at
        ss_cold, -72.5 at tt, -64.9 at xf_hi_cold_hv (plan <= -60). Slew ratio I_max/gm
@@ -42,15 +42,15 @@ mismatch samples at xs_lo_hot_lv).
      - high
      - One CMFB a node; sense resistors 4 MOhm a side (10 x the node), each shunted by a
        MIM bypass of 4.3 x its own capacitance; sense capacitor to vcm.
-     - cmfb testbench, both loops, every corner (signoff run): PM 62.4 (ss_cold) .. 77.9
-       deg (row >= 45); every crossing 70.7..74.6 deg (make crossings, before H). The slow
+     - cmfb testbench, both loops, every corner (signoff run): PM 70.4 (ss_cold) .. 80.3
+       deg at code 0 (row >= 45), 56.0..77.1 deg at each corner's searched code (cmfb_code); every crossing 70.7..74.6 deg (make crossings, before H). The slow
        tail after power-up that this row first left open is H2 and H7 below.
    * - F3
      - high
      - The start-up figure is judged against the reference's design current, from the
        time vdd passes 1.62 V; a dead bias reads the rest of the run; a second run from a
        supply step; idd of the whole IP.
-     - startup testbench, every corner (signoff run): 0 us on the ramp, 0.41..0.82 us from
+     - startup testbench, every corner (signoff run): 0 us on the ramp, 0.42..0.83 us from
        the supply step (row <= 2 us), idd 327 uA at tt (row <= 600), 203..525 uA over the
        corners (H9). Fault bias_no_startup (the start-up device deleted, a patch on
        a copy) fails the startup row (signoff run, faults check). tests/test_meas.py.
@@ -59,8 +59,8 @@ mismatch samples at xs_lo_hot_lv).
      - Gain binds Q; every capacitor branch has the same R C, now by construction: every
        unit of C0 and of the bits is one MIM on its own unit switch (C0's gated on vdd).
        The fit carries the lead: A (1 + s/z)/((1 + s/wd)(1 + s/p)), p judged.
-     - pole testbench, every corner (signoff run): p 2415..11059 MHz (row >= 200, plan >= 600),
-       the loop's Routh-Hurwitz margin 25.1..117.5 (routh.py, each integrator's fitted
+     - pole testbench, every corner (signoff run): p 2645..19601 MHz (row >= 200, plan >= 600),
+       the loop's Routh-Hurwitz margin 26.3..181.3 (routh.py, each integrator's fitted
        A, p and z; p/p_min of ideal integrators >= 24.4). pole_code at codes 0 and 31, tt (make review):
        p 3964..4184 and 4053..4089 MHz, z 4.48..5.19 and 2.97..3.11 GHz. capbank_rc (make
        review, schematic leaf): R C 0.061..0.064 ns over the 32 codes at tt, 0.097..0.102
@@ -70,13 +70,13 @@ mismatch samples at xs_lo_hot_lv).
        and the model carry z: tests/test_routh.py holds a net lead (p = 5 wn, z = 4 wn at
        Q = 5, under the lag-only bound) that comes out stable. The loop's Routh-Hurwitz
        margin with each integrator's fitted A, p and z (pole testbench, through routh.py):
-       25.1 (xf_hi_cold_hv) .. 117.5 (xs_lo_hot_lv), 42.4 at tt (pole testbench, signoff run).
+       26.3 (xf_hi_cold_hv) .. 181.3 (xs_lo_hot_lv), 47.4 at tt (pole testbench, signoff run).
    * - F5
      - high
      - fc budget: a fifth trim bit (C2); the trim search aims 0.8 % high to centre the
        drift; vcm and the input CM at 1.0 V; wider nb mirrors and loads (C1).
-     - tune testbench, every corner, both supplies (signoff run): fc 9.76..10.26 MHz (row
-       9.5..10.5), drift 0.21..2.04 % (stretch <= 3 met; the plan's +-0.8 % share not met,
+     - tune testbench, every corner, both supplies (signoff run): fc 9.78..10.31 MHz (row
+       9.5..10.5), drift 0.20..2.10 % (stretch <= 3 met; the plan's +-0.8 % share not met,
        signoff/pending, review-F5-temperature). tune_code at codes 0 and 31 (make review):
        fc at 27 C from 16.36 (code 0) to 5.50 MHz (code 31) at ss, 25.94 to 9.29 MHz at ff.
        margins (make review, --schematic): least saturation margin 226 mV at ss_cold
@@ -93,7 +93,7 @@ mismatch samples at xs_lo_hot_lv).
        0.2 pF +- 0.02 pF a side in all (port condition), a fixed MIM making up a lighter
        detector.
      - tune_load testbench, every corner (signoff run), code found at 0.2 pF and held at 0.18
-       and 0.22 pF: 9.74..10.29 MHz (project row fc_load, 9.5..10.5).
+       and 0.22 pF: 9.79..10.29 MHz (project row fc_load, 9.5..10.5).
    * - C1
      - high
      - Cause, from the operating point at ss, R and C low, 85 C, 1.62 V (schematic): the
@@ -167,8 +167,8 @@ mismatch samples at xs_lo_hot_lv).
        appeared on the fast ramp: the reference's start overshoots to about 1.7 V and
        holds both CM loops at the rail (emmtone_bias 6).
      - Project rows. cm_start_ramp (startup testbench, 100 us ramp, every corner, signoff
-       run): 0.004..2.91 mV (limit 20), met. cm_start_fast (function testbench, 1 us
-       ramp): 75 (xs_lo_hot_lv) .. 919 mV (xf_hi_cold_hv), 179 mV at tt, missed after
+       run): 0.005..2.90 mV (limit 20), met. cm_start_fast (function testbench, 1 us
+       ramp): 52 (xs_lo_hot_lv) .. 918 mV (xf_hi_cold_hv), 171 mV at tt, missed after
        two rounds of recorded attempts (signoff/pending; emmtone_bias 6, 7); with the shunt vcm of before H8 it was
        0.15..12.4 mV (function testbench, every corner, extracted core, runs of the CMFB
        change).
@@ -256,9 +256,9 @@ mismatch samples at xs_lo_hot_lv).
        crossed pair with r >= 1.25 (its knee is n Ut, n about 1.6: 79..86 mV); four recorded
        attempts (emmtone_negm 1-3, 8).
      - osc testbench, every corner: row osc_fc (oscillation from the comparator's edges
-       against the small-signal fc at the same code) 0.02..0.33 % (ff_cold; the oscillation under fc at every corner); row osc_amp
-       76 (ss_cold) .. 147 mV (ff_hot) (missed after four recorded attempts, pending); row osc_growth 0.31..0.60 us (ss_hot), net damping 0.27..0.53 of normal mode's;
-       row osc_tone (a 9.6 MHz tone of 50 mVpp at the input, gm_in off) 0.0001..0.0012 % (gm_in's path from inp to bp is -50.8..-57.6 dB with cal = 1 at three MOS corners, doc/design-notes.md, calibration switch).
+       against the small-signal fc at the same code) 0.03..0.33 % (ff_cold; the oscillation under fc at every corner); row osc_amp
+       75 (ss_cold) .. 146 mV (ff_hot) (missed after four recorded attempts, pending); row osc_growth 0.31..0.60 us (ss_hot), net damping 0.26..0.52 of normal mode's;
+       row osc_tone (a 9.6 MHz tone of 50 mVpp at the input, gm_in off) 0..0.0012 % (gm_in's path from inp to bp is -50.8..-57.6 dB with cal = 1 at three MOS corners, doc/design-notes.md, calibration switch).
        The drift line (supply and temperature from the calibration's conditions) is judged
        with the calibrated fc (calibration part 4).
    * - K3
@@ -288,7 +288,7 @@ mismatch samples at xs_lo_hot_lv).
        at every corner beside the 100 us ramp's figure and against the logic's 1024-cycle
        wait (6.55 us). The start of the common-mode reference stays open (cm_start_fast,
        the power-down work).
-     - function testbench, 1 us ramp: 2.29 (xs_lo_hot_lv) .. 4.50 us (xf_hi_cold_hv), tt 3.45 us; startup testbench, supply step: 2.30..3.95 us (signoff run); both under the 6.55 us wait by 2.05 us or more (doc/datasheet.md, power-up). cm_start_fast 69..920 mV, pending.
+     - function testbench, 1 us ramp: 2.17 (xs_lo_hot_lv) .. 3.75 us (xf_hi_cold_hv), tt 2.79 us; startup testbench, supply step: 2.19..3.55 us (signoff run); both under the 6.55 us wait by 2.05 us or more (doc/datasheet.md, power-up). cm_start_fast 69..920 mV, pending.
    * - L2
      - medium
      - The dip row and the reference's start at its cause: the power-down work.
@@ -296,7 +296,7 @@ mismatch samples at xs_lo_hot_lv).
    * - L3
      - medium
      - C0 up by two units a side and the code row (3..28): calibration part 2.
-     - Today's codes (osc testbench's searches, extracted core): tt 15, ss_hot and ss_cold 9, ff_hot and ff_cold 26, xs_lo_hot_lv 27, xf_hi_cold_hv and xf_hi_hot_lv 8 (tune testbench, signoff run); with negm's
+     - Today's codes (osc testbench's searches, extracted core): tt 15, ss_hot and ss_cold 8, ff_hot and ff_cold 26, xs_lo_hot_lv 26, xf_hi_cold_hv and xf_hi_hot_lv 8 (tune testbench, signoff run); with negm's
        0.3 pF a side on bp they fell by one or two (signoff/pending, review-trim-centre).
    * - L4
      - medium
@@ -320,15 +320,20 @@ mismatch samples at xs_lo_hot_lv).
      - medium
      - rst_n released only after vdd reaches 1.62 V (the pin table, calibration parts 3 and
        4); the settling measured on the supply step too (startup testbench, t_ready_us).
-     - startup testbench's supply step: 2.30..3.95 us after 1.62 V (ss_cold 3.95 us, tt 2.81 us; signoff run).
+     - startup testbench's supply step: 2.19..3.55 us after 1.62 V (xf_hi_cold_hv 3.55 us, tt 2.69 us; signoff run).
    * - L8
      - medium
      - negm, the comparator and the kick drawn in the column between gm_q and gm_in:
        calibration part 2. The drawn column is 18.0 um tall (y 152.1..170.1), not the
        plan's 21.8 um; the calibration switch on gm_in's tails is drawn beside gm_in and
-       uses none of it (no area added: 57,408 um^2).
-     - signoff run signoff/emmtone_core.toml: core_area 57,408 um^2 (limit 60,000).
+       uses none of it (no area added).
+     - signoff run signoff/emmtone_core.toml: core_area 58,536 um^2 (limit 60,000).
    * - L9
      - medium
      - The fine bits' half step at each corner's code: calibration part 2 (trim table).
      - Not built yet (signoff/pending, cell-fine-bits).
+   * - M1
+     - medium
+     - A tail bypass (lvt 4/0.5, gate nb) beside gm1's and gm2's input devices; c_bp, c_bn
+       7 x 7 keep the CM loops' margin.
+     - cm_release at most 0.0012 mV (five corners, 1.98 V); cmfb_pm_code at least 56.0 deg.

@@ -70,43 +70,45 @@ bisection: five AC sweeps, design review L4).
 
 | row | limit | result, worst (where) | testbench | corners | netlist |
 |---|---|---|---|---|---|
-| fc | 9.5..10.5 MHz | 9.75..10.25 MHz (ss_hot 1.62 V, xf_hi_cold_hv 1.98 V) | tune | all eight, 1.62 and 1.98 V | extracted core |
-| q | 4.0..6.0 | 4.78..5.33 (xs_lo_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
-| gain | -1.5..+1.5 dB | -0.65..+0.26 dB (xs_lo_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
-| im3 | <= -40 dBc | -43.1 dBc (xf_hi_cold_hv); -51.8 dBc at tt | im3 | all eight | extracted core |
-| pole | >= 200 MHz | 2461 MHz (xf_hi_cold_hv); Routh-Hurwitz margin (routh.py, fitted A, p, z) 24.2..115.6 | pole | all eight | extracted core |
-| ring | <= 1 % | 2.9e-6 % (xf_hi_hot_lv) | step | all eight | extracted core |
-| startup | <= 2 us | 0.81 us (xf_hi_hot_lv) | startup | all eight | extracted core, schematic bias |
+| fc | 9.5..10.5 MHz | 9.78..10.31 MHz (ff_hot 1.62 V, ss_cold 1.98 V) | tune | all eight, 1.62 and 1.98 V | extracted core |
+| q | 4.0..6.0 | 4.75..5.31 (xs_lo_hot_lv 1.62 V, ss_cold 1.98 V) | tune | all eight, both supplies | extracted core |
+| gain | -1.5..+1.5 dB | -0.69..+0.23 dB (xs_lo_hot_lv 1.62 V) | tune | all eight, both supplies | extracted core |
+| im3 | <= -40 dBc | -43.6 dBc (xf_hi_cold_hv); -52.3 dBc at tt | im3 | all eight | extracted core |
+| pole | >= 200 MHz | 2645 MHz (xf_hi_cold_hv); Routh-Hurwitz margin (routh.py, fitted A, p, z) 26.3..181.3 | pole | all eight | extracted core |
+| ring | <= 1 % | 3.1e-6 % (xf_hi_hot_lv) | step | all eight | extracted core |
+| startup | <= 2 us | 0.83 us (xf_hi_hot_lv) | startup | all eight | extracted core, schematic bias |
 | idd | <= 600 uA | 327 uA at tt; 203..525 uA over the corners (max xs_lo_hot_lv) | startup | tt (row); all eight | extracted core |
-| fc, q, gain under mismatch | as above | 9.94..10.22 MHz, 5.07..5.21, -0.10..+0.07 dB | tune | tt, 16 samples | extracted core |
-| function_tt | >= 16 dB | 20.3 dB | function | tt | extracted core |
-| function | >= 16 dB | 20.2 dB (xs_lo_hot_lv) | function | all eight | extracted core |
-| cmfb_pm | >= 45 deg | 62.7 deg (ss_cold) | cmfb | all eight, both loops | extracted core |
-| fc_load (project row) | 9.5..10.5 MHz | 9.73..10.28 MHz | tune_load | all eight | extracted core |
-| cm_start_ramp (project row, H2, H7) | <= 20 mV | 2.91 mV (ff_hot) | startup, 100 us ramp | all eight | extracted core |
-| cm_start_fast (project row, H2, H7) | <= 20 mV | 920 mV (xf_hi_cold_hv), 69..920 mV, **missed** (pending, two rounds of recorded attempts) | function, 1 us ramp | all eight | extracted core |
-| power-up readiness, t_ready_us (no row, L1, L7) | the logic's wait, 6.55 us | 2.29..4.50 us after 1.62 V on the 1 us ramp (max xf_hi_cold_hv, tt 3.45); 2.30..3.95 us on the supply step (max ss_cold, tt 2.81) | function; startup | all eight | extracted core |
+| fc, q, gain under mismatch | as above | 9.96..10.23 MHz, 5.04..5.15, -0.14..-0.02 dB | tune | tt, 16 samples | extracted core |
+| function_tt | >= 16 dB | 20.5 dB | function | tt | extracted core |
+| function | >= 16 dB | 20.0 dB (xs_lo_hot_lv) | function | all eight | extracted core |
+| cmfb_pm | >= 45 deg | 70.4 deg (ss_cold) | cmfb | all eight, both loops | extracted core |
+| fc_load (project row) | 9.5..10.5 MHz | 9.79..10.29 MHz | tune_load | all eight | extracted core |
+| cm_start_ramp (project row, H2, H7) | <= 20 mV | 2.90 mV (ff_hot) | startup, 100 us ramp | all eight | extracted core |
+| cm_start_fast (project row, H2, H7) | <= 20 mV | 918 mV (xf_hi_cold_hv), 52..918 mV, **missed** (pending, two rounds of recorded attempts) | function, 1 us ramp | all eight | extracted core |
+| power-up readiness, t_ready_us (no row, L1, L7) | the logic's wait, 6.55 us | 2.17..3.75 us after 1.62 V on the 1 us ramp (max xf_hi_cold_hv, tt 2.79); 2.19..3.55 us on the supply step (max xf_hi_cold_hv, tt 2.69) | function; startup | all eight | extracted core |
 | out_cm (project row, H8) | 0.95..1.05 V | 0.971..0.981 V (ss_cold 1.62 V) | tune | all eight, both supplies | extracted core |
-| im3_mismatch (project row, H6) | <= -40 dBc | -42.5 dBc; -43.9..-42.5 dBc over samples 1..8 | im3 | xf_hi_cold_hv, 8 samples | extracted core |
-| iref_mismatch (project row, H6) | sigma/mean <= 3.3 % | 3.1 % over samples 1..8 | im3 | xf_hi_cold_hv, 8 samples | schematic bias |
-| osc_fc (project row, K2) | <= 0.5 % | 0.33 % (ff_cold); 0.02..0.33 %, the oscillation under fc at every corner | osc | all eight | extracted core, schematic negm and comparator |
-| osc_amp (project row, K2) | 30..50 mV | 76 (ss_cold) .. 147 mV (ff_hot), **missed** (pending, four recorded attempts) | osc | all eight | as above |
+| im3_mismatch (project row, H6) | <= -40 dBc | -43.3 dBc; -45.0..-43.3 dBc over samples 1..8 | im3 | xf_hi_cold_hv, 8 samples | extracted core |
+| iref_mismatch (project row, H6) | sigma/mean <= 3.3 % | 1.7 % over samples 1..8 | im3 | xf_hi_cold_hv, 8 samples | schematic bias |
+| osc_fc (project row, K2) | <= 0.5 % | 0.33 % (ff_cold); 0.03..0.33 %, the oscillation under fc at every corner | osc | all eight | extracted core, schematic negm and comparator |
+| osc_amp (project row, K2) | 30..50 mV | 75 (ss_cold) .. 146 mV (ff_hot), **missed** (pending, four recorded attempts) | osc | all eight | as above |
 | osc_growth (project row, K1) | <= 1 us | 0.31..0.60 us (ss_hot) | osc (calibration-mode AC) | all eight | as above |
-| osc_idd (project row) | <= 60 uA | 4.3 uA at tt; 2.2..8.4 uA over the corners (gm_in's 19 uA off, negm and comparator on) | osc | tt (row); all eight | as above |
-| osc_tone (project row) | <= 0.1 % | 0.0012 % (xf_hi_hot_lv) | osc, 9.6 MHz tone of 50 mVpp | all eight | as above |
+| osc_idd (project row) | <= 60 uA | 4.3 uA at tt; 2.2..8.5 uA over the corners (gm_in's 19 uA off, negm and comparator on) | osc | tt (row); all eight | as above |
+| osc_tone (project row) | <= 0.1 % | 0.0012 % (ff_hot) | osc, 9.6 MHz tone of 50 mVpp | all eight | as above |
 | osc_start (project row, K1) | <= 1 us | 0.22 us (ss_hot); 0.06..0.22 us | osc_start, code 16 | all eight | as above |
 | cal_off (project row) | <= 1 uA | 0.15 uA (ff_hot) | cal_off | all eight | schematic negm and comparator |
-| fc_drift (stretch) | <= 3 % | 2.09 % (xf_hi_hot_lv 1.98 V) | tune | all eight, both supplies | extracted core |
-| noise (stretch) | <= 300 uV | 377 uV (xf_hi_hot_lv), missed | noise | all eight | extracted core |
-| model_fc | <= 5 % | 0.24 % (xf_hi_cold_hv); 0.17..0.24 % | model | all eight | extracted core against the model |
-| model_q | <= 5 % | 0.51 % (ff_cold); 0.34..0.51 % | model | all eight | extracted core against the model |
-| trim code chosen (C2, L3) | 2..29 | 8 (xf_hi_*) .. 27 (xs_lo_hot_lv); tt 15, ss 9, ff 26 | tune | all eight | extracted core |
+| cm_release (project row, M1) | <= 20 mV | 0.0012 mV (tt); 0.0001..0.0012 mV over both releases | cm_release, released from cmc_bp and cmc_lp at opposite rails, 60 us | tt, ss_hot, ff_hot, xs_lo_hot_lv, xf_hi_cold_hv at 1.98 V | extracted core |
+| cmfb_pm_code (project row, M1) | >= 45 deg | 56.0 deg (ff_cold, lp loop, code 26); 56.0..77.1 deg | cmfb_code, at each corner's searched code | all eight, both loops | extracted core |
+| fc_drift (stretch) | <= 3 % | 2.10 % (xf_hi_hot_lv 1.98 V) | tune | all eight, both supplies | extracted core |
+| noise (stretch) | <= 300 uV | 374 uV (xf_hi_hot_lv), missed | noise | all eight | extracted core |
+| model_fc | <= 5 % | 0.23 % (xf_hi_cold_hv); 0.17..0.23 % | model | all eight | extracted core against the model |
+| model_q | <= 5 % | 0.52 % (tt); 0.36..0.52 % | model | all eight | extracted core against the model |
+| trim code chosen (C2, L3) | 2..29 | 8 (ss_*, xf_hi_*) .. 26 (ff_*, xs_lo_hot_lv); tt 15 | tune | all eight | extracted core |
 
 The two mismatch rows run 8 fixed-seed samples in CI, not the 16 that design review H6
 asks for: with 16, `.ci/run` took 32 min on 8 cores and 210 core-minutes, over its 30
-minute aim (signoff/emmtone.toml says so beside the rows). With the calibration's cells in
-the netlist the samples draw other values for the same devices: the reference current's
-sigma over mean over samples 1..8 is 3.1 % in this run against 2.6 % before them.
+minute aim (signoff/emmtone.toml says so beside the rows). A sample's draw depends on the
+netlist's list of devices, so each added device moves every sample: the reference
+current's sigma over mean over samples 1..8 is 1.7 % in this run.
 
 The calibration mode, whole IP at tt (cal_exit testbench, `make review`, extracted core,
 schematic negm and comparator): oscillating until cal falls at 3 us, then normal mode with
@@ -121,7 +123,7 @@ MHz), -45.8..-36.9 dB to its differential voltage (from mismatch alone).
 The core alone, `signoff run signoff/emmtone_core.toml` (kind analog; corners tt, ss_hot,
 ff_cold): SIGNOFF PASS. DRC: zero errors in the PDK's KLayout deck and in Magic's full
 rules; LVS: match against build/netlist/emmtone_core.spice; extraction (C only); area
-57,408 um^2 (row core_area, the plan's 0.06 mm^2); each integrator's lag pole in the
+58,536 um^2 (row core_area, the plan's 0.06 mm^2); each integrator's lag pole in the
 core alone with the bias from the testbench (row core_pole); the planted layout fault
 (gm1's input wires crossed) fails the LVS. Layout and its matching: doc/layout.md.
 
@@ -131,15 +133,15 @@ once outside CI on the extracted core before the H2, H6 and H8 changes: doc/cros
 (`make crossings`).
 
 The stability-margined loop, at tt (pole testbench, extracted core): each integrator's
-lag pole, fitted from its OTA's transconductance in place, is 4056 MHz (gm1) and
-4086 MHz (gm2); with ideal integrators, wn = 2 pi 10 MHz and Q = 5 the Routh-Hurwitz
+lag pole, fitted from its OTA's transconductance in place, is 4742 MHz (gm1) and
+4772 MHz (gm2); with ideal integrators, wn = 2 pi 10 MHz and Q = 5 the Routh-Hurwitz
 bound is p_min = wn (4Q - 1/Q)/2 = 99 MHz. With each integrator's fitted gain, pole
-and lead, model/routh.py puts the loop's margin p/p_min at 40.1 at tt and 24.2
-(xf_hi_cold_hv) .. 115.6 over the corners (pole testbench, rh_margin).
+and lead, model/routh.py puts the loop's margin p/p_min at 47.4 at tt and 26.3
+(xf_hi_cold_hv) .. 181.3 (xs_lo_hot_lv) over the corners (pole testbench, rh_margin).
 
 The real-number model (model testbench, every corner: the in-place fits set its
 parameters, then Icarus runs it and its fc and Q are measured as the transistors'
-are) agrees with the extracted core within 0.24 % in fc and 0.51 % in Q (the in-place fits
+are) agrees with the extracted core within 0.23 % in fc and 0.52 % in Q (the in-place fits
 see the calibration's cells, off, on the integrating nodes). Records too
 long for CI use it (`make model-records`, doc/model-records.md): IM3 against tone
 level, a 32 us output spectrum, and fc and Q against each integrator's gain and pole.
@@ -197,7 +199,7 @@ judges (per-OTA IM3, pole and fc at held codes, capbank R C, operating-point mar
 | `emmtone_negm` | xschem/emmtone_negm.sch | calibration: crossed weak-inversion lvt pair on bp, its tails on with cal; m_c that keeps fc in calibration; the charge kick (a MIM switched onto outp by kick); schematic |
 | `emmtone_cmp` | xschem/emmtone_cmp.sch | calibration: continuous-time comparator on lp with about 5 mV hysteresis, powered with cal, output osc held low without it; schematic |
 | `emmtone_bias` | xschem/emmtone_bias.sch | constant-gm bias on res_high_po (nb), start-up, vcm from a current-mode bandgap on the vertical PNP; schematic |
-| `emmtone_ota` | xschem/emmtone_ota.sch, layout/emmtone_ota.tcl | integrator OTA (gm1, gm2): lvt pair, split-tail res_high_po degeneration, PMOS loads; a tail bypass beside each input device (nfet 20/0.5, gate on nb, off in use) that keeps the tail's current on its output when the input common mode falls near vss (design review M1) |
+| `emmtone_ota` | xschem/emmtone_ota.sch, layout/emmtone_ota.tcl | integrator OTA (gm1, gm2): lvt pair, split-tail res_high_po degeneration, PMOS loads; a tail bypass beside each input device (lvt 4/0.5, gate on nb, off in use) that keeps the tail's current on its output when the input common mode falls near vss (design review M1) |
 | `emmtone_ota_q`, `emmtone_ota_in` | xschem/, layout/emmtone_ota.tcl | damping and input OTAs, the same circuit at 1/5 current; emmtone_ota_in's tails switch off with cal (its port) |
 | `emmtone_cmfb` | xschem/emmtone_cmfb.sch, layout/emmtone_cmfb.tcl | resistive-sense CMFB, one per node |
 | `emmtone_capbank` | xschem/emmtone_capbank.sch, layout/emmtone_caparray.tcl | cap_mim_m3_1 unit tiles, 5-bit binary trim, one switch a unit (C0's always on); both banks drawn as one interleaved array |

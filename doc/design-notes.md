@@ -415,17 +415,19 @@ PMOS loads of every OTA on the node: CM up -> cmc up -> less load current. Suppl
 - r_p1..4, r_n1..4: res_high_po_0p35, 4 x L = 1000 um a side = 3.98 MOhm (0.996 MOhm a
   segment), 10 x the ~400 kOhm node resistance (the plan's figure; this loading is part of
   Q). The PDK's end caps: 17 fF a segment end, 138 fF a side in all.
-- c_bp, c_bn: MIM 6 x 6 um (72 fF of area capacitance), sns to outp/outn, bottom plate on
-  the output. They set the sense network's zero, R Cb = 0.29 us (555 kHz), and with it the
+- c_bp, c_bn: MIM 7 x 7 um (98 fF of area capacitance), sns to outp/outn, bottom plate on
+  the output. They set the sense network's zero, R Cb = 0.39 us (408 kHz), and with it the
   tail of the common mode after power-up (note 4). At 17 x 17 (0.58 pF, 4.3 x the chain's
   distributed capacitance, as the plan asks: the sense network flat from about 70 kHz) the
-  tail was 2.3 us. At 6 x 6 Cb is half the chain's end capacitance, so the chains add their
-  own phase near the crossover; the loop keeps PM 68.2..77.0 deg (cmfb testbench, 8 corners,
-  extracted core, kit end caps included), against 70.7..74.6 deg at 17 x 17.
+  tail was 2.3 us; 6 x 6 (R Cb 0.29 us) until the tail bypass (note 5). Cb is about 0.7 of
+  the chain's end capacitance, so the chains add their own phase near the crossover; the
+  loop keeps PM 70.4..80.3 deg at code 0 (cmfb testbench) and 56.0..77.1 deg at each
+  corner's searched code (cmfb_code testbench; both loops, 8 corners, signoff run, extracted
+  core, kit end caps included).
 - c_s: MIM 28 x 28 um (1.57 pF), sns to vcm: the lag network with the 2 MOhm source of the
-  two chains in parallel, pole R/2 (Cs + 2 Cb) = 3.4 us (47 kHz). Above the zero sns sees
-  k = 2 Cb / (2 Cb + Cs) = 0.084 of the output CM; k sets the loop's crossover, 1.16..3.87
-  MHz (cmfb testbench, code 0, 8 corners, extracted core), under the inner loop (y, cmc), at
+  two chains in parallel, pole R/2 (Cs + 2 Cb) = 3.5 us (45 kHz). Above the zero sns sees
+  k = 2 Cb / (2 Cb + Cs) = 0.11 of the output CM; k sets the loop's crossover (1.16..3.87
+  MHz with k = 0.084: cmfb testbench, code 0, 8 corners, extracted core), under the inner loop (y, cmc), at
   full DC gain and without degeneration (offset). c_s and c_bp/c_bn were cut together from
   80 x 80 and 17 x 17 (same k, same crossover) to cut both time constants 8.2 x (note 4).
   To vcm, not vss: everything starts at 0 V, so the charge on sns gives sns - vcm =
@@ -530,6 +532,17 @@ PMOS loads of every OTA on the node: CM up -> cmc up -> less load current. Suppl
    xf_hi_cold_hv 5.13 / 5.18 -> 5.09 / 5.15; with the H6 and H8 bias merged, ss_hot 4.82 / 4.95, signoff run; fc 9.80..10.28 MHz, gain
    -0.77..+0.34 dB at those four; IM3 -62.5..-43.6 dBc over the eight corners, worst xf_hi_cold_hv, signoff run with the H6 and H8 bias; gm_q not re-centred); re-centring the capbank's C0 (+0.5 pF a side) is the
    capacitor bank's change, left open (signoff/pending).
+5. **The CM loops' margin at the searched code fell under 45 deg with the tail bypass
+   (design review M1).** cmfb_code, the cmfb testbench at each corner's searched code (a
+   row from M1 on), gave 46.4 deg before the bypass and 44.4 deg with the nfet 20/0.5 one at
+   ff_cold (lp loop, code 26; signoff run, extracted core): the zero R Cb (555 kHz at 6 x 6)
+   sat close under the lp loop's crossover there (0.85 MHz), and the bypass's gates coupled
+   the output CM into nb (emmtone_ota 6e). Scratch edits of that extraction, ff_cold, code
+   26, lp loop: c_y 13 x 13 43.6 deg, 9 x 9 45.1; c_s 30 x 30 42.5 (a lower crossover, nearer
+   the lag network's dip), 26 x 26 46.7; c_bp, c_bn 7 x 7 54.6 deg. Fix: c_bp, c_bn 7 x 7,
+   with the lvt 4/0.5 bypass: cmfb_code 56.0..77.1 deg, cmfb 70.4..80.3 deg (signoff run).
+   The same edit with the 20/0.5 bypass lowered function's cm_err_mv at every corner (917.6
+   -> 915.8 mV at xf_hi_cold_hv, 193.6 -> 156.1 mV at tt) and left startup's within 0.03 mV.
 
 ## Filter core
 
