@@ -81,7 +81,7 @@ bisection: five AC sweeps, design review L4).
 | fc, q, gain under mismatch | as above | 9.96..10.23 MHz, 5.04..5.15, -0.14..-0.02 dB | tune | tt, 16 samples | extracted core |
 | function_tt | >= 16 dB | 20.5 dB | function | tt | extracted core |
 | function | >= 16 dB | 20.0 dB (xs_lo_hot_lv) | function | all eight | extracted core |
-| cmfb_pm | >= 45 deg | 70.4 deg (ss_cold) | cmfb | all eight, both loops | extracted core |
+| cmfb_pm | >= 45 deg | 70.4 deg (ss_cold), at trim code 0; the margin falls as the code rises (cmfb_pm_code) | cmfb | all eight, both loops | extracted core |
 | fc_load (project row) | 9.5..10.5 MHz | 9.79..10.29 MHz | tune_load | all eight | extracted core |
 | cm_start_ramp (project row, H2, H7) | <= 20 mV | 2.90 mV (ff_hot) | startup, 100 us ramp | all eight | extracted core |
 | cm_start_fast (project row, H2, H7) | <= 20 mV | 918 mV (xf_hi_cold_hv), 52..918 mV, **missed** (pending, two rounds of recorded attempts) | function, 1 us ramp | all eight | extracted core |

@@ -426,8 +426,9 @@ PMOS loads of every OTA on the node: CM up -> cmc up -> less load current. Suppl
   core, kit end caps included).
 - c_s: MIM 28 x 28 um (1.57 pF), sns to vcm: the lag network with the 2 MOhm source of the
   two chains in parallel, pole R/2 (Cs + 2 Cb) = 3.5 us (45 kHz). Above the zero sns sees
-  k = 2 Cb / (2 Cb + Cs) = 0.11 of the output CM; k sets the loop's crossover (1.16..3.87
-  MHz with k = 0.084: cmfb testbench, code 0, 8 corners, extracted core), under the inner loop (y, cmc), at
+  k = 2 Cb / (2 Cb + Cs) = 0.11 of the output CM; k sets the loop's crossover, 1.00..2.81
+  MHz at code 0 and 0.71..1.40 MHz at the searched codes (cmfb and cmfb_code testbenches, 8
+  corners, both loops, signoff run, extracted core), under the inner loop (y, cmc), at
   full DC gain and without degeneration (offset). c_s and c_bp/c_bn were cut together from
   80 x 80 and 17 x 17 (same k, same crossover) to cut both time constants 8.2 x (note 4).
   To vcm, not vss: everything starts at 0 V, so the charge on sns gives sns - vcm =
