@@ -61,8 +61,8 @@ mismatch samples at xs_lo_hot_lv).
        The fit carries the lead: A (1 + s/z)/((1 + s/wd)(1 + s/p)), p judged.
      - pole testbench, every corner (signoff run): p 2645..19601 MHz (row >= 200, plan >= 600),
        the loop's Routh-Hurwitz margin 26.3..181.3 (routh.py, each integrator's fitted
-       A, p and z; p/p_min of ideal integrators >= 24.4). pole_code at codes 0 and 31, tt (make review):
-       p 3964..4184 and 4053..4089 MHz, z 4.48..5.19 and 2.97..3.11 GHz. capbank_rc (make
+       A, p and z; p/p_min of ideal integrators >= 26.7). pole_code at codes 0 and 31, tt (make review):
+       p 4618..4906 and 4727..4786 MHz, z 4.53..6.05 and 2.97..3.27 GHz. capbank_rc (make
        review, schematic leaf): R C 0.061..0.064 ns over the 32 codes at tt, 0.097..0.102
        ns at ss_hot, 0.038..0.040 ns at ff_cold: code-independent within 4.6 %, but 0.102
        ns at ss_hot is over the plan's 0.1 ns (signoff/pending, review-F4-rc). Q
@@ -78,7 +78,7 @@ mismatch samples at xs_lo_hot_lv).
      - tune testbench, every corner, both supplies (signoff run): fc 9.78..10.31 MHz (row
        9.5..10.5), drift 0.20..2.10 % (stretch <= 3 met; the plan's +-0.8 % share not met,
        signoff/pending, review-F5-temperature). tune_code at codes 0 and 31 (make review):
-       fc at 27 C from 16.36 (code 0) to 5.50 MHz (code 31) at ss, 25.94 to 9.29 MHz at ff.
+       fc at 27 C from 15.14 (code 0) to 5.35 MHz (code 31) at ss, 23.76 to 8.98 MHz at ff.
        margins (make review, --schematic): least saturation margin 226 mV at ss_cold
        (tail of gm_q), bp CM 0.992 V, lp CM 0.987 V.
    * - F6

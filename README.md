@@ -231,10 +231,10 @@ Four bits of 3 % could not hold every corner with a code to spare after extracti
 slow, R and C low corner needs the most C and the fast, R and C high corner the least,
 and a 3 % step leaves half a step of the 5 % window to the drift; design review C2 and
 doc/design-notes.md, emmtone_capbank 5), so the IP has five trim pins, code 0..31, whose
-step falls from 6.2 % (code 0 to 1) to 2.1 % (code 30 to 31) at tt (C grows by one unit
+step falls from 5.7 % (code 0 to 1) to 2.1 % (code 30 to 31) at tt (C grows by one unit
 a code, so the relative step shrinks). The step at each corner's chosen code, to the
-next code up: tt (17) 3.0 %, ss_hot and ss_cold (10) 3.9 %, ff_hot and ff_cold (27)
-2.3 %, xs_lo_hot_lv (28) 2.2 %, xf_hi_cold_hv and xf_hi_hot_lv (9) 4.1 % (trim_table
+next code up: tt (15) 3.0 %, ss_hot and ss_cold (8) 4.0 %, ff_hot, ff_cold and
+xs_lo_hot_lv (26) 2.2 %, xf_hi_cold_hv and xf_hi_hot_lv (8) 4.1 % (trim_table
 testbench at each corner, make datasheet; doc/datasheet.md gives both neighbours).
 
 ## Tools
