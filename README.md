@@ -112,9 +112,14 @@ current's sigma over mean over samples 1..8 is 1.7 % in this run.
 
 The calibration mode, whole IP at tt (cal_exit testbench, `make review`, extracted core,
 schematic negm and comparator): oscillating until cal falls at 3 us, then normal mode with
-the function testbench's two tones: the output stays within 1 % of its own peak of its
-settled waveform from 2.18 us after cal falls; the calibration logic waits that long
-before cal_done (calibration part 3).
+the function testbench's two tones. What the run measures: the output is within 1 % of its
+peak of the same run's waveform 4..5 us after cal falls from 2.14 us after cal falls. That
+waveform is not the settled one: against a part that was never calibrated, the output is
+still more than 1 % off 2.14 us after cal falls (3.4 % of its peak then, 1.1 % 44 us
+later: the cal_exit deck run to 50 us twice, once with cal and kick held low, tt,
+extracted core), because the negative-gm cell's tail current decays slowly once cal falls
+(its mirror node nv has no pull-down), leaving some negative conductance across bp. No
+row of the specification binds the exit.
 
 Supply rejection at 10 MHz (psrr testbench, tt, 8 fixed-seed mismatch samples, `make
 datasheet`): -7.0..-6.6 dB to the output's common mode (the CM loops' bandwidth is a few
