@@ -184,7 +184,7 @@ configuration in signoff/, then the pending list):
     make test
 
 CI runs `bash .ci/run`, which installs what is missing and then runs `make test`. On a
-clean clone of 6341fa8 with an empty HOME it took 25 min wall time on 8 cores and 169
+clean clone of bd050df with an empty HOME it took 28 min 22 s wall time on 8 cores and 208
 core-minutes (emmtone.toml SIGNOFF OPEN on its pending rows alone, emmtone_core.toml
 SIGNOFF PASS).
 `make model-records` makes the model's long records (doc/model-records.md).
