@@ -655,8 +655,7 @@ proc emmtone_ota_draw {cellname {params ""}} {
     ${ns}::via1 $xL $y_vss
     ${ns}::via1 $xR $y_vss
     # nb: met1 bar over the tail gate contacts, a tab down, met2 to the right edge.
-    set y_nb [expr {$ytail - 0.55}]
-    dict set pins nb [${ns}::gate_to_edge $tu $y_nb $xE nb 7]
+    dict set pins nb [${ns}::gate_to_edge $tu [expr {$ytail - 0.55}] $xE nb 7]
 
     # ---- SRC BAND AND DEGENERATION ----------------------------------------------------------
     # src_p and src_n tracks span the same x (each crosses the other's vertical without a via):
