@@ -120,6 +120,13 @@ Sizes and their reasons, from the sheets (xschem/emmtone_ota*.sch carry the size
      is at most 0.12 uA (xs_lo_hot_lv, 1.62 V; schematic op). Taken: lvt 4/0.5, source in
      the middle stripe (Layout 13), and c_bp, c_bn 7 x 7 for the CM loops' margin
      (emmtone_cmfb 5).
+7. **The loads' junction areas swapped by an edit of the sheet.** The edit that gave the
+   bypass its source on the middle stripe (ad/as, pd/ps swapped) replaced the first copy of
+   the same attribute string, which was m_load_n's and m_load_p's: the schematic netlist
+   gave each 80/2 load five drain stripes' area and four source stripes'. Found by reading
+   the change's diff. No signoff row rested on it (every row runs on the extracted core;
+   LVS does not compare areas); the margins record of that day (make review, --schematic)
+   did. Fix: the loads' attributes restored; edits of a sheet go by device name.
 
 ## Benches and measurements
 
