@@ -2,13 +2,13 @@
 
 Generated: `make datasheet` made this page and its plots with scripts/datasheet.py (edit the script, not the page) from these runs:
 
-- `signoff run signoff/emmtone.toml`, report of 2026-12-25 14:29 UTC, verdict **SIGNOFF OPEN**; the report's input hashes match the sources. It gives the characteristics table, the Routh-Hurwitz margins and the corner plot.
-- `signoff sim signoff/emmtone.toml bp_curve --corner tt,ss_hot,ss_cold,ff_hot,ff_cold,xs_lo_hot_lv,xf_hi_cold_hv,xf_hi_hot_lv`, 2026-12-25 14:31 UTC.
-- `signoff sim signoff/emmtone.toml trim_table --corner tt,ss_hot,ss_cold,ff_hot,ff_cold,xs_lo_hot_lv,xf_hi_cold_hv,xf_hi_hot_lv`, 2026-12-25 14:32 UTC.
-- `signoff sim signoff/emmtone.toml tune --corner tt --samples 0 --at temp=-40,-9,27,56,85 --at vdd=1.62,1.8,1.98`, 2026-12-25 14:34 UTC.
-- `signoff sim signoff/emmtone.toml tune --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98`, 2026-12-25 14:35 UTC.
-- `signoff sim signoff/emmtone.toml startup --corner tt --samples 8`, 2026-12-25 14:33 UTC.
-- `signoff sim signoff/emmtone.toml psrr --corner tt --samples 8`, 2026-12-25 14:34 UTC.
+- `signoff run signoff/emmtone.toml`, report of 2026-12-25 16:02 UTC, verdict **SIGNOFF OPEN**; the report's input hashes match the sources. It gives the characteristics table, the Routh-Hurwitz margins and the corner plot.
+- `signoff sim signoff/emmtone.toml bp_curve --corner tt,ss_hot,ss_cold,ff_hot,ff_cold,xs_lo_hot_lv,xf_hi_cold_hv,xf_hi_hot_lv`, 2026-12-25 16:04 UTC.
+- `signoff sim signoff/emmtone.toml trim_table --corner tt,ss_hot,ss_cold,ff_hot,ff_cold,xs_lo_hot_lv,xf_hi_cold_hv,xf_hi_hot_lv`, 2026-12-25 16:07 UTC.
+- `signoff sim signoff/emmtone.toml tune --corner tt --samples 0 --at temp=-40,-9,27,56,85 --at vdd=1.62,1.8,1.98`, 2026-12-25 16:10 UTC.
+- `signoff sim signoff/emmtone.toml tune --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98`, 2026-12-25 16:10 UTC.
+- `signoff sim signoff/emmtone.toml startup --corner tt --samples 8`, 2026-12-25 16:08 UTC.
+- `signoff sim signoff/emmtone.toml psrr --corner tt --samples 8`, 2026-12-25 16:09 UTC.
 
 Every figure on this page comes from transistors, the drawn core extracted by Magic (capacitance only) with the bias, the negative-gm cell and the comparator from their schematics (the report's run extracted build/layout/emmtone_core.gds and netgen matched it with the core's schematic, circuits match uniquely), except the plot of IM3 against tone level, which comes from the real-number model (its caption names the run), and the model rows, which compare the model with the same transistors. scripts/datasheet.py checks that every run above simulated the same cells, and reads that they are the extraction from each run's cells.spice; signoff's own tables call these runs "schematic" because those cells are.
 
@@ -209,19 +209,19 @@ With a lag pole p in each integrator and ideal integrators otherwise, the loop's
 
 ![Bandpass response at each corner, trimmed](datasheet/bp_response.png)
 
-|v(outp,outn)| over the 1 V differential source (1 kOhm a side, 0.2 pF a side on the output), 3..40 MHz, each corner at its own trim code (found at 27 C, 1.8 V) and its own supply and temperature. Dashed: the fc window 9.5..10.5 MHz and the peak gain limits -1.5..1.5 dB. Read off the curves by scripts/datasheet.py (as bp_ac.inc takes them): tt fc 10.10 MHz, Q 5.11, peak -0.06 dB; ss_hot fc 10.04 MHz, Q 4.97, peak -0.43 dB; ss_cold fc 10.26 MHz, Q 5.23, peak -0.08 dB; ff_hot fc 9.81 MHz, Q 4.98, peak -0.11 dB; ff_cold fc 10.04 MHz, Q 5.20, peak +0.22 dB; xs_lo_hot_lv fc 10.02 MHz, Q 4.75, peak -0.69 dB; xf_hi_cold_hv fc 10.15 MHz, Q 5.31, peak +0.23 dB; xf_hi_hot_lv fc 9.86 MHz, Q 5.01, peak -0.20 dB. Transistors: extracted core (Magic, C only) + bias, negm and comparator schematics; run `signoff sim signoff/emmtone.toml bp_curve --corner tt,ss_hot,ss_cold,ff_hot,ff_cold,xs_lo_hot_lv,xf_hi_cold_hv,xf_hi_hot_lv`, 2026-12-25 14:31 UTC.
+|v(outp,outn)| over the 1 V differential source (1 kOhm a side, 0.2 pF a side on the output), 3..40 MHz, each corner at its own trim code (found at 27 C, 1.8 V) and its own supply and temperature. Dashed: the fc window 9.5..10.5 MHz and the peak gain limits -1.5..1.5 dB. Read off the curves by scripts/datasheet.py (as bp_ac.inc takes them): tt fc 10.10 MHz, Q 5.11, peak -0.06 dB; ss_hot fc 10.04 MHz, Q 4.97, peak -0.43 dB; ss_cold fc 10.26 MHz, Q 5.23, peak -0.08 dB; ff_hot fc 9.81 MHz, Q 4.98, peak -0.11 dB; ff_cold fc 10.04 MHz, Q 5.20, peak +0.22 dB; xs_lo_hot_lv fc 10.02 MHz, Q 4.75, peak -0.69 dB; xf_hi_cold_hv fc 10.15 MHz, Q 5.31, peak +0.23 dB; xf_hi_hot_lv fc 9.86 MHz, Q 5.01, peak -0.20 dB. Transistors: extracted core (Magic, C only) + bias, negm and comparator schematics; run `signoff sim signoff/emmtone.toml bp_curve --corner tt,ss_hot,ss_cold,ff_hot,ff_cold,xs_lo_hot_lv,xf_hi_cold_hv,xf_hi_hot_lv`, 2026-12-25 16:04 UTC.
 
 ### Centre frequency, Q, peak gain and IM3 against corner
 
 ![Centre frequency, Q, peak gain and IM3 against corner](datasheet/corners.png)
 
-The report's figures at each corner: fc, Q and gain at 1.62 and 1.98 V (the rows' two supplies), IM3 at the corner's own supply, each at the corner's trim code. Dashed: the rows' limits. Transistors: extracted core (Magic, C only) + bias, negm and comparator schematics; run `signoff run signoff/emmtone.toml`, 2026-12-25 14:29 UTC.
+The report's figures at each corner: fc, Q and gain at 1.62 and 1.98 V (the rows' two supplies), IM3 at the corner's own supply, each at the corner's trim code. Dashed: the rows' limits. Transistors: extracted core (Magic, C only) + bias, negm and comparator schematics; run `signoff run signoff/emmtone.toml`, 2026-12-25 16:02 UTC.
 
 ### Centre frequency against temperature, one held code, tt
 
 ![Centre frequency against temperature, one held code, tt](datasheet/fc_vs_temp.png)
 
-tt process, code 15 found by the trim search at 27 C and 1.8 V, held; the testbench then sets the temperature and supply of each point (the script checks the trim search's report of both in each run's log). The change from 27 C is signed: fc rises cold and falls hot. Dashed: the fc window. Transistors: extracted core (Magic, C only) + bias, negm and comparator schematics; run `signoff sim signoff/emmtone.toml tune --corner tt --samples 0 --at temp=-40,-9,27,56,85 --at vdd=1.62,1.8,1.98`, 2026-12-25 14:34 UTC.
+tt process, code 15 found by the trim search at 27 C and 1.8 V, held; the testbench then sets the temperature and supply of each point (the script checks the trim search's report of both in each run's log). The change from 27 C is signed: fc rises cold and falls hot. Dashed: the fc window. Transistors: extracted core (Magic, C only) + bias, negm and comparator schematics; run `signoff sim signoff/emmtone.toml tune --corner tt --samples 0 --at temp=-40,-9,27,56,85 --at vdd=1.62,1.8,1.98`, 2026-12-25 16:10 UTC.
 
 | vdd (V) | temp (C) | fc (MHz) | fc change from 27 C (%, signed) | Q | gain (dB) |
 |---|---|---|---|---|---|
@@ -245,7 +245,7 @@ tt process, code 15 found by the trim search at 27 C and 1.8 V, held; the testbe
 
 ![Centre frequency, Q and peak gain against supply, tt](datasheet/q_gain_vs_vdd.png)
 
-tt, 27 C, code 15 (found at 1.8 V), supply swept. Dashed: the rows' limits. Transistors: extracted core (Magic, C only) + bias, negm and comparator schematics; run `signoff sim signoff/emmtone.toml tune --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98`, 2026-12-25 14:35 UTC.
+tt, 27 C, code 15 (found at 1.8 V), supply swept. Dashed: the rows' limits. Transistors: extracted core (Magic, C only) + bias, negm and comparator schematics; run `signoff sim signoff/emmtone.toml tune --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98`, 2026-12-25 16:10 UTC.
 
 | vdd (V) | fc (MHz) | Q | gain (dB) |
 |---|---|---|---|
@@ -263,7 +263,7 @@ Real-number model at tt (model/emmtone_filter.sv in Icarus), its parameters fitt
 
 ### Supply current at every corner
 
-Idle supply current of the whole IP, settled after the 100 us supply ramp, inputs at their 1.0 V common mode (startup testbench, code 0). The specification's row (idd, at most 600 uA) is at tt and 27 C alone; the other corners are given here. Maximum: 525 uA at xs_lo_hot_lv. Under mismatch at tt, 8 fixed-seed samples: 321.3..333.1 uA (run `signoff sim signoff/emmtone.toml startup --corner tt --samples 8`, 2026-12-25 14:33 UTC). Transistors: extracted core (Magic, C only) + bias, negm and comparator schematics; run `signoff run signoff/emmtone.toml`, 2026-12-25 14:29 UTC.
+Idle supply current of the whole IP, settled after the 100 us supply ramp, inputs at their 1.0 V common mode (startup testbench, code 0). The specification's row (idd, at most 600 uA) is at tt and 27 C alone; the other corners are given here. Maximum: 525 uA at xs_lo_hot_lv. Under mismatch at tt, 8 fixed-seed samples: 321.3..333.1 uA (run `signoff sim signoff/emmtone.toml startup --corner tt --samples 8`, 2026-12-25 16:08 UTC). Transistors: extracted core (Magic, C only) + bias, negm and comparator schematics; run `signoff run signoff/emmtone.toml`, 2026-12-25 16:02 UTC.
 
 | corner | idd (uA) |
 |---|---|
@@ -278,7 +278,7 @@ Idle supply current of the whole IP, settled after the 100 us supply ramp, input
 
 ### Power-up: when the filter is biased
 
-Both common modes (bp and lp) against their DC operating point at the corner, inputs at 1.0 V: the largest error 2 us after vdd passes 1.62 V on the specification's 100 us ramp (startup testbench, code 0; row cm_start_ramp, 20 mV), and the time after vdd passes 1.62 V from which both stay within 20 mV for good on a supply step from zero in 10 ns (startup testbench) and on the 1 us ramp with the tones on (function testbench, the searched code, each CM a mean over 0.2 us). The calibration logic waits 1024 clk_ref cycles after rst_n is released (released only once vdd has reached 1.62 V), 6.55 us at 156.25 MHz, before it enters calibration: 2.81 us more than the longest time here (3.75 us). The 1 us ramp's row cm_start_fast (2 us) is missed and pending. Transistors: extracted core (Magic, C only) + bias, negm and comparator schematics; run `signoff run signoff/emmtone.toml`, 2026-12-25 14:29 UTC.
+Both common modes (bp and lp) against their DC operating point at the corner, inputs at 1.0 V: the largest error 2 us after vdd passes 1.62 V on the specification's 100 us ramp (startup testbench, code 0; row cm_start_ramp, 20 mV), and the time after vdd passes 1.62 V from which both stay within 20 mV for good on a supply step from zero in 10 ns (startup testbench) and on the 1 us ramp with the tones on (function testbench, the searched code, each CM a mean over 0.2 us). The calibration logic waits 1024 clk_ref cycles after rst_n is released (released only once vdd has reached 1.62 V), 6.55 us at 156.25 MHz, before it enters calibration: 2.81 us more than the longest time here (3.75 us). The 1 us ramp's row cm_start_fast (2 us) is missed and pending. Transistors: extracted core (Magic, C only) + bias, negm and comparator schematics; run `signoff run signoff/emmtone.toml`, 2026-12-25 16:02 UTC.
 
 | corner | CM error 2 us after 1.62 V, 100 us ramp (mV) | ready after 1.62 V, supply step (us) | ready after 1.62 V, 1 us ramp (us) |
 |---|---|---|---|
@@ -293,7 +293,7 @@ Both common modes (bp and lp) against their DC operating point at the corner, in
 
 ### Calibration mode: the filter as an oscillator
 
-At each corner's searched code (27 C, 1.8 V), then at the corner's conditions: the small-signal fc in normal mode (AC, sqrt(f1 f2)); in calibration mode (cal high from DC, the kick for 16 cycles of 156.25 MHz, inputs at 1.0 V) the oscillation frequency from the comparator's rising edges over 4..9 us, its error against fc (row osc_fc, 0.5 %), the settled amplitude on bp (row osc_amp, 30..50 mV: missed, pending), the growth time constant of the envelope from the calibration-mode AC (row osc_growth, 1 us), the supply current added in calibration (gm_in's tails off, the negative-gm cell and the comparator on; row osc_idd, 60 uA at tt) and the shift with a 9.6 MHz tone of 50 mVpp at the input (row osc_tone, 0.1 %) (osc testbench); the time from cal rising to the first comparator edge at code 16, started by the kick alone (row osc_start, 1 us; osc_start testbench). Transistors: extracted core (Magic, C only) + bias, negm and comparator schematics; run `signoff run signoff/emmtone.toml`, 2026-12-25 14:29 UTC.
+At each corner's searched code (27 C, 1.8 V), then at the corner's conditions: the small-signal fc in normal mode (AC, sqrt(f1 f2)); in calibration mode (cal high from DC, the kick for 16 cycles of 156.25 MHz, inputs at 1.0 V) the oscillation frequency from the comparator's rising edges over 4..9 us, its error against fc (row osc_fc, 0.5 %), the settled amplitude on bp (row osc_amp, 30..50 mV: missed, pending), the growth time constant of the envelope from the calibration-mode AC (row osc_growth, 1 us), the supply current added in calibration (gm_in's tails off, the negative-gm cell and the comparator on; row osc_idd, 60 uA at tt) and the shift with a 9.6 MHz tone of 50 mVpp at the input (row osc_tone, 0.1 %) (osc testbench); the time from cal rising to the first comparator edge at code 16, started by the kick alone (row osc_start, 1 us; osc_start testbench). Transistors: extracted core (Magic, C only) + bias, negm and comparator schematics; run `signoff run signoff/emmtone.toml`, 2026-12-25 16:02 UTC.
 
 | corner | fc (MHz) | f_osc (MHz) | error (%) | amplitude (mV) | growth (us) | added current (uA) | tone shift (%) | first edge (us) |
 |---|---|---|---|---|---|---|---|---|
@@ -308,7 +308,7 @@ At each corner's searched code (27 C, 1.8 V), then at the corner's conditions: t
 
 ### Supply rejection at 10 MHz, tt
 
-Gain from a small signal on vdd to the output at 10 MHz, at the trimmed code, inputs held at their DC level (psrr testbench): to the output's common mode -6.6..-6.4 dB, to its differential voltage -50.1..-35.3 dB over 8 fixed-seed mismatch samples (the differential part comes from mismatch alone: a nominal circuit gives none). The common-mode loops' bandwidth (a few MHz) is below 10 MHz, so the output common mode follows about half the supply's ripple there; the detector must reject it as common mode. Transistors: extracted core (Magic, C only) + bias, negm and comparator schematics; run `signoff sim signoff/emmtone.toml psrr --corner tt --samples 8`, 2026-12-25 14:34 UTC.
+Gain from a small signal on vdd to the output at 10 MHz, at the trimmed code, inputs held at their DC level (psrr testbench): to the output's common mode -6.6..-6.4 dB, to its differential voltage -50.1..-35.3 dB over 8 fixed-seed mismatch samples (the differential part comes from mismatch alone: a nominal circuit gives none). The common-mode loops' bandwidth (a few MHz) is below 10 MHz, so the output common mode follows about half the supply's ripple there; the detector must reject it as common mode. Transistors: extracted core (Magic, C only) + bias, negm and comparator schematics; run `signoff sim signoff/emmtone.toml psrr --corner tt --samples 8`, 2026-12-25 16:09 UTC.
 
 ### Layout of the core
 
